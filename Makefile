@@ -1,0 +1,19 @@
+.PHONY: rtl test calibrate clean
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+rtl: build/abord_seq.vvp
+
+build/abord_seq.vvp: rtl/abord_seq.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+test: rtl
+	python3 -m pytest -q tests
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+calibrate: rtl
+	signoff sim signoff/abord.toml calibrate --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,199 @@
+ABORD summing mirror, regulation loop stability
+.param lsb_ua=2
+.include ../spice/abord_mirror.spice
+
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+riref vdd iref 10meg
+ciref vdd iref 1p
+vrange ranges 0 {lsb_ua > 1 ? vdd : 0}
+rrange ranges range 1k
+xbias vdd 0 iref range vbn vbc vrefd abord_bias
+
+* cells in units: ref 1, bits 0 to 3 together 15, msb 4 13 with 3 of trim, the other cells 224
+.subckt loop_cell VDD VSS VBN VBC ADD SUB GA GS GL n=1
+xsrc mid VBN VSS VSS sg13_lv_nmos w={n*1.6u} l=7.5u ng={n} as={n*0.6p} ad={n*0.6p} ps={n*4u} pd={n*4u}
+xcas top VBC mid VSS sg13_lv_nmos w={n*1.6u} l=1u ng={n} as={n*0.6p} ad={n*0.6p} ps={n*4u} pd={n*4u}
+xadd ADD GA top VSS sg13_lv_nmos w={n*0.5u} l=0.13u ng={ceil(n/4)} as={n*0.2p} ad={n*0.2p} ps={n*1.5u} pd={n*1.5u}
+xsub SUB GS top VSS sg13_lv_nmos w={n*0.5u} l=0.13u ng={ceil(n/4)} as={n*0.2p} ad={n*0.2p} ps={n*1.5u} pd={n*1.5u}
+xload VDD GL top VSS sg13_lv_nmos w={n*0.5u} l=0.13u ng={ceil(n/4)} as={n*0.2p} ad={n*0.2p} ps={n*1.5u} pd={n*1.5u}
+.ends
+
+vrefa refa 0 0
+vrefs refs 0 0
+vrefl refl 0 0
+xref vdd 0 vbn vbc add sub refa refs refl loop_cell n=1
+vlowa lowa 0 0
+vlows lows 0 0
+vlowl lowl 0 0
+xlow vdd 0 vbn vbc add sub lowa lows lowl loop_cell n=15
+vmsba msba 0 0
+vmsbs msbs 0 0
+vmsbl msbl 0 0
+xmsb vdd 0 vbn vbc add sub msba msbs msbl loop_cell n=13
+xtrim vdd 0 vbn vbc add sub msba msbs msbl loop_cell n=3
+vupa upa 0 0
+vups ups 0 0
+vupl upl 0 0
+xup vdd 0 vbn vbc add sub upa ups upl loop_cell n=224
+
+* mirror from its parts, with ammeters at the cascode drains
+vadd add in 0
+vsub sub err 0
+xin vdd in cin din outin abord_mirror_half
+vhalfin outin in 0
+xout vdd in cout dout outerr abord_mirror_half
+vhalfout outerr err 0
+xain vdd 0 vbn vrefd din ain abord_mirror_amp width=8u
+xaout vdd 0 vbn din dout aout abord_mirror_amp
+vresets resets 0 0
+rreset resets reset 1k
+vjoins joins 0 0
+rjoin joins join 1k
+xreset vdd 0 reset err in abord_mirror_reset
+xjoin vdd 0 vbn vbc join err in abord_mirror_join
+cwin in 0 200f
+cwgate in 0 300f
+cwerr err 0 150f
+cwdin din 0 500f
+cwdout dout 0 500f
+
+* comparator input and sub rail switches, estimated
+cerr err 0 200f
+
+* probes between each amplifier and its cascode gate (Tian)
+vprobein cin ain dc 0 ac 0
+iprobein 0 cin dc 0 ac 0
+vprobeout cout aout dc 0 ac 0
+iprobeout 0 cout dc 0 ac 0
+
+* holds the error node at the input node's dc level while the reset is open, and is open at the loops' frequencies
+ehold hold 0 in 0 1
+rhold hold holdl 1
+lhold holdl err 1meg
+
+.control
+op
+let supply = v(vdd)
+set high = "$&supply"
+
+setplot new
+set results = $curplot
+let margins = vector(6)
+let crossings = vector(6)
+
+* points: 16 LSB with the reset open, the full dump, code 255
+foreach point 1 2 3
+  if $point = 1
+    alter vrefa dc=$high
+    alter vlowa dc=$high
+    alter vmsbs dc=$high
+    alter vupl dc=$high
+    alter rhold 1
+    op
+    let in_node_v = v(in)
+    let half_mismatch_pct = (i(vhalfout)/i(vhalfin) - 1)*100
+    print in_node_v half_mismatch_pct
+  end
+  if $point = 2
+    alter vmsbs dc=0
+    alter vmsba dc=$high
+    alter vupl dc=0
+    alter vupa dc=$high
+    alter vjoins dc=$high
+    alter rhold 1e12
+  end
+  if $point = 3
+    alter vlowa dc=0
+    alter vlowl dc=$high
+    alter vmsba dc=0
+    alter vmsbl dc=$high
+    alter vupa dc=0
+    alter vupl dc=$high
+  end
+
+  foreach loop 1 2
+    if $loop = 1
+      alter vprobein acmag=1
+      ac dec 20 10 10g
+      set voltplot = $curplot
+      alter vprobein acmag=0
+      alter iprobein acmag=1
+      ac dec 20 10 10g
+      alter iprobein acmag=0
+      let i1 = {$voltplot}.i(vprobein)
+      let v1 = {$voltplot}.v(cin)
+      let i2 = i(vprobein)
+      let v2 = v(cin)
+    else
+      alter vprobeout acmag=1
+      ac dec 20 10 10g
+      set voltplot = $curplot
+      alter vprobeout acmag=0
+      alter iprobeout acmag=1
+      ac dec 20 10 10g
+      alter iprobeout acmag=0
+      let i1 = {$voltplot}.i(vprobeout)
+      let v1 = {$voltplot}.v(cout)
+      let i2 = i(vprobeout)
+      let v2 = v(cout)
+    end
+    let gain = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
+    let magnitude = mag(gain)
+    let phase = cph(gain)*180/pi
+    let freq = real(frequency)
+
+    * last fall of the loop gain through 1, found from the top
+    let count = length(magnitude)
+    let k = count - 1
+    let hit = 0
+    while k > 0
+      if hit = 0
+        if magnitude[k-1] >= 1
+          if magnitude[k] < 1
+            let hit = k
+          end
+        end
+      end
+      let k = k - 1
+    end
+
+    * a loop whose gain never reaches 1 regulates nothing, so it scores 0
+    let margin = 0
+    let crossing = 0
+    if hit > 0
+      let below = db(magnitude[hit-1])
+      let above = db(magnitude[hit])
+      let share = below/(below - above)
+      let crossing = freq[hit-1]*(freq[hit]/freq[hit-1])^share
+      let margin = 180 + phase[hit-1] + share*(phase[hit] - phase[hit-1])
+    end
+    let slot = 2*($point - 1) + $loop - 1
+    set margin = "$&margin"
+    set crossing = "$&crossing"
+    set slot = "$&slot"
+    setplot $results
+    let margins[$slot] = $margin
+    let crossings[$slot] = $crossing/1e6
+  end
+end
+
+setplot $results
+let pm_lsb16_in_deg = margins[0]
+let pm_lsb16_out_deg = margins[1]
+let pm_dump_in_deg = margins[2]
+let pm_dump_out_deg = margins[3]
+let pm_code255_in_deg = margins[4]
+let pm_code255_out_deg = margins[5]
+let ugf_lsb16_in_mhz = crossings[0]
+let ugf_lsb16_out_mhz = crossings[1]
+let ugf_dump_in_mhz = crossings[2]
+let ugf_dump_out_mhz = crossings[3]
+let ugf_code255_in_mhz = crossings[4]
+let ugf_code255_out_mhz = crossings[5]
+let phase_margin_deg = vecmin(margins)
+print pm_lsb16_in_deg pm_lsb16_out_deg pm_dump_in_deg pm_dump_out_deg pm_code255_in_deg pm_code255_out_deg
+print ugf_lsb16_in_mhz ugf_lsb16_out_mhz ugf_dump_in_mhz ugf_dump_out_mhz ugf_code255_in_mhz ugf_code255_out_mhz
+print phase_margin_deg
+.endc
+.end

@@ -1,0 +1,66 @@
+ABORD start-up of the bias lines and the mirror from a supply ramp
+.param lsb_ua=2
+.include $ROOT/spice/abord_lsb.spice
+.include $ROOT/spice/abord_core.spice
+.include $ROOT/spice/abord_bias.spice
+.include $ROOT/spice/abord_comp.spice
+
+* supply and reference ramp from 0 in 1 us
+vdd vdd 0 pwl(0 0 1u {vdd})
+iref vdd iref pwl(0 0 1u 10u)
+riref vdd iref 10meg
+ciref vdd iref 1p
+
+* the sequencer holds the bit 4 search steering during reset, and its outputs follow the supply
+brq rqs 0 v={lsb_ua > 1 ? 1 : 0}*v(vdd)
+rrq rqs rq 1k
+bhi hi 0 v=v(vdd)
+vlo lo 0 0
+xbias vdd 0 iref rq vbn vbc vrefd abord_bias
+xlsb vdd 0 vbn vbc iout in lo lo lo lo abord_lsb
+xcore vdd 0 vbn vbc vrefd iout in err hi hi hi lo lo lo lo hi lo lo lo hi
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo abord_core
+vclk clks 0 pulse(0 {vdd} 0.5u 200p 200p 499.8n 1u)
+rclk clks clk 1k
+cclkpad clk 0 50f
+xcomp vdd 0 err in clk lo cmp clkd abord_comp
+cclkd clkd 0 20f
+
+vmeas iout_m iout 0
+rload vdd iout_m 500
+cload vdd iout_m 2p
+
+.save v(vbn) v(vbc) v(vrefd) v(in) v(vdd)
+.tran 5n 40u
+
+* settled means within 1 percent of the level at 35 to 40 us, measured from the start of the ramp
+.control
+run
+meas tran vbn_end avg v(vbn) from=35u to=40u
+meas tran vbc_end avg v(vbc) from=35u to=40u
+meas tran vrefd_end avg v(vrefd) from=35u to=40u
+meas tran in_end avg v(in) from=35u to=40u
+let vbn_error = abs(v(vbn)/vbn_end - 1)
+let vbc_error = abs(v(vbc)/vbc_end - 1)
+let vrefd_error = abs(v(vrefd)/vrefd_end - 1)
+let in_error = abs(v(in)/in_end - 1)
+meas tran t_vbn when vbn_error=0.01 cross=last from=0 to=35u
+meas tran t_vbc when vbc_error=0.01 cross=last from=0 to=35u
+meas tran t_vrefd when vrefd_error=0.01 cross=last from=0 to=35u
+meas tran t_in when in_error=0.01 cross=last from=0 to=35u
+let vbn_us = t_vbn*1e6
+let vbc_us = t_vbc*1e6
+let vrefd_us = t_vrefd*1e6
+let in_us = t_in*1e6
+let settle_us = vbn_us
+if vbc_us > settle_us
+  let settle_us = vbc_us
+end
+if vrefd_us > settle_us
+  let settle_us = vrefd_us
+end
+if in_us > settle_us
+  let settle_us = in_us
+end
+print vbn_us vbc_us vrefd_us in_us settle_us
+.endc

@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand calculation against the
+specification and the kit's device data. A second reading of the plan followed. Every finding
+below has its failing case, the fix now in the design, and the bench or run that covers it. No
+limit of the specification was eased for any of them.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With every trim code at 0, the shortfall of bits 4 to 7 against their untrimmed lower
+       bits is 3, 0, -3 and -6 LSB, so a bench built that way fails by construction.
+     - serious
+     - The shortfall of bit k is taken against 2^(k-4) times REF plus bits 0 to 3, which is what
+       the trimmed lower MSBs add up to, with the half-step off.
+     - shortfall bench, rows shortfall_low and shortfall_high (20 samples, ss_cold, both ranges)
+   * - 2
+     - At -40 C the mirror runs at a gm/I of 17 to 19 /V at 64 uA a half, so a mirror sized at
+       room temperature misses the gain row in 10 to 20 % of fixed 20-sample runs.
+     - serious
+     - About 12,500 um2 of gate in each half, sized at the cold corner, and the waits rechecked
+       for the larger gate load.
+     - mirror bench, row mirror_gain (20 samples, ss_cold, both ranges)
+   * - 3
+     - A 4.5 um2 unit at 0.5 uA and ss_cold has a current sigma near 3.2 %, and bit 7's
+       shortfall then spreads by 1.1 LSB, only 2.5 sigma from its limits.
+     - serious
+     - Every unit is 12 um2 (1.6 um by 7.5 um), which keeps the bit 7 spread near 0.75 LSB.
+     - shortfall bench over its 20 samples
+   * - 4
+     - Bit 4 in the 0.5 uA range at ff_hot puts each mirror half in weak inversion at 8 uA, and
+       the input and error nodes near 1.15 to 1.25 V, where a gate-tied mirror and a PMOS-input
+       comparator both fail.
+     - serious
+     - Regulation amplifiers hold both halves' main drains at one drop below VDD, and the
+       comparator has a long-channel NMOS input pair for 0.40 to 1.26 V.
+     - loop bench at the 16-LSB point and at the full dump, mirror bench printing the input node
+       and the halves' mismatch at the 16-LSB point, comparator bench at both ends of its range,
+       calibrate bench at ff_hot
+   * - 5
+     - The trim stepped 30 ns before the reset opened, so the integral carried part of the
+       previous code's error and the comparator flipped 0.04 to 0.09 LSB early.
+     - moderate
+     - The sequencer runs on CLKD, so the trim steps as the reset closes and settles for half a
+       period while the nodes are tied.
+     - calibrate bench (codes and DNL at tt and ff_hot, both ranges)
+   * - 6
+     - A reset gate small enough for charge injection cannot carry the conversion dump of
+       256 uA at ss_cold, and the addition rail then falls below the source stack.
+     - moderate
+     - A separate wide dump-join switch ties the error node to the input node while READY is
+       high, and the reset switch is sized for injection alone.
+     - step bench from code 0 at ss_cold, calibrate bench
+   * - 7
+     - Kickback of an input device of 2 um2 puts 5 to 7 fC on the error node at every decision,
+       0.025 to 0.03 LSB towards an early stop.
+     - moderate
+     - A small input pair, with kickback held to 2 fC.
+     - comparator bench (kickback charge, offset, decision time)
+   * - 8
+     - A range change on a die whose codes end at 30 took 140 to 141 clocks, because the
+       synchroniser's clocks were not counted.
+     - moderate
+     - The synchroniser is counted, the first wait is 4 clocks and the later waits 2, 1 and 1.
+     - row cal_time; the sequencer counts 135 clocks from a RANGE edge and 134 from reset
+       release with every code at 30 (run of the sequencer through d_cosim)
+   * - 9
+     - The RANGE pin switched the bias directly, so IOUT slewed with READY still high.
+     - moderate
+     - The bias follows the sequencer's registered range, switched on the edge that drops READY.
+     - the sequencer's d_cosim run with a range change during conversion (READY falls on the
+       same edge as the registered range)
+   * - 10
+     - A residual of 0.2 LSB over 470 ns moves the 0.5 pF error node by 0.6 V, so the node
+       cannot be held within 0.1 V of the input node.
+     - moderate
+     - The error node may swing to either rail far from a decision, because each side's current
+       is monotonic in its voltage and every node recovers while the reset is closed.
+     - calibrate bench waveforms of the error node in the first and last clocks of each search
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Released at once after the supply at ss_cold in the 0.5 uA range, the bit 4 search starts
+       before VBN and the mirror gate have charged, so bit 4 latches code 0.
+     - serious
+     - RST_N must stay low for 10 us after VDD and IREF are valid, and the sequencer applies the
+       bit 4 search steering during reset.
+     - calibrate bench, which starts from a supply ramp and releases RST_N 10.3 us after it
+   * - 12
+     - Codes found at -40 C no longer hold DNL at 125 C, and no bench calibrates at one
+       temperature and converts at another.
+     - moderate
+     - The static-error model is to apply codes found at one temperature at the other and set
+       the temperature change after which RST_N must be pulsed.
+     - not built yet, on the pending list
+   * - 13
+     - A bias that selects six diode units in place of five makes the LSB 17 % low, and every
+       row that is read in LSB still passes.
+     - moderate
+     - The calibrate bench measures the mean LSB from codes 0 and 255 and holds it to IREF/5 or
+       IREF/20 within 5 %.
+     - calibrate bench, the project's own row lsb_accuracy
+   * - 14
+     - At code 255 only REF is on the addition rail and each mirror half carries 1 uA or less,
+       where the regulation loops have the least phase margin.
+     - moderate
+     - The loop bench includes code 255 with the dump-join switch closed, in both ranges.
+     - loop bench
+   * - 15
+     - READY stays high for up to 4 clocks after RANGE changes, so a host can take the old READY
+       for the new one.
+     - moderate
+     - The port table states that READY falls within 4 clocks of a RANGE change and that the
+       host waits for the fall and then the rise.
+     - the sequencer's d_cosim run (READY fell 3 clocks after the RANGE edge)
