@@ -178,7 +178,7 @@ print clkd_delay_ns clkd_fall_ns
 if balanced
   print noise_est_dotnoise_uv noise_low_est_dotnoise_uv noise_high_est_dotnoise_uv
 else
-  echo no noise estimate, the latch settled to one side at the operating point
+  echo no noise estimate because the latch settled to one side at the operating point
 end
 .endc
 .end

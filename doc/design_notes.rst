@@ -72,13 +72,16 @@ changed nothing (25.9 ns). A 20 pF capacitor on VBC took the kick down but slowe
 
 Timestep failure in the whole-DAC run
 -------------------------------------
-The calibrate run stopped at a CLK or CLKD edge with 'timestep too small' and no node named, at
-66.6 us in one run and at 11.1, 31.5 and 51.5 us in others, and the startup run stopped at the
-comparator's clock buffer. A shunt of 1e12 ohm on every node (``rshunt``, 1 pA a volt) got one
-run through but not the next. The failures came where an XSPICE bridge event fell a few
-picoseconds from a source's breakpoint, so ngspice's ``minbreak`` is now set to 10 ps, which merges
-such breakpoints. A run of the first 12 us at ss_cold that failed every time without it then
-passed. Both options are set for every bench.
+The calibrate run stops at a CLK or CLKD edge with 'timestep too small' and no node named: at
+66.6 us in one run and at 11.1, 31.5 and 51.5 us in others, while the startup run stopped at the
+comparator's clock buffer. A shunt of 1e12 ohm on every node (``rshunt``, 1 pA a volt) got one run
+through but not the next. ngspice's ``minbreak`` at 10 ps, which merges breakpoints that lie
+closer than that, got a 12 us run at ss_cold past its failure, but in the full sign-off run four
+of the six calibrate runs still stopped, at 32.1, 43.1, 58.5 and 61.5 us. A failure moves with
+any small change of the circuit or the options, which points at the solver's handling of the
+fast edges in the comparator and the clock path rather than at one node. This is the open fault
+of the first circuit: the runs that finish calibrate and convert within the limits, but the
+whole-DAC run is not yet robust.
 
 Run time of the whole-DAC bench
 -------------------------------

@@ -35,21 +35,20 @@ xbias_r en vb VSS rhigh w=0.5u l=135u ; about 400 kohm, 1.5 to 5 uA over the cor
 xbias_d vb vb VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; same l as the tail for a 1:2 mirror
 
 * strongarm
-* The tail is a current source. At the low common mode it stays in triode and the pair sets the
-* current. At the high common mode it holds the pair to about 4 uA, so the tail node falls slowly
+* the tail is a current source. at the low common mode it stays in triode and the pair sets the
+* current. at the high common mode it holds the pair to about 4 uA, so the tail node falls slowly
 * and the pair draws little charge from INP before the latch decides.
 xtail tail vb tailm VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the bias diode
 xtailsw tailm fire VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; wide, a few mV at the pair's current
 xin_p p INP tail VSS sg13_lv_nmos w=0.4u l=0.5u ng=1 as=0.14p ad=0.14p ps=1.48u pd=1.48u ; 0.2 um2 of gate for kickback, l=0.5u for its lower vt at 0.40 V
 xin_n q INN tail VSS sg13_lv_nmos w=0.4u l=0.5u ng=1 as=0.14p ad=0.14p ps=1.48u pd=1.48u ; matches xin_p
-* The dummies have source and drain on done. They hold an inversion layer until the latch has
+* the dummies have source and drain on done. they hold an inversion layer until the latch has
 * decided and then give it back, which cancels the charge that the pair goes on drawing while
 * its drain and source fall to VSS.
 xkick_p done INP done VSS sg13_lv_nmos w=0.4u l=0.5u ng=1 as=0.14p ad=0.14p ps=1.48u pd=1.48u ; same gate as the pair, so the charges track
 xkick_n done INN done VSS sg13_lv_nmos w=0.4u l=0.5u ng=1 as=0.14p ad=0.14p ps=1.48u pd=1.48u ; keeps the two inputs alike
-* p and q have no reset of their own. They charge to vdd - vt through the latch nmos while fire
-* is low, so the latch nmos conduct from the start of a firing and the decision comes before
-* the tail node has fallen far.
+* p and q have no reset of their own. they charge to vdd - vt through the latch nmos while fire
+* is low, so the latch nmos conduct from the start of a firing and the latch decides sooner.
 xlat_np x y p VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small, for little load on x and y
 xlat_nq y x q VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches xlat_np
 xlat_px x y VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small, for little load on x and y

@@ -45,23 +45,25 @@ IREF ─► abord_bias ─► VBN, VBC, VREFD        (range from the sequencer) 
 
 ## Results
 
-Every figure below comes from the schematic (hand-written netlists with junction areas and estimated wire loads, no layout yet), simulated in ngspice 45 with the kit's PSP models by `signoff sim signoff/abord.toml BENCH --corner CORNER` on this machine. The rows and their limits are the specification's; rows not yet met or not yet built are listed in signoff/pending.
+Every figure below comes from the schematic (hand-written netlists with junction areas and estimated wire loads, no layout yet), simulated in ngspice 45 with the kit's PSP models, and was printed by `signoff run signoff/abord.toml` on this machine (the run that `make test` makes). The limits are the specification's. Rows that are not met, not measured or not built yet are listed with their reasons in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| DNL at 15/16, 31/32, 63/64, 127/128 after calibration | 0.5 LSB | see CI | 0.19 to 0.29 LSB | 0.13 to 0.18 LSB | calibrate |
-| calibration time from reset release | 140 us | see CI | 54 to 68 us | 69 to 73 us | calibrate |
-| trim codes | 1 to 30 | see CI | 9 to 14 | 12 to 16 | calibrate |
-| mean LSB against IREF/5 or IREF/20 | 5 % | see CI | 0.3 to 0.4 % | 0.3 to 4.2 % | calibrate |
-| mirror gain error, 20 samples, both ranges | 0.25 LSB | | -0.18 to +0.10 LSB | | mirror |
-| untrimmed shortfall, 20 samples, both ranges | 0.2 to 6.0 LSB | | 1.66 to 3.70 LSB | | shortfall |
-| full-scale step, 2 uA range | 20 ns | 6.7 ns | 26.1 ns (missed) | 6.7 ns | step |
-| full-scale step, 0.5 uA range (stretch) | 40 ns | 10.3 ns | 29.6 ns | 6.7 ns | step |
-| supply power at code 255, 2 uA range | 1.4 mW | 0.75 mW | | | power |
-| start-up of the bias lines and the input node | 10 us | 7.8 to 9.4 us | 5.3 to 10.7 us (missed) | 6.9 us (2 uA) | startup |
-| regulation loops' phase margin | 45 deg | 62.8 deg | 61.9 deg | 65.3 deg | loop |
+| DNL at 15/16, 31/32, 63/64, 127/128 after calibration | 0.5 LSB | 0.121 LSB (0.5 uA); 2 uA not measured | not measured | 0.131 LSB (2 uA); 0.5 uA not measured | calibrate |
+| calibration time from reset release | 140 us | 62.3 us (0.5 uA) | not measured | 73.3 us (2 uA) | calibrate |
+| trim codes | 1 to 30 | 11 to 13 (0.5 uA) | not measured | 13 to 16 (2 uA) | calibrate |
+| mean LSB against IREF/5 or IREF/20 (own row) | 5 % | 0.94 % (0.5 uA) | not measured | 0.57 % (2 uA) | calibrate |
+| mirror gain error, 20 samples, both ranges | 0.25 LSB | | -0.111 to +0.136 LSB | | mirror |
+| untrimmed shortfall, 20 samples, both ranges | 0.2 to 6.0 LSB | | 1.40 to 3.80 LSB | | shortfall |
+| full-scale step, 2 uA range | 20 ns | 6.7 ns | 29.1 ns (missed) | 6.7 ns | step |
+| full-scale step, 0.5 uA range (stretch) | 40 ns | 6.7 ns | 32.3 ns | 6.7 ns | step |
+| supply power at code 255, 2 uA range | 1.4 mW | 0.751 mW | | | power |
+| start-up of the bias lines and the input node | 10 us | 4.9 to 8.9 us | 5.3 to 10.7 us (missed) | 6.9 us (2 uA); 0.5 uA not measured | startup |
+| regulation loops' phase margin | 45 deg | 62.8 deg | 61.9 deg | 65.2 deg | loop |
 
-The calibrate bench takes 15 to 18 minutes on one thread for one corner and range. The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation.
+"Not measured" marks a whole-DAC run that stopped with ngspice's 'timestep too small' at a clock edge (four of the six calibrate runs and one start-up run). This is the open fault of the first circuit, described in doc/design_notes.rst. Earlier runs of the same bench, with the bias as it stood before its last change, calibrated and converted at ss_cold with DNL of 0.19 to 0.29 LSB and at ff_hot in the 0.5 uA range with 0.18 LSB (`signoff sim`, schematic).
+
+One calibrate run (one corner and range) takes 15 to 18 minutes on one thread, and the whole of `make test` took 30 minutes on 8 cores. The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation.
 
 ## Tools
 
