@@ -2,6 +2,7 @@ ABORD whole DAC from a supply ramp: calibration, then conversion at the major tr
 .param lsb_ua=2
 .param trel=11.3u
 .include $ROOT/spice/abord.spice
+.include $ROOT/benches/clock_1mhz.inc
 
 * supply and reference, valid after 1 us
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -9,9 +10,9 @@ iref vdd iref pwl(0 0 1u 10u)
 riref vdd iref 10meg
 ciref vdd iref 1p
 
-* pins through 1 kohm with 200 ps edges
+* pins through 1 kohm with 200 ps edges; the clock is a PWL of every edge (benches/make_clock.py)
 * reset is held 10 us past the supply, so the bias and the mirror have started before the first search
-vclk clks 0 pulse(0 {vdd} 0.5u 200p 200p 499.8n 1u)
+xclk clks 0 abord_clock_1mhz
 rclk clks clk 1k
 vrst rsts 0 pwl(0 0 {trel} 0 {trel+200p} {vdd})
 rrst rsts rst_n 1k
@@ -54,7 +55,10 @@ ccalfail calfail 0 20f
 .save v(xdac.trim4_0) v(xdac.trim4_1) v(xdac.trim4_2) v(xdac.trim4_3) v(xdac.trim4_4) v(xdac.trim5_0) v(xdac.trim5_1) v(xdac.trim5_2) v(xdac.trim5_3) v(xdac.trim5_4) v(xdac.trim6_0) v(xdac.trim6_1) v(xdac.trim6_2) v(xdac.trim6_3) v(xdac.trim6_4) v(xdac.trim7_0) v(xdac.trim7_1) v(xdac.trim7_2) v(xdac.trim7_3) v(xdac.trim7_4)
 bhalf half 0 v=v(vdd)/2
 vlsb lsbn 0 {lsb_ua}
-.tran 50n 160u
+* largest step 5 ns: the step that carries the CLKD delay's Schmitt trigger past its switching point
+* can send Newton's method to NaN, from which ngspice does not recover (design notes, "Timestep
+* failure at a CLKD edge"); a shorter step makes that less likely but does not rule it out
+.tran 50n 160u 0 5n
 
 * the run stops once the host has held its last code for two clocks
 * each code is averaged from 0.3 us after the rising edge that samples it to 50 ns before the next
@@ -121,5 +125,8 @@ let to = t_first + 10.45u
 meas tran iout_255 avg i(vmeas) from=$&from to=$&to
 let lsb_nominal_ua = v(lsbn)[0]
 print lsb_nominal_ua
+* run cost: accepted time points a clock, over the whole run
+let points_a_clock = length(time) / (time[length(time) - 1] / 1e-6)
+print points_a_clock
 write calibrate.raw
 .endc

@@ -1,6 +1,6 @@
 ABORD summing mirror, regulation loop stability
 .param lsb_ua=2
-.include ../spice/abord_mirror.spice
+.include $ROOT/spice/abord_mirror.spice
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u

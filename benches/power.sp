@@ -1,6 +1,7 @@
 ABORD supply power in conversion at code 255, output current included
 .param lsb_ua=2
 .include $ROOT/spice/abord_lsb.spice
+.include $ROOT/benches/clock_1mhz.inc
 .include $ROOT/spice/abord_core.spice
 .include $ROOT/spice/abord_bias.spice
 .include $ROOT/spice/abord_comp.spice
@@ -23,7 +24,7 @@ xcore vdd 0 vbn vbc vrefd iout in err hi hi hi hi lo lo lo lo lo lo lo lo
 + lo hi hi hi hi lo hi hi hi hi lo hi hi hi hi lo hi hi hi hi lo hi abord_core
 
 * the clock keeps running into the comparator block, which makes CLKD from it
-vclk clks 0 pulse(0 {vdd} 0.5u 200p 200p 499.8n 1u)
+xclk clks 0 abord_clock_1mhz
 rclk clks clk 1k
 cclkpad clk 0 50f
 xcomp vdd 0 err in clk lo cmp clkd abord_comp

@@ -1,6 +1,7 @@
 ABORD start-up of the bias lines and the mirror from a supply ramp
 .param lsb_ua=2
 .include $ROOT/spice/abord_lsb.spice
+.include $ROOT/benches/clock_1mhz.inc
 .include $ROOT/spice/abord_core.spice
 .include $ROOT/spice/abord_bias.spice
 .include $ROOT/spice/abord_comp.spice
@@ -20,7 +21,7 @@ xbias vdd 0 iref rq vbn vbc vrefd abord_bias
 xlsb vdd 0 vbn vbc iout in lo lo lo lo abord_lsb
 xcore vdd 0 vbn vbc vrefd iout in err hi hi hi lo lo lo lo hi lo lo lo hi
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo abord_core
-vclk clks 0 pulse(0 {vdd} 0.5u 200p 200p 499.8n 1u)
+xclk clks 0 abord_clock_1mhz
 rclk clks clk 1k
 cclkpad clk 0 50f
 xcomp vdd 0 err in clk lo cmp clkd abord_comp

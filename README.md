@@ -49,21 +49,23 @@ Every figure below comes from the schematic (hand-written netlists with junction
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| DNL at 15/16, 31/32, 63/64, 127/128 after calibration | 0.5 LSB | 0.121 LSB (0.5 uA); 2 uA not measured | not measured | 0.131 LSB (2 uA); 0.5 uA not measured | calibrate |
-| calibration time from reset release | 140 us | 62.3 us (0.5 uA) | not measured | 73.3 us (2 uA) | calibrate |
-| trim codes | 1 to 30 | 11 to 13 (0.5 uA) | not measured | 13 to 16 (2 uA) | calibrate |
-| mean LSB against IREF/5 or IREF/20 (own row) | 5 % | 0.94 % (0.5 uA) | not measured | 0.57 % (2 uA) | calibrate |
+| DNL at 15/16, 31/32, 63/64, 127/128 after calibration | 0.5 LSB | 0.085 LSB (2 uA), 0.121 LSB (0.5 uA) | 0.268 LSB (2 uA); 0.5 uA not measured | 0.131 LSB (2 uA); 0.5 uA not measured | calibrate |
+| calibration time from reset release | 140 us | 72.3 us (2 uA), 62.3 us (0.5 uA) | 68.3 us (2 uA) | 73.3 us (2 uA) | calibrate |
+| trim codes | 1 to 30 | 14 to 15 (2 uA), 11 to 13 (0.5 uA) | 13 to 14 (2 uA) | 13 to 16 (2 uA) | calibrate |
+| mean LSB against IREF/5 or IREF/20 (own row) | 5 % | 0.58 % (2 uA), 0.94 % (0.5 uA) | 0.26 % (2 uA) | 0.57 % (2 uA) | calibrate |
 | mirror gain error, 20 samples, both ranges | 0.25 LSB | | -0.111 to +0.136 LSB | | mirror |
 | untrimmed shortfall, 20 samples, both ranges | 0.2 to 6.0 LSB | | 1.40 to 3.80 LSB | | shortfall |
 | full-scale step, 2 uA range | 20 ns | 6.7 ns | 29.1 ns (missed) | 6.7 ns | step |
 | full-scale step, 0.5 uA range (stretch) | 40 ns | 6.7 ns | 32.3 ns | 6.7 ns | step |
 | supply power at code 255, 2 uA range | 1.4 mW | 0.751 mW | | | power |
-| start-up of the bias lines and the input node | 10 us | 4.9 to 8.9 us | 5.3 to 10.7 us (missed) | 6.9 us (2 uA); 0.5 uA not measured | startup |
+| start-up of the bias lines and the input node | 10 us | 4.9 to 8.9 us | 5.3 to 10.7 us (missed) | 5.6 us (0.5 uA); 2 uA not measured | startup |
 | regulation loops' phase margin | 45 deg | 62.8 deg | 61.9 deg | 65.2 deg | loop |
 
-"Not measured" marks a whole-DAC run that stopped with ngspice's 'timestep too small' at a clock edge (four of the six calibrate runs and one start-up run). This is the open fault of the first circuit, described in doc/design_notes.rst. Earlier runs of the same bench, with the bias as it stood before its last change, calibrated and converted at ss_cold with DNL of 0.19 to 0.29 LSB and at ff_hot in the 0.5 uA range with 0.18 LSB (`signoff sim`, schematic).
+"Not measured" marks a whole-DAC run that stopped with ngspice's 'timestep too small' at an edge of CLKD (the calibrate runs in the 0.5 uA range at ss_cold and ff_hot, and the start-up run at ff_hot in the 2 uA range). Its cause is known and its fix is open: the step that carries the CLKD delay's Schmitt trigger past its switching point can send Newton's method to NaN, and ngspice then retries from NaN (doc/design_notes.rst). The failure at CLK edges, from ngspice's PULSE source losing its edge breakpoints, is fixed: the benches' clock is a PWL of every edge.
 
-One calibrate run (one corner and range) takes 15 to 18 minutes on one thread, and the whole of `make test` took 30 minutes on 8 cores. The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation.
+The calibrate figures above come from `signoff sim signoff/abord.toml calibrate --corner C --at lsb_ua=R` runs of this deck (schematic); the sign-off run that `make test` makes prints the same rows. At tt in both ranges and at ss_cold and ff_hot in the 2 uA range the run's waveforms were read back from its raw file clock by clock: the comparator decides 1 while the MSB under test is short and flips once, the trim code steps one a clock and stays at the flip, READY rises and CALFAIL stays low. When the reset opens, the error node sits 12 to 18 mV from the input node in the first clocks of each search at tt in the 2 uA range and 0.2 to 1.6 mV in the last ones, within 6 mV at tt in the 0.5 uA range and at ff_hot, but up to 137 mV at ss_cold in the 2 uA range, where the reset switch is weak; that repair is open.
+
+One calibrate run (one corner and range) takes 11 to 14 minutes on one thread with eight runs in parallel, and takes 608 to 637 accepted time points a clock (the bench prints points_a_clock). The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation.
 
 ## Tools
 
