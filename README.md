@@ -65,7 +65,7 @@ Every figure below comes from the schematic (hand-written netlists with junction
 
 The calibrate figures above come from `signoff sim signoff/abord.toml calibrate --corner C --at lsb_ua=R` runs of this deck (schematic); the sign-off run that `make test` makes prints the same rows. At tt in both ranges and at ss_cold and ff_hot in the 2 uA range the run's waveforms were read back from its raw file clock by clock: the comparator decides 1 while the MSB under test is short and flips once, the trim code steps one a clock and stays at the flip, READY rises and CALFAIL stays low. When the reset opens, the error node sits 12 to 18 mV from the input node in the first clocks of each search at tt in the 2 uA range and 0.2 to 1.6 mV in the last ones, within 6 mV at tt in the 0.5 uA range and at ff_hot, but up to 137 mV at ss_cold in the 2 uA range, where the reset switch is weak; that repair is open.
 
-One calibrate run (one corner and range) takes 11 to 14 minutes on one thread with eight runs in parallel, and takes 608 to 637 accepted time points a clock (the bench prints points_a_clock). The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation.
+One calibrate run (one corner and range) takes 11 to 14 minutes on one thread with eight runs in parallel, and takes 608 to 637 accepted time points a clock (the bench prints points_a_clock). The whole of `.ci/run` (`make test`) took 12 minutes on 8 cores from a clean clone with an empty HOME, and ended SIGNOFF OPEN with function_tt met at tt in both ranges. The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation.
 
 ## Tools
 
