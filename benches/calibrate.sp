@@ -55,10 +55,7 @@ ccalfail calfail 0 20f
 .save v(xdac.trim4_0) v(xdac.trim4_1) v(xdac.trim4_2) v(xdac.trim4_3) v(xdac.trim4_4) v(xdac.trim5_0) v(xdac.trim5_1) v(xdac.trim5_2) v(xdac.trim5_3) v(xdac.trim5_4) v(xdac.trim6_0) v(xdac.trim6_1) v(xdac.trim6_2) v(xdac.trim6_3) v(xdac.trim6_4) v(xdac.trim7_0) v(xdac.trim7_1) v(xdac.trim7_2) v(xdac.trim7_3) v(xdac.trim7_4)
 bhalf half 0 v=v(vdd)/2
 vlsb lsbn 0 {lsb_ua}
-* largest step 5 ns: the step that carries the CLKD delay's Schmitt trigger past its switching point
-* can send Newton's method to NaN, from which ngspice does not recover (design notes, "Timestep
-* failure at a CLKD edge"); a shorter step makes that less likely but does not rule it out
-.tran 50n 160u 0 5n
+.tran 50n 160u
 
 * the run stops once the host has held its last code for two clocks
 * each code is averaged from 0.3 us after the rising edge that samples it to 50 ns before the next

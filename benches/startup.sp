@@ -12,7 +12,8 @@ iref vdd iref pwl(0 0 1u 10u)
 riref vdd iref 10meg
 ciref vdd iref 1p
 
-* the sequencer holds the bit 4 search steering during reset, and its outputs follow the supply
+* while RST_N is low the sequencer holds the bit 4 search steering, closes the dump join, enables the
+* comparator and drives the reset switch with CLKD (reset = clkd and not ready); its outputs follow the supply
 brq rqs 0 v={lsb_ua > 1 ? 1 : 0}*v(vdd)
 rrq rqs rq 1k
 bhi hi 0 v=v(vdd)
@@ -20,11 +21,11 @@ vlo lo 0 0
 xbias vdd 0 iref rq vbn vbc vrefd abord_bias
 xlsb vdd 0 vbn vbc iout in lo lo lo lo abord_lsb
 xcore vdd 0 vbn vbc vrefd iout in err hi hi hi lo lo lo lo hi lo lo lo hi
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo abord_core
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo clkd hi abord_core
 xclk clks 0 abord_clock_1mhz
 rclk clks clk 1k
 cclkpad clk 0 50f
-xcomp vdd 0 err in clk lo cmp clkd abord_comp
+xcomp vdd 0 err in clk hi cmp clkd abord_comp
 cclkd clkd 0 20f
 
 vmeas iout_m iout 0

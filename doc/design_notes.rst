@@ -93,37 +93,117 @@ lie closer than minbreak (10 ps).
 Timestep failure at a CLKD edge
 -------------------------------
 With the CLK edges fixed, the tt runs stopped at 10.556 us (2 uA) and 78.559 us (0.5 uA), each at a
-rising edge of CLKD, 56 to 59 ns after CLK. The debug build shows the same chain from a different
-start: the RC node of the CLKD delay ramps with a 61 ns time constant, ngspice's step grows to
+rising edge of CLKD, 56 to 59 ns after CLK. The debug build showed the same chain from a different
+start. The RC node of the CLKD delay ramps with a 61 ns time constant, ngspice's step grows to
 10 ns on it, and the step that carries the Schmitt trigger past its switching point fails. Near
-that point the trigger's positive feedback makes the Jacobian close to singular, Newton's method
-cycles between the two branches for 50 iterations, then jumps 5 kV at CLKD and diverges to NaN,
-and every retry starts from NaN as above. In a deck of the comparator block alone, Newton's method
-failed at CLKD edges at every largest step from 5 ns down to 0.5 ns (53 to 141 failures in
-60 clocks, each recovered by a shorter step), and at none with 0.2 ns. A threshold pair and an
-NAND latch in place of the Schmitt trigger failed the same way, on the slow ramp into the plain
-detectors, and was dropped. The hazard is a property of any high-gain stage switched by a slow
-analog ramp with the kit's models in ngspice, and it stays open (see signoff/pending).
+that point the trigger's positive feedback folds its DC transfer curve, so the solution at the
+end of a long step lies on the other branch. Newton's method cycled between the two branches for
+50 iterations, jumped 5 kV at CLKD and diverged to NaN, and every retry started from NaN as above.
 
-With the PWL clock and the bench's largest step at 50 ns, four of the six calibrate runs finished
-and both tt runs stopped (10.556 us in the 2 uA range, 78.559 us in the 0.5 uA range). With a
-largest step of 5 ns, as trials at review had used, both tt runs and the 2 uA runs at ss_cold and
-ff_hot finished, and the 0.5 uA runs stopped at CLKD edges (ss_cold 12.580 us, ff_hot 91.559 us).
-With 2 ns the tt run in the 0.5 uA range stopped at 59.062 us. Which runs stop changes with the
-step, so the 5 ns step is a stopgap and not a fix; the bench keeps it because it is the setting
-with which both typical runs finish, and the runs that stop are listed in signoff/pending.
+The delay alone reproduces it. A deck of the delay (clock buffer, driver, RC, Schmitt trigger,
+output inverter and 20 fF) clocked by the bench clock for 60 clocks stopped with 'timestep too
+small' at a CLKD edge in 6 of 21 runs: at tt with a largest step of 5 ns (56.06 us), 10 ns
+(22.06 us), 50 ns (31.56 us) and none (60.06 us), and at ss_cold with 5 ns (56.07 us) and 10 ns
+(32.07 us). Runs with 1 and 2 ns finished at every corner. A plain inverter chain on the same RC
+node finished all 12 runs at tt, ss_cold and ff_hot with largest steps of 5 ns, 50 ns and none,
+because its transfer curve is single-valued and each step only moves along it.
+
+Fix: the threshold detector of the CLKD delay is an inverter chain, its first stage long (0.5 um)
+to limit the crowbar current of the slow ramp. The hysteresis that the Schmitt trigger gave
+against supply bounce is now dynamic: a 20 fF MIM capacitor from the second stage, which is in
+phase with the RC node, back onto that node kicks it about 45 mV past the threshold as soon as the
+chain switches (read back at tt, 0.583 V to 0.630 V within 0.7 ns). A capacitor has no DC gain, so
+the curve that Newton's method follows stays single-valued for the long steps on the ramp. In the
+delay deck above, this detector finished all 21 runs (tt, ss_cold and ff_hot, largest steps of 1,
+2, 5, 10, 20 and 50 ns and none), where the Schmitt trigger stopped in 6. The RC resistor grew
+from 265 um to 350 um, so that the delay stays near its former value with the threshold now near
+mid-supply.
+
+The clkd bench runs the whole comparator block for 60 clocks and prints the delay and the time
+points a clock (`signoff sim signoff/abord.toml clkd --corner C --at step_max=S`, schematic). It
+finished at every corner with every largest step of 1, 2, 5, 10, 20 and 50 ns and 1 us. With the
+default step the delay is 59.7 ns rising and 68.1 ns falling at tt, 72.6 and 80.9 ns at ss_cold,
+and 51.6 and 54.2 ns at ff_hot, within the 30 to 150 ns that the sequencer needs.
+
+The calibrate bench has its largest step back at the default (the 50 ns time step), and all six
+runs finished: tt, ss_cold and ff_hot in both ranges (`signoff sim`, schematic), before and after
+the reset switch below was widened.
+
+Reset switch too weak at the cold corner
+----------------------------------------
+At ss_cold the input and error nodes sit at 0.44 to 0.55 V, where at 1.08 V and -40 C both halves
+of a transmission gate are barely on. The reset switch of 0.6 um and 1.2 um had 217 kohm there
+(operating point at 0.55 V, ss_cold), so the error node settled with a time constant of the order
+of the 440 ns for which the reset is closed and each decision carried part of the last clock's
+swing. At reset opening the error node sat 63 to 169 mV from the input node at the last code-0
+clock of each search and -41 to -1 mV at the last code, in the 2 uA range (calibrate run at
+ss_cold read back, schematic). In the 0.5 uA range the search of bit 6 latched code 10 where the
+static balance lay above it, and the 63/64 step came out at -0.186 LSB.
+
+Fix: the switch is 4 um and 8 um (19 kohm at the same point; 0.9 kohm at tt). With it the residue at
+opening is proportional to the error current through the switch and falls by the same amount at
+each code: at ss_cold 7 to 49 mV at the last code-0 clock and -2.8 to -0.2 mV at the last code in
+the 2 uA range, 5.6 to 11.9 mV and -1.3 to -0.3 mV in the 0.5 uA range, 0.3 to 2.9 mV and -0.3 to
+-0.1 mV at tt. In each search the comparator now flips at the first code past the point where the
+residue changes sign, so the search follows the static balance. The 63/64 step at ss_cold in the
+0.5 uA range went to +0.080 LSB. The pmos is twice the nmos, and about 1 fC of net gate
+feedthrough lands on the error node at each opening, 0.005 LSB in the 0.5 uA range.
+
+Start-up in the 0.5 uA range at the cold corner
+-----------------------------------------------
+The start-up bench settled in 10.66 us at ss_cold in the 0.5 uA range. The mirror's input node
+starts near VDD, and while RST_N is low only the 16-LSB input current (8 uA) pulls it down through
+the gate capacitance of both halves, about 150 pF, so it fell at about 0.05 V/us. The error
+node floated meanwhile, swung to 1 V at 10.5 us and kicked VBC out of its 1 % band.
+
+Fix: the sequencer closes the dump join while its reset is held, so the bleed and the bit 4 cell's
+current pull the input node down as well, and the reset switch follows CLKD as in every clock.
+The start-up bench now drives the core as the sequencer does in reset (join closed, comparator
+enabled, reset switch on CLKD): 7.6 us at ss_cold in the 0.5 uA range.
+
+Systematic part of the 127/128 step
+-----------------------------------
+The 127/128 step of the die without mismatch is negative at every corner in both ranges (-0.013 to
+-0.27 LSB in the calibrate runs). Two parts of it are found, and the rest is open.
+
+- With the reset switch fixed, each search latches the first code past the point where the
+  residue at opening changes sign (bit 7 at ss_cold in the 2 uA range: +0.37 mV at code 12,
+  -0.16 mV at code 13, latched 13), so the comparator adds no bias of its own beyond the code grid.
+- Each cell's current rises with its drain voltage between the input node at the 128-LSB
+  comparison (0.44 V at ss_cold) and the load rail at code 127 (0.95 V), where it is calibrated
+  and where it is used. The drain bench (`signoff sim signoff/abord.toml drain`, schematic) gives
+  0.109 % for bit 7 but 0.09 to 0.29 % for the cells below it at ss_cold (0.29 % for bit 3,
+  0.25 % for bit 4), so bit 7 gains 0.06 LSB less on the load rail than the 127 LSB below it.
+  At tt every cell lies within 0.16 to 0.19 % (below 0.01 LSB), at ff_hot within 0.66 to 0.96 %
+  (about 0.02 LSB).
+
+The rest, about 0.2 LSB at ss_cold in the 2 uA range, is not yet accounted for. Centring the step
+is open.
 
 Run time of the whole-DAC bench
 -------------------------------
 With a time step of 1 ns the calibrate run took over 20 minutes for less than a third of its
-time, because ngspice then limits its largest step to 1 ns. With 50 ns, about 500 time points are
-still taken in each clock, mostly at the clock, CLKD and comparator edges, and each costs about
-30 ms in the kit's PSP models. The bench therefore starts presenting codes as soon as READY rises
-and stops two clocks after the last one, rather than waiting for the longest calibration. The
-bench now prints its accepted time points a clock: 623 at tt in the 0.5 uA range and 618 at
-ff_hot in the 2 uA range with the 5 ns largest step, 11 to 12 minutes a run with eight runs in
-parallel on this machine (`signoff sim`, schematic). The target for the whole-DAC run is at most
-300 a clock at the same accuracy; that work is open.
+time, because ngspice then limits its largest step to 1 ns. The bench therefore starts presenting
+codes as soon as READY rises and stops two clocks after the last one, rather than waiting for the
+longest calibration. It prints its accepted time points a clock.
+
+- With the 5 ns largest step that the Schmitt trigger needed: 608 to 637 a clock, 11 to 14 minutes
+  a run with eight runs in parallel.
+- With the step at its default once the CLKD delay was fixed: 521 to 542 a clock, 7.5 to 9.5
+  minutes a run with six in parallel.
+- With the wider reset switch: 541 to 580 a clock.
+
+Where the points fall was read from the raw file of the tt run in the 0.5 uA range over ten
+search clocks: about 130 in the first 5 ns after the rising edge of CLK (the comparator firing and
+its latch), 110 at the rising edge of CLKD (the delay's detector, the sequencer's outputs, the
+trim step and the reset closing), 100 in the first 2 ns after the falling edge of CLK (the
+comparator's reset, in steps of 5 to 20 ps), 100 at the falling edge of CLKD (the reset opening)
+and 80 in the rest of the clock. A deck of the comparator block alone, enabled and clocked the same way (not kept),
+took 285 a clock, and the clkd bench with the comparator idle 211. Clock edges of 1 ns in place
+of 200 ps left that deck at 290, because the points follow
+the fast internal nodes and not the pins. The target of 300 a clock at the same accuracy is not
+reached; it needs fewer analog events a clock, for example the comparator's reset moved onto the
+rising edge of CLKD, which is a change of the comparator's clocking that has not been made.
 
 Mirror gain measured at the wrong drain voltage
 -----------------------------------------------

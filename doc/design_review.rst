@@ -135,3 +135,73 @@ Second review
      - The port table states that READY falls within 4 clocks of a RANGE change and that the
        host waits for the fall and then the rise.
      - the sequencer's d_cosim run (READY fell 3 clocks after the RANGE edge)
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed from its netlists and benches, with the calibrate bench run in both
+ranges at all three corners and its waveforms read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The whole-DAC run stops with 'timestep too small' at CLK and CLKD edges (tt in the 2 uA
+       range at 61.5 us, ss_cold at 41.5 to 43 us), and the stops move with every change.
+     - serious
+     - The benches' clock is a PWL of every edge, because the PULSE source lost its edge
+       breakpoints. The CLKD delay detects its RC ramp with an inverter chain and a capacitive
+       kick in place of a Schmitt trigger, whose folded transfer curve sent Newton's method to
+       NaN. The bench's largest step is back at its default.
+     - all six calibrate runs in CI; the clkd bench at the three corners with largest steps from
+       1 ns to 50 ns (design notes, timestep failure at a CLKD edge)
+   * - 17
+     - A calibrate run takes 533 time points a clock, 435 of them in the 20 ns after the edges of
+       CLK and CLKD, which does not scale to the extracted core and the faults.
+     - moderate
+     - The bench prints its time points a clock; removing the 5 ns step limit brought it from
+       about 620 to 520 to 580. The target of 300 is not reached.
+     - calibrate bench (points_a_clock), design notes, run time of the whole-DAC bench
+   * - 18
+     - Start-up took 10.66 us at ss_cold in the 0.5 uA range, and was not measured at ff_hot.
+     - moderate
+     - The sequencer closes the dump join while its reset is held, so the bleed helps pull the
+       mirror's input node down from the supply.
+     - startup bench, six points in CI
+   * - 19
+     - At ss_cold the reset switch left the error node 60 mV and more from the input node, so
+       each decision carried part of the last clock's state.
+     - serious
+     - The reset switch is 4 um and 8 um (19 kohm at ss_cold in place of 217 kohm).
+     - calibrate runs at ss_cold in both ranges, residue at opening read in the first and last
+       clocks of each search (design notes, reset switch too weak at the cold corner)
+   * - 20
+     - The 127/128 step of the die without mismatch is negative at all six points, which eats the
+       margin that mismatch needs.
+     - moderate
+     - Partly explained: the search follows the static balance once the reset switch ties the
+       nodes, and bit 7's current rises 0.05 % less with drain voltage than the bits below it at
+       ss_cold (0.06 LSB). About 0.2 LSB at ss_cold is not yet explained; no fix yet.
+     - calibrate runs (dnl_127_lsb), drain bench
+   * - 21
+     - The loop bench loads the mirror with stand-in cells whose switches are not the drawn ones.
+     - moderate
+     - The loop bench loads the mirror with the real abord_lsb and abord_msb cells.
+     - loop bench, row loop_stability
+   * - 22
+     - The full-scale step at ss_cold in the 2 uA range settles in 29 ns against 20 ns.
+     - serious
+     - Open after three attempts. In conversion the dump and the load rail sit far apart, so each
+       cell's common node jumps at every code change and kicks VBN and VBC.
+     - step bench, row settle_2u on the pending list
+   * - 23
+     - The review's findings had no table of their own.
+     - minor
+     - This table.
+     - this document

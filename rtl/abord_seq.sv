@@ -96,7 +96,9 @@ module abord_seq (
   assign {trim7, trim6, trim5, trim4} = trim;
 
   assign reset     = clkd & !ready;
-  assign dump_join = ready;
+  // The dump join is also closed while the reset is held, so that the bleed and both halves pull the
+  // mirror's input node down from the supply at start-up (design notes, start-up in the 0.5 uA range).
+  assign dump_join = ready | !rst_sync_n;
   assign comp_en   = !ready;
 
 endmodule

@@ -87,15 +87,18 @@ xcmp_p CMP holdb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 * clkd delay
 xdrv_n drv ckb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, the resistor is a light load
 xdrv_p drv ckb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic
-xres drv rc VSS rppd w=0.5u l=265u ; about 136 kohm, rppd for its small spread over process and temperature
-xcap rc VSS cap_cmim w=17.3u l=17.3u ; 0.45 pF, linear so both edges match, 61 ns time constant at tt
-* schmitt trigger, thresholds near 0.37 and 0.63 of vdd so both edges take about one time constant
-xst_p1 stp rc VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long, limits the crowbar current of the slow input
-xst_p2 st rc stp VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 4 times the nmos centres the hysteresis
-xst_p3 stp st VSS VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u ; weak feedback sets the falling threshold
-xst_n1 stn rc VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, limits the crowbar current
-xst_n2 st rc stn VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, limits the crowbar current
-xst_n3 stn st VDD VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; feedback sets the rising threshold
+xres drv rc VSS rppd w=0.5u l=350u ; about 180 kohm, rppd for its small spread over process and temperature
+xcap rc VSS cap_cmim w=17.3u l=17.3u ; 0.45 pF, linear so both edges match, 80 ns time constant at tt
+* threshold detector: an inverter chain, so the ramp meets no regenerative fold (design notes, "Timestep
+* failure at a CLKD edge"); xkick is the hysteresis: once the chain switches it pushes rc about 45 mV
+* past the threshold, so supply bounce from the switching cannot bring the first stage back
+xdet1_n deta rc VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, limits the crowbar current of the slow input
+xdet1_p deta rc VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 4 times the nmos puts the threshold near vdd/2
+xdet2_n detb deta VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, sharpens the edge
+xdet2_p detb deta VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic
+xkick detb rc cap_cmim w=3.6u l=3.6u ; about 20 fF, 20 fF over 0.47 pF of vdd is the 45 mV kick
+xdet3_n st detb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic
+xdet3_p st detb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic
 xclkd_n CLKD st VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the sequencer clock input and its wire
 xclkd_p CLKD st VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos
 cclkd CLKD VSS 5f ; estimated wire load

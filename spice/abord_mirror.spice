@@ -45,9 +45,11 @@ xbufn1 rb RESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 xbufp2 r rb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbufn2 r rb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* switch, small for charge injection
-xsn ERR r IN VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xsp ERR rb IN VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* switch
+* both nodes sit near 0.45 to 0.6 V, where at 1.08 V and -40 C a 0.6u and 1.2u gate left 200 kohm and the
+* error node kept part of the last clock's swing; this one is 19 kohm there and about 1 fC of net feedthrough
+xsn ERR r IN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsp ERR rb IN VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 .ends
 
 .subckt abord_mirror_join VDD VSS VBN VBC JOIN ERR IN
