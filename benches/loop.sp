@@ -1,6 +1,9 @@
 ABORD summing mirror, regulation loop stability
 .param lsb_ua=2
-.include $ROOT/spice/abord_mirror.spice
+.include $ROOT/spice/abord_lsb.spice
+.include $ROOT/spice/abord_core.spice
+.include $ROOT/spice/abord_bias.spice
+.include $ROOT/spice/abord_comp.spice
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
@@ -10,32 +13,40 @@ vrange ranges 0 {lsb_ua > 1 ? vdd : 0}
 rrange ranges range 1k
 xbias vdd 0 iref range vbn vbc vrefd abord_bias
 
-* cells in units: ref 1, bits 0 to 3 together 15, msb 4 13 with 3 of trim, the other cells 224
-.subckt loop_cell VDD VSS VBN VBC ADD SUB GA GS GL n=1
-xsrc mid VBN VSS VSS sg13_lv_nmos w={n*1.6u} l=7.5u ng={n} as={n*0.6p} ad={n*0.6p} ps={n*4u} pd={n*4u}
-xcas top VBC mid VSS sg13_lv_nmos w={n*1.6u} l=1u ng={n} as={n*0.6p} ad={n*0.6p} ps={n*4u} pd={n*4u}
-xadd ADD GA top VSS sg13_lv_nmos w={n*0.5u} l=0.13u ng={ceil(n/4)} as={n*0.2p} ad={n*0.2p} ps={n*1.5u} pd={n*1.5u}
-xsub SUB GS top VSS sg13_lv_nmos w={n*0.5u} l=0.13u ng={ceil(n/4)} as={n*0.2p} ad={n*0.2p} ps={n*1.5u} pd={n*1.5u}
-xload VDD GL top VSS sg13_lv_nmos w={n*0.5u} l=0.13u ng={ceil(n/4)} as={n*0.2p} ad={n*0.2p} ps={n*1.5u} pd={n*1.5u}
-.ends
+* cell controls
+* the sequencer's outputs, set per point in the control block below
+vlo lo 0 0
+vhi hi 0 {vdd}
+vlsbload lsbload 0 0
+vload4 load4 0 0
+vloadup loadup 0 0
+vsearch4 search4 0 0
+vtrimup trimup 0 0
 
-vrefa refa 0 0
-vrefs refs 0 0
-vrefl refl 0 0
-xref vdd 0 vbn vbc add sub refa refs refl loop_cell n=1
-vlowa lowa 0 0
-vlows lows 0 0
-vlowl lowl 0 0
-xlow vdd 0 vbn vbc add sub lowa lows lowl loop_cell n=15
-vmsba msba 0 0
-vmsbs msbs 0 0
-vmsbl msbl 0 0
-xmsb vdd 0 vbn vbc add sub msba msbs msbl loop_cell n=13
-xtrim vdd 0 vbn vbc add sub msba msbs msbl loop_cell n=3
-vupa upa 0 0
-vups ups 0 0
-vupl upl 0 0
-xup vdd 0 vbn vbc add sub upa ups upl loop_cell n=224
+* cells on the real rails, as abord and abord_core connect them
+xlsb vdd 0 vbn vbc load add lsbload lsbload lsbload lsbload abord_lsb
+x4 vdd 0 vbn vbc load add sub load4 search4 search4 lo hi hi hi hi abord_msb units=13 wsw=1u
+x5 vdd 0 vbn vbc load add sub loadup lo lo lo trimup trimup trimup trimup abord_msb units=29 wsw=2u
+x6 vdd 0 vbn vbc load add sub loadup lo lo lo trimup trimup trimup trimup abord_msb units=61 wsw=4u
+x7 vdd 0 vbn vbc load add sub loadup lo lo lo trimup trimup trimup trimup abord_msb units=125 wsw=8u
+
+* output load
+rload vdd load 500
+cload vdd load 2p
+cwo load 0 200f
+
+* core wire loads
+cwl load 0 150f
+cwi in 0 150f
+cwe err 0 40f
+cwv vbn 0 300f
+cwc vbc 0 300f
+
+* comparator on the error and input nodes, clock low as while the error integrates
+* it stays enabled at every point, because disabled and unclocked its tail node floats, and at
+* ss_cold in the 0.5 uA range the full dump's operating point then went to NaN
+vclk clk 0 0
+xcomp vdd 0 err in clk hi cmp clkd abord_comp
 
 * mirror from its parts, with ammeters at the cascode drains
 vadd add in 0
@@ -52,14 +63,13 @@ vjoins joins 0 0
 rjoin joins join 1k
 xreset vdd 0 reset err in abord_mirror_reset
 xjoin vdd 0 vbn vbc join err in abord_mirror_join
+
+* mirror wire loads
 cwin in 0 200f
 cwgate in 0 300f
 cwerr err 0 150f
 cwdin din 0 500f
 cwdout dout 0 500f
-
-* comparator input and sub rail switches, estimated
-cerr err 0 200f
 
 * probes between each amplifier and its cascode gate (Tian)
 vprobein cin ain dc 0 ac 0
@@ -85,10 +95,9 @@ let crossings = vector(6)
 * points: 16 LSB with the reset open, the full dump, code 255
 foreach point 1 2 3
   if $point = 1
-    alter vrefa dc=$high
-    alter vlowa dc=$high
-    alter vmsbs dc=$high
-    alter vupl dc=$high
+    * bit 4 searching at trim 15 with its half-step on, while the other trims are still cleared
+    alter vsearch4 dc=$high
+    alter vloadup dc=$high
     alter rhold 1
     op
     let in_node_v = v(in)
@@ -96,20 +105,16 @@ foreach point 1 2 3
     print in_node_v half_mismatch_pct
   end
   if $point = 2
-    alter vmsbs dc=0
-    alter vmsba dc=$high
-    alter vupl dc=0
-    alter vupa dc=$high
+    alter vsearch4 dc=0
+    alter vloadup dc=0
+    alter vtrimup dc=$high
     alter vjoins dc=$high
     alter rhold 1e12
   end
   if $point = 3
-    alter vlowa dc=0
-    alter vlowl dc=$high
-    alter vmsba dc=0
-    alter vmsbl dc=$high
-    alter vupa dc=0
-    alter vupl dc=$high
+    alter vlsbload dc=$high
+    alter vload4 dc=$high
+    alter vloadup dc=$high
   end
 
   foreach loop 1 2
