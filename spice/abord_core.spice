@@ -14,13 +14,6 @@ x7 VDD VSS VBN VBC LOAD IN ERR MSB_LOAD3 MSB_SUB3 HALF3 TRIM7_4 TRIM7_3 TRIM7_2 
 
 * summing mirror
 xm VDD VSS VBN VBC VREFD IN ERR RESET JOIN abord_mirror
-
-* estimated wire loads
-cwl LOAD VSS 150f
-cwi IN VSS 150f
-cwe ERR VSS 40f
-cwv VBN VSS 300f
-cwc VBC VSS 300f
 .ends
 
 .subckt abord_msb VDD VSS VBN VBC LOAD ADD SUB ML MS HF T4 T3 T2 T1 T0 units=13 wsw=1u
@@ -71,9 +64,6 @@ xh1p hof HF VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.22p ad=0.22p ps=1.9u p
 xh1n hof HF VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.11p ad=0.11p ps=1.3u pd=1.3u
 xh2p hon hof VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.22p ad=0.22p ps=1.9u pd=1.9u
 xh2n hon hof VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.11p ad=0.11p ps=1.3u pd=1.3u
-
-* estimated wire load on the cell's common node
-cwn c VSS 20f
 .ends
 
 * an element that is off goes to the dump at VDD, so it has settled when it is switched in

@@ -88,12 +88,4 @@ xaout VDD VSS VBN din dout cout abord_mirror_amp
 * switches
 xreset VDD VSS RESET ERR IN abord_mirror_reset
 xjoin VDD VSS VBN VBC JOIN ERR IN abord_mirror_join
-
-* estimated wire loads
-cwin IN VSS 200f
-cwgate IN VSS 300f
-cwerr ERR VSS 150f
-* estimated wire loads, with the cascode wells
-cwdin din VSS 500f
-cwdout dout VSS 500f
 .ends
