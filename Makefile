@@ -1,6 +1,7 @@
-.PHONY: rtl test calibrate clean
+.PHONY: rtl test calibrate layout clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON_EXE ?= python3
 
 rtl: build/abord_seq.vvp
 
@@ -14,6 +15,9 @@ test: rtl
 
 calibrate: rtl
 	signoff sim signoff/abord.toml calibrate --corner tt
+
+layout:
+	$(PYTHON_EXE) layout/abord_core.py
 
 clean:
 	rm -rf build
