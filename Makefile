@@ -9,7 +9,7 @@ build/abord_seq.vvp: rtl/abord_seq.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-test: rtl
+test: rtl layout
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
