@@ -78,8 +78,6 @@ def um(value):
 # devices
 
 class Mos:
-    """A transistor whose terminals leave on its channel side, each as a stub at the returned x."""
-
     def __init__(self, kind, size, s, g, d, ng=1, well='VDD'):
         self.kind, self.ng, self.nets, self.well = kind, ng, (s, g, d), well
         self.w, self.l = size
@@ -119,8 +117,7 @@ class Tap:
 
 
 class Tile:
-    """A source and its cascode on one strip of diffusion. s is None where the tile is its own trim element."""
-
+    # s is None for a trim element or half-step that shares its source node with no other tile
     def __init__(self, kind, vbn, s, vbc, c):
         self.source, self.cascode = SIZES[f'{kind}_source'], SIZES[f'{kind}_cascode']
         self.kind, self.finger, self.s = 'tile', self.source[0], s
@@ -159,9 +156,8 @@ SUPPLIES = ['VSS', 'VDD', 'VBN', 'VBC']
 
 
 def band(cell, y, bottom, top, reach=None):
-    """Two rows of devices facing one channel with a metal2 track for each net, from y up. The bottom row's stubs
-    are metal1 and the top row's metal3, so that the rows need not keep out of each other's way. reach extends
-    tracks to further x. Returns the tracks' y and the band's top."""
+    """Two rows of devices facing a channel that holds a metal2 track for each net. The bottom row reaches its
+    tracks on metal1 and the top row on metal3, so the two rows can put stubs at the same x."""
     reach = reach or {}
     nets = {net for row in (bottom, top) for _, device in row for net in device.nets}
     tracks = [net for net in SUPPLIES if net in nets] + sorted(nets - set(SUPPLIES))
@@ -203,8 +199,6 @@ def band(cell, y, bottom, top, reach=None):
 
 
 def strip(cell, kind, x1, x2, y, reach=()):
-    """A tap along the back of a row, under a metal2 rail that reaches on to the x in reach.
-    Returns the rail's y and the strip's top."""
     # an ntap1 draws nBuLay, which must stay inside the nBuLay that the DRC deck derives from a large well (NBL.b)
     height, inset = (0.78, 0.0) if kind == 'ptap1' else (1.0, 1.2)
     pcell(cell, kind, x1 + inset, y + 0.45, w=um(x2 - x1 - 2 * inset), l=um(height))
@@ -218,7 +212,6 @@ def strip(cell, kind, x1, x2, y, reach=()):
 
 
 def spine(cell, x, points, links=(), width=0.3):
-    """A metal3 line with vias onto the metal2 tracks at points and the metal4 links at links."""
     for y in points:
         via(cell, x, y, 2, 3)
     for y in links:
@@ -233,7 +226,7 @@ def channel_edges(level):
 
 # unit array
 
-# msb units, top row first; the digit is the cell and a dot a dummy
+# msb units by cell, top row first, with dots for dummies
 UNITS = [
     '..67756577777..',
     '.6776767767677.',
@@ -254,7 +247,7 @@ UNITS = [
 ]
 
 # trim elements (t, cell, bit), half-steps (h, cell) and dummies (d) between the two halves of the units,
-# top row first; the rows under the centre four repeat these turned about the centre
+# top row first. The rows under the centre four repeat these turned about the array's centre.
 TRIMS = [
     't72 t62 t62 t72', 't74 t64 t64 t74', 't74 t64 t64 t74', 't54 t44 t44 t54', 't54 t44 t44 t54',
     't73 t63 t63 t73', 't73 t63 t63 t73', 't74 t64 t64 t74', 't74 t64 t64 t74', 't54 t44 t44 t54',
@@ -291,8 +284,6 @@ def array_rows():
 
 
 def array_block(bus):
-    """Source nodes on spines at the left, cell nodes and trim drains on spines at the right, and VSS, VBN and VBC
-    on to the bus."""
     cell = layout.create_cell('unit_array')
     rows = array_rows()
     length = UNIT_PITCH * 16 + 9.56
@@ -321,8 +312,7 @@ def array_block(bus):
 # summing mirror
 
 def mirror_block(bus):
-    """Ten rows of main devices between two rows of cascode halves. The rows alternate the input and output
-    halves, and the cascode halves sit at opposite corners, so that each half has the centroid of the block."""
+    # rows alternate the two halves, and each cascode is split between opposite corners
     cell = layout.create_cell('mirror')
 
     # fingers of 15.6 um, so that every point lies within 20 um of the tie at the back of its row (LU.a)
@@ -391,7 +381,6 @@ class Block:
 
 
 def logic_block(name, bottom, top, ports):
-    """Small devices with a tap at each end of each row. Port tracks run the whole width."""
     cell = layout.create_cell(name)
     bottom = packed([Tap('ptap1', 'VSS')] + bottom + [Tap('ptap1', 'VSS')], 0.5)
     top = packed([Tap('ntap1', 'VDD')] + top + [Tap('ntap1', 'VDD')], 0.5)
@@ -401,7 +390,6 @@ def logic_block(name, bottom, top, ports):
 
 
 def strapped_block(name, bottom, top, ports, right=0.0):
-    """Larger devices, with a tap strip along the back of each row."""
     cell = layout.create_cell(name)
     bottom, top = packed(bottom, 0.5), packed(top, 0.5)
     width = max(x + device.width for x, device in bottom + top) + 0.5
@@ -419,39 +407,39 @@ def strapped_block(name, bottom, top, ports, right=0.0):
 
 
 def steer_block():
-    s = SIZES
-    bottom = [Mos('nmos', s['steer_switch'], 'drain', 'on', 'CELL'), Mos('nmos', s['steer_switch'], 'drain', 'off', 'VDD'),
-              Mos('nmos', s['steer_n'], 'VSS', 'T', 'off'), Mos('nmos', s['steer_n'], 'VSS', 'off', 'on')]
-    top = [Mos('pmos', s['steer_p'], 'VDD', 'T', 'off'), Mos('pmos', s['steer_p'], 'VDD', 'off', 'on')]
+    size = SIZES
+    bottom = [Mos('nmos', size['steer_switch'], 'drain', 'on', 'CELL'), Mos('nmos', size['steer_switch'], 'drain', 'off', 'VDD'),
+              Mos('nmos', size['steer_n'], 'VSS', 'T', 'off'), Mos('nmos', size['steer_n'], 'VSS', 'off', 'on')]
+    top = [Mos('pmos', size['steer_p'], 'VDD', 'T', 'off'), Mos('pmos', size['steer_p'], 'VDD', 'off', 'on')]
     return logic_block('steer', bottom, top, ['T', 'CELL', 'drain', 'VDD', 'VSS'])
 
 
 def driver_block(k):
-    s = SIZES
-    bottom = [Mos('nmos', s[f'switch{k}'], 'c', 'gl', 'LOAD'), Mos('nmos', s[f'switch{k}'], 'c', 'ga', 'IN'),
-              Mos('nmos', s[f'switch{k}'], 'c', 'gs', 'ERR'),
-              Mos('nmos', s['buffer_n'], 'VSS', 'ML', 'mlb'), Mos('nmos', s['driver_n'], 'VSS', 'mlb', 'gl'),
-              Mos('nmos', s['buffer_n'], 'VSS', 'MS', 'msb'), Mos('nmos', s['driver_n'], 'VSS', 'msb', 'gs'),
-              Mos('nmos', s['nor_n'], 'VSS', 'ML', 'nadd'), Mos('nmos', s['nor_n'], 'VSS', 'MS', 'nadd'),
-              Mos('nmos', s['buffer_n'], 'VSS', 'nadd', 'naddb'), Mos('nmos', s['driver_n'], 'VSS', 'naddb', 'ga')]
-    top = [Mos('pmos', s['buffer_p'], 'VDD', 'ML', 'mlb'), Mos('pmos', s['driver_p'], 'VDD', 'mlb', 'gl'),
-           Mos('pmos', s['buffer_p'], 'VDD', 'MS', 'msb'), Mos('pmos', s['driver_p'], 'VDD', 'msb', 'gs'),
-           Mos('pmos', s['nor_p'], 'VDD', 'ML', 'no1'), Mos('pmos', s['nor_p'], 'no1', 'MS', 'nadd'),
-           Mos('pmos', s['buffer_p'], 'VDD', 'nadd', 'naddb'), Mos('pmos', s['driver_p'], 'VDD', 'naddb', 'ga')]
+    size = SIZES
+    bottom = [Mos('nmos', size[f'switch{k}'], 'c', 'gl', 'LOAD'), Mos('nmos', size[f'switch{k}'], 'c', 'ga', 'IN'),
+              Mos('nmos', size[f'switch{k}'], 'c', 'gs', 'ERR'),
+              Mos('nmos', size['buffer_n'], 'VSS', 'ML', 'mlb'), Mos('nmos', size['driver_n'], 'VSS', 'mlb', 'gl'),
+              Mos('nmos', size['buffer_n'], 'VSS', 'MS', 'msb'), Mos('nmos', size['driver_n'], 'VSS', 'msb', 'gs'),
+              Mos('nmos', size['nor_n'], 'VSS', 'ML', 'nadd'), Mos('nmos', size['nor_n'], 'VSS', 'MS', 'nadd'),
+              Mos('nmos', size['buffer_n'], 'VSS', 'nadd', 'naddb'), Mos('nmos', size['driver_n'], 'VSS', 'naddb', 'ga')]
+    top = [Mos('pmos', size['buffer_p'], 'VDD', 'ML', 'mlb'), Mos('pmos', size['driver_p'], 'VDD', 'mlb', 'gl'),
+           Mos('pmos', size['buffer_p'], 'VDD', 'MS', 'msb'), Mos('pmos', size['driver_p'], 'VDD', 'msb', 'gs'),
+           Mos('pmos', size['nor_p'], 'VDD', 'ML', 'no1'), Mos('pmos', size['nor_p'], 'no1', 'MS', 'nadd'),
+           Mos('pmos', size['buffer_p'], 'VDD', 'nadd', 'naddb'), Mos('pmos', size['driver_p'], 'VDD', 'naddb', 'ga')]
     return logic_block(f'driver{k}', bottom, top, ['ML', 'MS', 'c', 'LOAD', 'IN', 'ERR', 'VDD', 'VSS'])
 
 
 def amp_block(name, inn):
-    s = SIZES
-    bottom = [Mos('nmos', s['amp_tail'], 'VSS', 'VBN', 'src'), Mos('nmos', s[inn], 'src', 'INN', 'fb'),
-              Mos('nmos', s['amp_inp'], 'src', 'INP', 'first'), Mos('nmos', s['amp_sink'], 'VSS', 'VBN', 'OUT', ng=4)]
-    top = [Mos('pmos', s['amp_load'], 'VDD', 'fb', 'fb'), Mos('pmos', s['amp_load'], 'VDD', 'fb', 'first'),
-           Mos('pmos', s['amp_drive'], 'VDD', 'first', 'OUT', ng=8)]
+    size = SIZES
+    bottom = [Mos('nmos', size['amp_tail'], 'VSS', 'VBN', 'src'), Mos('nmos', size[inn], 'src', 'INN', 'fb'),
+              Mos('nmos', size['amp_inp'], 'src', 'INP', 'first'), Mos('nmos', size['amp_sink'], 'VSS', 'VBN', 'OUT', ng=4)]
+    top = [Mos('pmos', size['amp_load'], 'VDD', 'fb', 'fb'), Mos('pmos', size['amp_load'], 'VDD', 'fb', 'first'),
+           Mos('pmos', size['amp_drive'], 'VDD', 'first', 'OUT', ng=8)]
     block = strapped_block(name, bottom, top, ['INP', 'INN', 'OUT', 'VBN', 'VDD', 'VSS', 'first'], right=4.0)
     cell, level, width = block.cell, block.level, block.width
 
     # compensation capacitor above, OUT on its metal5 bottom plate and first on its topmetal1 top plate
-    side, _ = s['amp_comp']
+    side, _ = size['amp_comp']
     bottom_plate, top_plate = width + 1.0, width + 3.5
     x, y = bottom_plate - side / 2, block.height + 1.5
     pcell(cell, 'cmim', x, y, w=um(side), l=um(side))
@@ -466,17 +454,17 @@ def amp_block(name, inn):
 
 
 def switch_block():
-    s = SIZES
-    bottom = [Mos('nmos', s['reset_buffer_n'], 'VSS', 'RESET', 'rb'), Mos('nmos', s['reset_buffer_n'], 'VSS', 'rb', 'r'),
-              Mos('nmos', s['reset_n'], 'ERR', 'r', 'IN'),
-              Mos('nmos', s['join_buffer_n'], 'VSS', 'JOIN', 'jb'), Mos('nmos', s['join_driver_n'], 'VSS', 'jb', 'j'),
-              Mos('nmos', s['join_n'], 'ERR', 'j', 'IN', ng=16),
-              Mos('nmos', s['bleed_on_n'], 'IN', 'j', 'btop'), Mos('nmos', s['bleed_off'], 'VDD', 'jb', 'btop'),
-              Mos('nmos', s['bleed_cascode'], 'btop', 'VBC', 'bmid', ng=4), Mos('nmos', s['bleed'], 'VSS', 'VBN', 'bmid', ng=4)]
-    top = [Mos('pmos', s['reset_buffer_p'], 'VDD', 'RESET', 'rb'), Mos('pmos', s['reset_buffer_p'], 'VDD', 'rb', 'r'),
-           Mos('pmos', s['reset_p'], 'ERR', 'rb', 'IN'),
-           Mos('pmos', s['join_buffer_p'], 'VDD', 'JOIN', 'jb'), Mos('pmos', s['join_driver_p'], 'VDD', 'jb', 'j', ng=2),
-           Mos('pmos', s['join_p'], 'ERR', 'jb', 'IN', ng=4), Mos('pmos', s['bleed_on_p'], 'IN', 'jb', 'btop')]
+    size = SIZES
+    bottom = [Mos('nmos', size['reset_buffer_n'], 'VSS', 'RESET', 'rb'), Mos('nmos', size['reset_buffer_n'], 'VSS', 'rb', 'r'),
+              Mos('nmos', size['reset_n'], 'ERR', 'r', 'IN'),
+              Mos('nmos', size['join_buffer_n'], 'VSS', 'JOIN', 'jb'), Mos('nmos', size['join_driver_n'], 'VSS', 'jb', 'j'),
+              Mos('nmos', size['join_n'], 'ERR', 'j', 'IN', ng=16),
+              Mos('nmos', size['bleed_on_n'], 'IN', 'j', 'btop'), Mos('nmos', size['bleed_off'], 'VDD', 'jb', 'btop'),
+              Mos('nmos', size['bleed_cascode'], 'btop', 'VBC', 'bmid', ng=4), Mos('nmos', size['bleed'], 'VSS', 'VBN', 'bmid', ng=4)]
+    top = [Mos('pmos', size['reset_buffer_p'], 'VDD', 'RESET', 'rb'), Mos('pmos', size['reset_buffer_p'], 'VDD', 'rb', 'r'),
+           Mos('pmos', size['reset_p'], 'ERR', 'rb', 'IN'),
+           Mos('pmos', size['join_buffer_p'], 'VDD', 'JOIN', 'jb'), Mos('pmos', size['join_driver_p'], 'VDD', 'jb', 'j', ng=2),
+           Mos('pmos', size['join_p'], 'ERR', 'jb', 'IN', ng=4), Mos('pmos', size['bleed_on_p'], 'IN', 'jb', 'btop')]
     return strapped_block('switches', bottom, top, ['RESET', 'JOIN', 'ERR', 'IN', 'VBN', 'VBC', 'VDD', 'VSS'])
 
 
