@@ -1,4 +1,4 @@
-.PHONY: rtl test calibrate layout clean
+.PHONY: rtl test calibrate layout extracted clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= python3
@@ -9,15 +9,19 @@ build/abord_seq.vvp: rtl/abord_seq.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-test: rtl layout
+test: rtl extracted
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-calibrate: rtl
+calibrate: rtl extracted
 	signoff sim signoff/abord.toml calibrate --corner tt
 
 layout:
 	$(PYTHON_EXE) layout/abord_core.py
+
+extracted: layout
+	signoff extract signoff/abord_core.toml abord_core
+	python3 layout/merge_fingers.py build/extracted/abord_core.spice > build/abord_core_merged.spice
 
 clean:
 	rm -rf build

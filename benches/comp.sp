@@ -1,4 +1,8 @@
 abord_comp block testbench
+* the two common modes, the ends of the range that the comparator must cover; set per corner from
+* the input node that the mirror bench prints (--at cm_low=... --at cm_high=...)
+.param cm_low=0.40
+.param cm_high=1.26
 .include $ROOT/benches/clock_1mhz.inc
 
 vdd vdd 0 {vdd}
@@ -32,12 +36,12 @@ vstep step 0 pwl(0 0
 vod od 0 pwl(0 0 12.85u 0 12.851u -1m 13.85u -1m 13.851u 1m 14.85u 1m 14.851u -1m 15.85u -1m 15.851u 1m)
 
 * low common mode
-vcm_low cm_low 0 0.40
+vcm_low cm_low 0 {cm_low}
 sreset_low cm_low inp_low reset 0 swreset
 rdc_low cm_low inp_low 1g
 cerr_low inp_low 0 0.5p
 vkick_low inp_low inpin_low 0
-binn_low innsrc_low 0 v = 0.40 - v(od) + v(acc_low)
+binn_low innsrc_low 0 v = {cm_low} - v(od) + v(acc_low)
 rinn_low innsrc_low inn_low 1k
 cinn_low inn_low 0 100p
 bsearch_low 0 acc_low i = 10u * v(step) * (v(cmp_low) > {vdd/2} ? 1 : -1)
@@ -47,12 +51,12 @@ xlow vdd 0 inpin_low inn_low clk en cmp_low clkd_low abord_comp
 cclkd_low clkd_low 0 20f
 
 * high common mode, above vdd at tt and ss_cold but kept as the specified range
-vcm_high cm_high 0 1.26
+vcm_high cm_high 0 {cm_high}
 sreset_high cm_high inp_high reset 0 swreset
 rdc_high cm_high inp_high 1g
 cerr_high inp_high 0 0.5p
 vkick_high inp_high inpin_high 0
-binn_high innsrc_high 0 v = 1.26 - v(od) + v(acc_high)
+binn_high innsrc_high 0 v = {cm_high} - v(od) + v(acc_high)
 rinn_high innsrc_high inn_high 1k
 cinn_high inn_high 0 100p
 bsearch_high 0 acc_high i = 10u * v(step) * (v(cmp_high) > {vdd/2} ? 1 : -1)
@@ -68,12 +72,12 @@ renn vdd enn 1k
 * the clock gate's latch has no defined state at a dc point with clk high, so it is held here
 venl_low xnlow.enl 0 {vdd}
 venl_high xnhigh.enl 0 {vdd}
-vnlow inpn_low 0 0.40 ac 1
-vnlowref innn_low 0 0.40
+vnlow inpn_low 0 {cm_low} ac 1
+vnlowref innn_low 0 {cm_low}
 xnlow vdd 0 inpn_low innn_low clkn enn cmpn_low clkdn_low abord_comp
 cclkdn_low clkdn_low 0 20f
-vnhigh inpn_high 0 1.26 ac 1
-vnhighref innn_high 0 1.26
+vnhigh inpn_high 0 {cm_high} ac 1
+vnhighref innn_high 0 {cm_high}
 xnhigh vdd 0 inpn_high innn_high clkn enn cmpn_high clkdn_high abord_comp
 cclkdn_high clkdn_high 0 20f
 

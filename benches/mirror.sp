@@ -23,15 +23,14 @@ vaddl in addl 0
 * 3: bits 4 to 6 on the load rail, bit 7 on the addition rail
 * 4: search of bit 4, error node held at the input node
 * 5: bit 4 on the load rail, bits 5 to 7 on the held error node
-vsel sel 0 pwl(0 1 5u 1 5.001u 2 10u 2 10.001u 3 15u 3 15.001u 4 20u 4 20.001u 5)
-bml0 ml0 0 v={vdd}*((abs(v(sel)-3) < 0.5) + (abs(v(sel)-5) < 0.5))
-bml1 ml1 0 v={vdd}*((abs(v(sel)-3) < 0.5) + (abs(v(sel)-4) < 0.5))
-bml2 ml2 0 v={vdd}*((abs(v(sel)-3) < 0.5) + (abs(v(sel)-4) < 0.5))
-bml3 ml3 0 v={vdd}*((abs(v(sel)-2) < 0.5) + (abs(v(sel)-4) < 0.5))
-bms0 ms0 0 v={vdd}*(abs(v(sel)-4) < 0.5)
-bms1 ms1 0 v={vdd}*(abs(v(sel)-5) < 0.5)
-bms2 ms2 0 v={vdd}*(abs(v(sel)-5) < 0.5)
-bms3 ms3 0 v={vdd}*(abs(v(sel)-1) < 0.5)
+vml0 ml0 0 pwl(0 0 10u 0 10.001u {vdd} 15u {vdd} 15.001u 0 20u 0 20.001u {vdd})
+vml1 ml1 0 pwl(0 0 10u 0 10.001u {vdd} 20u {vdd} 20.001u 0)
+vml2 ml2 0 pwl(0 0 10u 0 10.001u {vdd} 20u {vdd} 20.001u 0)
+vml3 ml3 0 pwl(0 0 5u 0 5.001u {vdd} 10u {vdd} 10.001u 0 15u 0 15.001u {vdd} 20u {vdd} 20.001u 0)
+vms0 ms0 0 pwl(0 0 15u 0 15.001u {vdd} 20u {vdd} 20.001u 0)
+vms1 ms1 0 pwl(0 0 20u 0 20.001u {vdd})
+vms2 ms2 0 pwl(0 0 20u 0 20.001u {vdd})
+vms3 ms3 0 pwl(0 {vdd} 5u {vdd} 5.001u 0)
 vlo lo 0 0
 vhi hi 0 {vdd}
 

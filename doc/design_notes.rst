@@ -180,6 +180,76 @@ The 127/128 step of the die without mismatch is negative at every corner in both
 The rest, about 0.2 LSB at ss_cold in the 2 uA range, is not yet accounted for. Centring the step
 is open.
 
+Finger width of the mirror devices
+----------------------------------
+The first layout drew the mirror's main devices as fingers of 15.6 um, so that every point of the
+wide devices lies within 20 um of a well tie, where the schematic had fingers of 50 um. LVS compares
+only total width and length, so it matched, but the extracted mirror put the input node 97 mV
+higher at ss_cold in the 2 uA range (0.647 V against 0.550 V, mirror bench on the extracted core and
+on the schematic). The kit's PSP gives a 2500 um by 7.5 um PMOS at 25.6 uA and -40 C 104 mV less
+Vsg with 15.6 um fingers than with 50 um fingers (operating point of the two, ss_cold). The
+schematic now has the drawn fingering for every device whose fingers the layout changed: the main
+devices (16 fingers), the cascodes (128), the amplifiers' drive (8) and the bleed (4). The input
+node then agrees between schematic and extraction (0.6466 V both), and the mirror's gain error at
+ss_cold moved from -0.0003 to -0.0024 LSB. The lower Vsg leaves the addition rail about 0.1 V more
+headroom at ss_cold.
+
+Layout of the core
+------------------
+layout/abord_core.py places the kit's PCells one at a time and draws the wires of abord_core: the
+228 MSB units, 124 trim elements and 4 half-steps in one common-centroid array with dummies on
+every edge, the two mirror halves interleaved row by row with each cascode split between opposite
+corners, and the amplifiers, switches and drivers beside them. The block is 392.7 um by 525.5 um
+(206,380 um2). The kit's KLayout deck finds no DRC error, Magic and netgen match it to the
+schematic, and the capacitance-only extraction gives 18.4 pF of wiring in all (`signoff run
+signoff/abord_core.toml`). The centroids of the MSB cells lie within 7.5 um of the array's centre
+(bit 4 is off by 0.84 um and -7.44 um, because one unit of each odd count cannot be paired); the
+single T0 trim elements lie about 61 um off in x.
+
+Magic counts the gate area as wiring capacitance as well: in a small test it added about 0.10 fF
+per um2 of gate to the gate net, on top of the model's own gate charge. The extracted input node
+therefore carries 4.2 pF to VDD, mostly the mirror's 37,500 um2 of gate, which makes every run on
+the extracted core pessimistic on the mirror's speed.
+
+The mirror bench first stopped with 'timestep too small' on the extracted core, at a step of its
+MSB controls: they came from behavioural sources whose output jumps as a PWL selector crosses a
+threshold, and extraction puts a few fF between those pins. The controls are now PWL sources with
+1 ns edges.
+
+Comparator over the input node's range at the corners
+-----------------------------------------------------
+The comparator bench was run at the lowest and highest input-node voltages that the mirror bench
+prints at ss_cold and ff_hot (extracted core, both ranges, no mismatch): 0.544 V to 0.689 V at
+ss_cold and 0.949 V to 1.161 V at ff_hot (`signoff sim signoff/abord.toml comp --corner C --at
+cm_low=... --at cm_high=...`, schematic of the comparator). No decision was wrong in either run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold, 0.544 V
+     - ss_cold, 0.689 V
+     - ff_hot, 0.949 V
+     - ff_hot, 1.161 V
+   * - decision time at 1 mV
+     - 5.5 ns
+     - 4.8 ns
+     - 1.75 ns
+     - 1.78 ns
+   * - offset
+     - 0.38 mV
+     - 0.28 mV
+     - 0.67 mV
+     - 0.41 mV
+   * - kickback charge
+     - 0.23 fC
+     - 0.24 fC
+     - 0.14 fC
+     - 0.05 fC
+
+The CLKD delay in the same runs was 72.9 ns rising and 81.0 ns falling at ss_cold, and 51.7 ns
+and 54.3 ns at ff_hot.
+
 Run time of the whole-DAC bench
 -------------------------------
 With a time step of 1 ns the calibrate run took over 20 minutes for less than a third of its

@@ -20,7 +20,7 @@ SIZES = {
     'mirror_main': (250.0, 7.5), 'mirror_cascode': (2000.0, 1.0),
     'amp_tail': (1.6, 7.5), 'amp_inn_wide': (8.0, 16.0), 'amp_inn': (4.0, 16.0), 'amp_inp': (4.0, 16.0),
     'amp_load': (8.0, 2.0), 'amp_drive': (64.0, 2.0), 'amp_sink': (6.4, 7.5), 'amp_comp': (36.0, 36.0),
-    'reset_buffer_p': (1.0, 0.13), 'reset_buffer_n': (0.5, 0.13), 'reset_p': (1.2, 0.13), 'reset_n': (0.6, 0.13),
+    'reset_buffer_p': (1.0, 0.13), 'reset_buffer_n': (0.5, 0.13), 'reset_p': (8.0, 0.13), 'reset_n': (4.0, 0.13),
     'join_buffer_p': (2.0, 0.13), 'join_buffer_n': (1.0, 0.13), 'join_driver_p': (8.0, 0.13), 'join_driver_n': (4.0, 0.13),
     'join_p': (40.0, 0.13), 'join_n': (160.0, 0.13),
     'bleed': (25.6, 7.5), 'bleed_cascode': (25.6, 1.0), 'bleed_on_p': (8.0, 0.5), 'bleed_on_n': (4.0, 0.5),

@@ -2,19 +2,20 @@
 * main devices
 * 18,750 um2 of gate, because the kit gives a gm/I near 27 /V at 64 uA and -40 C, where 12,500 um2 left a gain sigma of 0.08 %
 * ten devices rather than one, so that the kit draws ten length errors as an array would
-xm1 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=5 as=55p ad=55p ps=302.2u pd=302.2u
-xm2 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=5 as=55p ad=55p ps=302.2u pd=302.2u
-xm3 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=5 as=55p ad=55p ps=302.2u pd=302.2u
-xm4 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=5 as=55p ad=55p ps=302.2u pd=302.2u
-xm5 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=5 as=55p ad=55p ps=302.2u pd=302.2u
-xm6 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=5 as=55p ad=55p ps=302.2u pd=302.2u
-xm7 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=5 as=55p ad=55p ps=302.2u pd=302.2u
-xm8 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=5 as=55p ad=55p ps=302.2u pd=302.2u
-xm9 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=5 as=55p ad=55p ps=302.2u pd=302.2u
-xm10 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=5 as=55p ad=55p ps=302.2u pd=302.2u
+* fingers of 15.6 um as drawn: the kit's PSP gives 100 mV less Vsg at 256 uA and -40 C than with 50 um fingers
+xm1 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=16 as=47.5p ad=47.5p ps=256u pd=256u
+xm2 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=16 as=47.5p ad=47.5p ps=256u pd=256u
+xm3 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=16 as=47.5p ad=47.5p ps=256u pd=256u
+xm4 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=16 as=47.5p ad=47.5p ps=256u pd=256u
+xm5 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=16 as=47.5p ad=47.5p ps=256u pd=256u
+xm6 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=16 as=47.5p ad=47.5p ps=256u pd=256u
+xm7 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=16 as=47.5p ad=47.5p ps=256u pd=256u
+xm8 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=16 as=47.5p ad=47.5p ps=256u pd=256u
+xm9 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=16 as=47.5p ad=47.5p ps=256u pd=256u
+xm10 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=16 as=47.5p ad=47.5p ps=256u pd=256u
 
 * cascode, in its own well tied to its source, so that it passes 256 uA at ss_cold with its gate near 0.12 V
-xcasc OUT CASC DRAIN DRAIN sg13_lv_pmos w=2000u l=1u ng=40 as=395p ad=380p ps=2116u pd=2015u
+xcasc OUT CASC DRAIN DRAIN sg13_lv_pmos w=2000u l=1u ng=128 as=380p ad=380p ps=2049u pd=2049u
 .ends
 
 .subckt abord_mirror_amp VDD VSS VBN INP INN OUT width=4u
@@ -31,7 +32,7 @@ xloadp first fb VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u 
 
 * second stage
 * the drive runs at the loads' current density, and the sink has no cascode because the output must reach 0.12 V
-xdrive OUT first VDD VDD sg13_lv_pmos w=64u l=2u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
+xdrive OUT first VDD VDD sg13_lv_pmos w=64u l=2u ng=8 as=12.16p ad=12.16p ps=67.04u pd=67.04u
 xsink OUT VBN VSS VSS sg13_lv_nmos w=6.4u l=7.5u ng=4 as=1.696p ad=1.216p ps=11.72u pd=7.92u
 
 * compensation, about 1.9 pF
@@ -68,8 +69,8 @@ xsp ERR jb IN VDD sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=
 * bleed of 16 units, into the input node while joined and into vdd otherwise
 * at code 255 only one unit is left on the add rail, and at ff_hot the main devices would then
 * need less vsg than the drain drop, which rails both regulation amplifiers
-xbleed bmid VBN VSS VSS sg13_lv_nmos w=25.6u l=7.5u ng=16 as=5.344p ad=4.864p ps=35.48u pd=31.68u
-xbleedc btop VBC bmid VSS sg13_lv_nmos w=25.6u l=1u ng=16 as=5.344p ad=4.864p ps=35.48u pd=31.68u
+xbleed bmid VBN VSS VSS sg13_lv_nmos w=25.6u l=7.5u ng=4 as=4.864p ad=4.864p ps=27.12u pd=27.12u
+xbleedc btop VBC bmid VSS sg13_lv_nmos w=25.6u l=1u ng=4 as=4.864p ad=4.864p ps=27.12u pd=27.12u
 xbon IN j btop VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xbonp IN jb btop VDD sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xboff VDD jb btop VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
