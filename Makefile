@@ -1,4 +1,4 @@
-.PHONY: rtl test calibrate layout extracted clean
+.PHONY: rtl test calibrate layout extracted crossings clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= python3
@@ -22,6 +22,12 @@ layout:
 extracted: layout
 	signoff extract signoff/abord_core.toml abord_core
 	python3 layout/merge_fingers.py build/extracted/abord_core.spice > build/abord_core_merged.spice
+
+# not run by CI: the corners outside the specification, recorded in doc/crossings.rst
+crossings: rtl extracted
+	-signoff run signoff/crossings/abord_crossings.toml
+	for corner in ff_low_hot ss_bcs_cold ff_wcs_hot; do \
+	  signoff sim signoff/crossings/abord_crossings.toml clkd --corner $$corner || exit 1; done
 
 clean:
 	rm -rf build

@@ -19,11 +19,12 @@ vaddl in addl 0
 * every 5 us one more MSB stands alone on the load rail, which is held at the input node's voltage
 * trim codes and half-steps stay at 0
 * a transient, because dc sweeps of this circuit jumped to false solutions
-vsel sel 0 pwl(0 4 5u 4 5.001u 5 10u 5 10.001u 6 15u 6 15.001u 7)
-bml0 ml0 0 v={vdd}*(abs(v(sel)-4) < 0.5)
-bml1 ml1 0 v={vdd}*(abs(v(sel)-5) < 0.5)
-bml2 ml2 0 v={vdd}*(abs(v(sel)-6) < 0.5)
-bml3 ml3 0 v={vdd}*(abs(v(sel)-7) < 0.5)
+* the controls are PWL sources with 1 ns edges, because a behavioural source that jumps as a selector
+* crosses a threshold stopped the run on the extracted core
+vml0 ml0 0 pwl(0 {vdd} 5u {vdd} 5.001u 0)
+vml1 ml1 0 pwl(0 0 5u 0 5.001u {vdd} 10u {vdd} 10.001u 0)
+vml2 ml2 0 pwl(0 0 10u 0 10.001u {vdd} 15u {vdd} 15.001u 0)
+vml3 ml3 0 pwl(0 0 15u 0 15.001u {vdd})
 vlo lo 0 0
 xcore vdd 0 vbn vbc vrefd load in err ml3 ml2 ml1 ml0 lo lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo abord_core

@@ -194,6 +194,15 @@ node then agrees between schematic and extraction (0.6466 V both), and the mirro
 ss_cold moved from -0.0003 to -0.0024 LSB. The lower Vsg leaves the addition rail about 0.1 V more
 headroom at ss_cold.
 
+At ff_hot the same shift breaks the summing mirror. At 0.8 uA a device the kit gives 0.155 V of Vsg
+with 15.6 um fingers against 0.248 V with 50 um fingers (operating point, ff_hot), and the loop
+bench then finds no crossing of unity loop gain at code 255 in both ranges and for the input loop
+at the 16-LSB point in the 0.5 uA range. The calibrate run at ff_hot in the 0.5 uA range latched
+code 0 and gave 4.02 LSB at the major transitions (CI run of commit 673905f). This points to main
+devices that need less Vsg than their drain drop below VDD, as at code 255 before the bleed was
+added; it is not yet confirmed. The fix is open: fingers of about 50 um with well ties placed
+between them, which keeps every point within 20 um of a tie, or a smaller drain drop.
+
 Layout of the core
 ------------------
 layout/abord_core.py places the kit's PCells one at a time and draws the wires of abord_core: the
@@ -210,6 +219,14 @@ Magic counts the gate area as wiring capacitance as well: in a small test it add
 per um2 of gate to the gate net, on top of the model's own gate charge. The extracted input node
 therefore carries 4.2 pF to VDD, mostly the mirror's 37,500 um2 of gate, which makes every run on
 the extracted core pessimistic on the mirror's speed.
+
+Magic writes every finger as its own transistor, 1,886 in all. With that netlist a calibrate
+run at tt in the 2 uA range had not finished after 37 minutes and was stopped. The whole-DAC
+configuration therefore simulates the extracted netlist with its parallel fingers merged into one
+instance each with m (layout/merge_fingers.py, 317 instances, every wiring capacitor kept), and
+signoff matches that netlist to the schematic before it is used. A calibrate run then takes 8 to
+11 minutes with three in parallel, and gives the same codes as the schematic at tt in the 2 uA
+range (127/128 step -0.0839 LSB on the extracted core, -0.0845 LSB on the schematic).
 
 The mirror bench first stopped with 'timestep too small' on the extracted core, at a step of its
 MSB controls: they came from behavioural sources whose output jumps as a PWL selector crosses a

@@ -28,6 +28,7 @@ IREF ─► abord_bias ─► VBN, VBC, VREFD        (range from the sequencer) 
 | abord_comp | spice/abord_comp.spice | StrongARM comparator with SR latch, and the CLK to CLKD delay |
 | abord_seq | rtl/abord_seq.sv, spice/abord_seq.spice | calibration sequencer, run in ngspice through d_cosim and Icarus |
 | abord | spice/abord.spice | the top level that joins the blocks |
+| layout | layout/abord_core.py | the drawn core (abord_core): common-centroid unit array, interleaved mirror halves, amplifiers and switches; layout/merge_fingers.py merges the extracted netlist's parallel fingers for simulation |
 
 ## Ports
 
@@ -45,39 +46,41 @@ IREF ─► abord_bias ─► VBN, VBC, VREFD        (range from the sequencer) 
 
 ## Results
 
-Every figure below comes from the schematic (hand-written netlists with junction areas and estimated wire loads, no layout yet), simulated in ngspice 45 with the kit's PSP models, and was printed by `signoff run signoff/abord.toml` on this machine (the run that `make test` makes). The limits are the specification's. Rows that are not met, not measured or not built yet are listed with their reasons in signoff/pending.
+The core (abord_core) is simulated from its extracted layout: capacitance-only extraction by Magic, with its parallel fingers merged into one instance each (layout/merge_fingers.py). The bias, the lower bits and the comparator are hand-written netlists with junction areas; the sequencer runs as Icarus logic through d_cosim. Every figure below was printed by `signoff run signoff/abord.toml` in the CI run of commit 673905f (`.ci/run` on a clean clone) unless the row says otherwise, in ngspice 45 with the kit's PSP models. signoff labels these rows 'on the schematic', because the other blocks still are. The limits are the specification's. Rows that are not met, not measured or not built yet are listed with their reasons in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| DNL at 15/16, 31/32, 63/64, 127/128 after calibration | 0.5 LSB | 0.085 LSB (2 uA), 0.121 LSB (0.5 uA) | 0.268 LSB (2 uA); 0.5 uA not measured | 0.131 LSB (2 uA); 0.5 uA not measured | calibrate |
-| calibration time from reset release | 140 us | 72.3 us (2 uA), 62.3 us (0.5 uA) | 68.3 us (2 uA) | 73.3 us (2 uA) | calibrate |
-| trim codes | 1 to 30 | 14 to 15 (2 uA), 11 to 13 (0.5 uA) | 13 to 14 (2 uA) | 13 to 16 (2 uA) | calibrate |
-| mean LSB against IREF/5 or IREF/20 (own row) | 5 % | 0.58 % (2 uA), 0.94 % (0.5 uA) | 0.26 % (2 uA) | 0.57 % (2 uA) | calibrate |
-| mirror gain error, 20 samples, both ranges | 0.25 LSB | | -0.111 to +0.136 LSB | | mirror |
-| untrimmed shortfall, 20 samples, both ranges | 0.2 to 6.0 LSB | | 1.40 to 3.80 LSB | | shortfall |
-| full-scale step, 2 uA range | 20 ns | 6.7 ns | 29.1 ns (missed) | 6.7 ns | step |
-| full-scale step, 0.5 uA range (stretch) | 40 ns | 6.7 ns | 32.3 ns | 6.7 ns | step |
-| supply power at code 255, 2 uA range | 1.4 mW | 0.751 mW | | | power |
-| start-up of the bias lines and the input node | 10 us | 4.9 to 8.9 us | 5.3 to 10.7 us (missed) | 5.6 us (0.5 uA); 2 uA not measured | startup |
-| regulation loops' phase margin | 45 deg | 62.8 deg | 61.9 deg | 65.2 deg | loop |
+| DNL at 15/16, 31/32, 63/64, 127/128 after calibration | 0.5 LSB | 0.084 (2 uA), 0.116 (0.5 uA) | 0.021 (2 uA), 0.095 (0.5 uA) | 0.248 (2 uA), 4.02 missed (0.5 uA) | calibrate |
+| calibration time from reset release | 140 us | 72.3 us, 62.3 us | 69.3 us, 56.3 us | 90.3 us, 54.3 us | calibrate |
+| trim codes | 1 to 30 | 14 to 15, 11 to 13 | 14, 10 to 11 | 18 to 22, 0 to 23 (missed) | calibrate |
+| mean LSB against IREF/5 or IREF/20 (own row) | 5 % | 0.59 %, 0.95 % | 0.29 %, 0.62 % | 1.81 %, 3.13 % | calibrate |
+| mirror gain error, 20 samples, both ranges | 0.25 LSB | | -0.178 to +0.178 LSB | | mirror |
+| untrimmed shortfall, 20 samples, 2 uA range | 0.2 to 6.0 LSB | | 1.95 to 3.47 LSB (`signoff sim`, extracted core) | | shortfall |
+| full-scale step, 2 uA range | 20 ns | 6.7 ns | 79.7 ns (missed) | 6.7 ns | step |
+| full-scale step, 0.5 uA range (stretch) | 40 ns | 41.2 ns | 85.7 ns | 15.4 ns | step |
+| supply power at code 255, 2 uA range | 1.4 mW | 0.758 mW | | | power |
+| start-up of the bias lines and the input node | 10 us | 5.6 us, 3.1 us | 4.6 us, 3.6 us | 7.2 us, 3.7 us | startup |
+| regulation loops' phase margin | 45 deg | 64.4 deg, 70.9 deg | 62.8 deg, 69.6 deg | 0 deg (missed), 0 deg (missed) | loop |
 
-"Not measured" marks a whole-DAC run that stopped with ngspice's 'timestep too small' at an edge of CLKD (the calibrate runs in the 0.5 uA range at ss_cold and ff_hot, and the start-up run at ff_hot in the 2 uA range). Its cause is known and its fix is open: the step that carries the CLKD delay's Schmitt trigger past its switching point can send Newton's method to NaN, and ngspice then retries from NaN (doc/design_notes.rst). The failure at CLK edges, from ngspice's PULSE source losing its edge breakpoints, is fixed: the benches' clock is a PWL of every edge.
+Where a cell holds two figures, the first is the 2 uA range and the second the 0.5 uA range. The misses at ff_hot come from the drawn mirror: its main devices are fingers of 15.6 um, for which the kit's PSP gives about 90 mV less Vsg than for the 50 um fingers of the first schematic, and at ff_hot the regulation loops then find no gain at code 255 and, in the 0.5 uA range, at the 16-LSB point (signoff/pending, doc/design_notes.rst). On the schematic with 50 um fingers every one of these rows except the 2 uA step was met at all three corners in both ranges, in the CI run of commit 4ff4f50 with estimated wire loads.
 
-The calibrate figures above come from `signoff sim signoff/abord.toml calibrate --corner C --at lsb_ua=R` runs of this deck (schematic); the sign-off run that `make test` makes prints the same rows. At tt in both ranges and at ss_cold and ff_hot in the 2 uA range the run's waveforms were read back from its raw file clock by clock: the comparator decides 1 while the MSB under test is short and flips once, the trim code steps one a clock and stays at the flip, READY rises and CALFAIL stays low. When the reset opens, the error node sits 12 to 18 mV from the input node in the first clocks of each search at tt in the 2 uA range and 0.2 to 1.6 mV in the last ones, within 6 mV at tt in the 0.5 uA range and at ff_hot, but up to 137 mV at ss_cold in the 2 uA range, where the reset switch is weak; that repair is open.
+signoff/abord_core.toml holds the core alone: the kit's KLayout DRC finds no error, Magic and netgen match the layout to the schematic, and the mirror gain on the extracted core is within the limit over 20 samples at ss_cold in both ranges. The drawn core is 392.7 um by 525.5 um (206,380 um2, layout/abord_core.png).
 
-One calibrate run (one corner and range) takes 11 to 14 minutes on one thread with eight runs in parallel, and takes 608 to 637 accepted time points a clock (the bench prints points_a_clock). The whole of `.ci/run` (`make test`) took 12 minutes on 8 cores from a clean clone with an empty HOME, and ended SIGNOFF OPEN with function_tt met at tt in both ranges. The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation.
+Every whole-DAC run finishes at every corner: the CLKD delay detects its RC ramp with an inverter chain and a capacitive kick, because the Schmitt trigger it replaced sent ngspice's Newton iteration to NaN (doc/design_notes.rst). A calibrate run takes 540 to 600 accepted time points a clock (the bench prints points_a_clock; the target of 300 is not reached) and 8 to 11 minutes on one thread. The whole of `.ci/run` (`make test`) took 19 minutes on 8 cores from a clean clone with an empty HOME. The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation.
 
 ## Tools
 
-The project needs the sign-off command `signoff`, ngspice 45 with its XSPICE code models and Icarus bridge (ivlng.so), Icarus Verilog 13, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with pytest, and make. `signoff` is the project's sign-off: it runs every bench at each corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
+The project needs the sign-off command `signoff`, ngspice 45 with its XSPICE code models and Icarus bridge (ivlng.so), Icarus Verilog 13, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with pytest and the klayout module, Magic and netgen (for signoff's LVS and extraction), and make. `signoff` is the project's sign-off: it runs every bench at each corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 
 ## Use
 
 On a fresh machine two commands do the set-up and the main job:
 
 ```
-make calibrate     # the whole DAC at typical in both ranges: trim codes, calibration time, DNL at the major transitions
+make calibrate     # the whole DAC at typical: trim codes, calibration time, DNL at the major transitions
 make test          # the product-code tests, then signoff run on each configuration in signoff/
+make layout        # draws the core into build/abord_core.gds and layout/abord_core.png
+make extracted     # extracts the core and merges its parallel fingers for the whole-DAC benches
 ```
 
 `make test` is the test command that CI runs. `signoff sim signoff/abord.toml BENCH --corner tt` runs one bench at one corner.
@@ -86,3 +89,4 @@ make test          # the product-code tests, then signoff run on each configurat
 
 - doc/design_review.rst: the review of the plan and what covers each finding.
 - doc/design_notes.rst: design failures met on the way, with cause and fix.
+- layout/abord_core.png: the drawn core, written by the layout script.
