@@ -125,6 +125,10 @@ finished at every corner with every largest step of 1, 2, 5, 10, 20 and 50 ns an
 default step the delay is 59.7 ns rising and 68.1 ns falling at tt, 72.6 and 80.9 ns at ss_cold,
 and 51.6 and 54.2 ns at ff_hot, within the 30 to 150 ns that the sequencer needs.
 
+The hazard is not gone everywhere. At the crossing ss_bcs_cold (ss, 1.08 V, -40 C, resistors and
+capacitors bcs) the clkd bench stopped with 'timestep too small' as CLKD fell, and a start-up run
+stopped 2.8 ns after a rising edge of CLK (doc/crossings.rst). That case is open.
+
 The calibrate bench has its largest step back at the default (the 50 ns time step), and all six
 runs finished: tt, ss_cold and ff_hot in both ranges (`signoff sim`, schematic), before and after
 the reset switch below was widened.

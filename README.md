@@ -46,7 +46,7 @@ IREF ─► abord_bias ─► VBN, VBC, VREFD        (range from the sequencer) 
 
 ## Results
 
-The core (abord_core) is simulated from its extracted layout: capacitance-only extraction by Magic, with its parallel fingers merged into one instance each (layout/merge_fingers.py). The bias, the lower bits and the comparator are hand-written netlists with junction areas; the sequencer runs as Icarus logic through d_cosim. Every figure below was printed by `signoff run signoff/abord.toml` in the CI run of commit 673905f (`.ci/run` on a clean clone) unless the row says otherwise, in ngspice 45 with the kit's PSP models. signoff labels these rows 'on the schematic', because the other blocks still are. The limits are the specification's. Rows that are not met, not measured or not built yet are listed with their reasons in signoff/pending.
+The core (abord_core) is simulated from its extracted layout: capacitance-only extraction by Magic, with its parallel fingers merged into one instance each (layout/merge_fingers.py). The bias, the lower bits and the comparator are hand-written netlists with junction areas; the sequencer runs as Icarus logic through d_cosim. Every figure below was printed by `signoff run signoff/abord.toml` in the CI run of commit f6cb3a2 (`.ci/run` on a clean clone) unless the row says otherwise, in ngspice 45 with the kit's PSP models. signoff labels these rows 'on the schematic', because the other blocks still are. The limits are the specification's. Rows that are not met, not measured or not built yet are listed with their reasons in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ The core (abord_core) is simulated from its extracted layout: capacitance-only e
 | trim codes | 1 to 30 | 14 to 15, 11 to 13 | 14, 10 to 11 | 18 to 22, 0 to 23 (missed) | calibrate |
 | mean LSB against IREF/5 or IREF/20 (own row) | 5 % | 0.59 %, 0.95 % | 0.29 %, 0.62 % | 1.81 %, 3.13 % | calibrate |
 | mirror gain error, 20 samples, both ranges | 0.25 LSB | | -0.178 to +0.178 LSB | | mirror |
-| untrimmed shortfall, 20 samples, 2 uA range | 0.2 to 6.0 LSB | | 1.95 to 3.47 LSB (`signoff sim`, extracted core) | | shortfall |
+| untrimmed shortfall, 20 samples, both ranges | 0.2 to 6.0 LSB | | 1.54 to 4.16 LSB | | shortfall |
 | full-scale step, 2 uA range | 20 ns | 6.7 ns | 79.7 ns (missed) | 6.7 ns | step |
 | full-scale step, 0.5 uA range (stretch) | 40 ns | 41.2 ns | 85.7 ns | 15.4 ns | step |
 | supply power at code 255, 2 uA range | 1.4 mW | 0.758 mW | | | power |
@@ -66,7 +66,7 @@ Where a cell holds two figures, the first is the 2 uA range and the second the 0
 
 signoff/abord_core.toml holds the core alone: the kit's KLayout DRC finds no error, Magic and netgen match the layout to the schematic, and the mirror gain on the extracted core is within the limit over 20 samples at ss_cold in both ranges. The drawn core is 392.7 um by 525.5 um (206,380 um2, layout/abord_core.png).
 
-Every whole-DAC run finishes at every corner: the CLKD delay detects its RC ramp with an inverter chain and a capacitive kick, because the Schmitt trigger it replaced sent ngspice's Newton iteration to NaN (doc/design_notes.rst). A calibrate run takes 540 to 600 accepted time points a clock (the bench prints points_a_clock; the target of 300 is not reached) and 8 to 11 minutes on one thread. The whole of `.ci/run` (`make test`) took 19 minutes on 8 cores from a clean clone with an empty HOME. The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation.
+Every whole-DAC run finishes at the specification's three corners (not yet at every crossing, doc/crossings.rst): the CLKD delay detects its RC ramp with an inverter chain and a capacitive kick, because the Schmitt trigger it replaced sent ngspice's Newton iteration to NaN (doc/design_notes.rst). A calibrate run takes 540 to 600 accepted time points a clock (the bench prints points_a_clock; the target of 300 is not reached) and 8 to 11 minutes on one thread. The whole of `.ci/run` (`make test`) took 23 minutes on 8 cores from a clean clone with an empty HOME (165 minutes of CPU time, so roughly 85 minutes on 2 cores, an estimate that was not run), and ended SIGNOFF OPEN for abord and SIGNOFF PASS for abord_core. The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation.
 
 ## Tools
 
@@ -90,3 +90,4 @@ make extracted     # extracts the core and merges its parallel fingers for the w
 - doc/design_review.rst: the review of the plan and what covers each finding.
 - doc/design_notes.rst: design failures met on the way, with cause and fix.
 - layout/abord_core.png: the drawn core, written by the layout script.
+- doc/crossings.rst: the corners outside the specification (`make crossings`), with their failures.
