@@ -271,6 +271,16 @@ cm_low=... --at cm_high=...`, schematic of the comparator). No decision was wron
 The CLKD delay in the same runs was 72.9 ns rising and 81.0 ns falling at ss_cold, and 51.7 ns
 and 54.3 ns at ff_hot.
 
+Loop bench with the real cells
+------------------------------
+With the real abord_lsb and abord_msb cells and the comparator on the error and input nodes, the
+loop bench's operating point at the full dump went to NaN at ss_cold in the 0.5 uA range when the
+comparator was disabled, as the sequencer has it in conversion. Disabled and unclocked, the
+comparator's tail node lies between two devices that are both off, and at -40 C its leakage is far
+below the 1 pA/V of rshunt. The bench keeps the comparator enabled at every point; its load on the
+loops is the same either way (the figures agree to four digits at tt in the 2 uA range). The real
+cells moved every phase margin by less than 0.5 degrees against the stand-in cells.
+
 Run time of the whole-DAC bench
 -------------------------------
 With a time step of 1 ns the calibrate run took over 20 minutes for less than a third of its
