@@ -202,9 +202,11 @@ At ff_hot the same shift breaks the summing mirror. At 0.8 uA a device the kit g
 with 15.6 um fingers against 0.248 V with 50 um fingers (operating point, ff_hot), and the loop
 bench then finds no crossing of unity loop gain at code 255 in both ranges and for the input loop
 at the 16-LSB point in the 0.5 uA range. The calibrate run at ff_hot in the 0.5 uA range latched
-code 0 and gave 4.02 LSB at the major transitions (CI run of commit 673905f). This points to main
-devices that need less Vsg than their drain drop below VDD, as at code 255 before the bleed was
-added; it is not yet confirmed. The fix is open: fingers of about 50 um with well ties placed
+code 0 and gave 4.02 LSB at the major transitions (CI run of commit 673905f). The main devices then
+need less Vsg than their drain drop below VDD, as at code 255 before the bleed was added. At code
+255 in the 2 uA range at ff_hot the input node sits at 1.1238 V and the two drains at 1.1241 V
+and 1.1250 V, so each cascode has less than 1 mV across it, and the amplifiers' outputs sit railed
+at 0.33 V and 0.16 V (operating point of the loop bench). The fix is open: fingers of about 50 um with well ties placed
 between them, which keeps every point within 20 um of a tie, or a smaller drain drop.
 
 Layout of the core

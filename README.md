@@ -62,7 +62,7 @@ The core (abord_core) is simulated from its extracted layout: capacitance-only e
 | start-up of the bias lines and the input node | 10 us | 5.6 us, 3.1 us | 4.6 us, 3.6 us | 7.2 us, 3.7 us | startup |
 | regulation loops' phase margin | 45 deg | 64.4 deg, 70.9 deg | 62.8 deg, 69.6 deg | 0 deg (missed), 0 deg (missed) | loop |
 
-Where a cell holds two figures, the first is the 2 uA range and the second the 0.5 uA range. The misses at ff_hot come from the drawn mirror: its main devices are fingers of 15.6 um, for which the kit's PSP gives about 90 mV less Vsg than for the 50 um fingers of the first schematic, and at ff_hot the regulation loops then find no gain at code 255 and, in the 0.5 uA range, at the 16-LSB point (signoff/pending, doc/design_notes.rst). On the schematic with 50 um fingers every one of these rows except the 2 uA step was met at all three corners in both ranges, in the CI run of commit 4ff4f50 with estimated wire loads.
+Where a cell holds two figures, the first is the 2 uA range and the second the 0.5 uA range. The misses at ff_hot come from the drawn mirror: its main devices are fingers of 15.6 um, for which the kit's PSP gives about 90 mV less Vsg than for the 50 um fingers of the first schematic, and at ff_hot the main devices then need less Vsg than their drain drop, the cascodes are left with no voltage across them and the regulation amplifiers rail, at code 255 and, in the 0.5 uA range, at the 16-LSB point (signoff/pending, doc/design_notes.rst). On the schematic with 50 um fingers every one of these rows except the 2 uA step was met at all three corners in both ranges, in the CI run of commit 4ff4f50 with estimated wire loads.
 
 signoff/abord_core.toml holds the core alone: the kit's KLayout DRC finds no error, Magic and netgen match the layout to the schematic, and the mirror gain on the extracted core is within the limit over 20 samples at ss_cold in both ranges. The drawn core is 392.7 um by 525.5 um (206,380 um2, layout/abord_core.png).
 
