@@ -295,6 +295,8 @@ longest calibration. It prints its accepted time points a clock.
 - With the step at its default once the CLKD delay was fixed: 521 to 542 a clock, 7.5 to 9.5
   minutes a run with six in parallel.
 - With the wider reset switch: 541 to 580 a clock.
+- On the extracted core with merged fingers: 567 and 598 a clock (ss_cold in the 0.5 uA range and
+  tt in the 2 uA range).
 
 Where the points fall was read from the raw file of the tt run in the 0.5 uA range over ten
 search clocks: about 130 in the first 5 ns after the rising edge of CLK (the comparator firing and

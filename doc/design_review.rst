@@ -166,7 +166,7 @@ ranges at all three corners and its waveforms read.
        CLK and CLKD, which does not scale to the extracted core and the faults.
      - moderate
      - The bench prints its time points a clock; removing the 5 ns step limit brought it from
-       about 620 to 520 to 580. The target of 300 is not reached.
+       about 620 to 520 to 600. The target of 300 is not reached.
      - calibrate bench (points_a_clock), design notes, run time of the whole-DAC bench
    * - 18
      - Start-up took 10.66 us at ss_cold in the 0.5 uA range, and was not measured at ff_hot.
