@@ -230,7 +230,9 @@ Magic writes every finger as its own transistor, 1,886 in all. With that netlist
 run at tt in the 2 uA range had not finished after 37 minutes and was stopped. The whole-DAC
 configuration therefore simulates the extracted netlist with its parallel fingers merged into one
 instance each with m (layout/merge_fingers.py, 317 instances, every wiring capacitor kept), and
-signoff matches that netlist to the schematic before it is used. A calibrate run then takes 8 to
+signoff matches that netlist to the schematic before it is used. The kit draws the mismatch of an
+instance with m from sqrt(m w l), so a merged group keeps the statistics of its fingers but loses
+their individual draws. A calibrate run then takes 8 to
 11 minutes with three in parallel, and gives the same codes as the schematic at tt in the 2 uA
 range (127/128 step -0.0839 LSB on the extracted core, -0.0845 LSB on the schematic).
 
@@ -282,6 +284,10 @@ comparator's tail node lies between two devices that are both off, and at -40 C 
 below the 1 pA/V of rshunt. The bench keeps the comparator enabled at every point; its load on the
 loops is the same either way (the figures agree to four digits at tt in the 2 uA range). The real
 cells moved every phase margin by less than 0.5 degrees against the stand-in cells.
+The loop bench still builds the mirror from its schematic parts, because Tian's probes sit between
+each amplifier and its cascode gate inside the mirror, so its row is judged with the estimated wire
+loads and not with the extracted core's capacitance (4.2 pF on the input node against the 650 fF
+estimated, most of it the gate area that Magic also counts).
 
 Run time of the whole-DAC bench
 -------------------------------
