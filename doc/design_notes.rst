@@ -206,8 +206,45 @@ code 0 and gave 4.02 LSB at the major transitions (CI run of commit 673905f). Th
 need less Vsg than their drain drop below VDD, as at code 255 before the bleed was added. At code
 255 in the 2 uA range at ff_hot the input node sits at 1.1238 V and the two drains at 1.1241 V
 and 1.1250 V, so each cascode has less than 1 mV across it, and the amplifiers' outputs sit railed
-at 0.33 V and 0.16 V (operating point of the loop bench). The fix is open: fingers of about 50 um with well ties placed
-between them, which keeps every point within 20 um of a tie, or a smaller drain drop.
+at 0.33 V and 0.16 V (operating point of the loop bench).
+
+Fix: the main devices are fingers of 50 um again, in the schematic and in the layout. The kit gives
+Vsg at 0.8 uA a device and ff_hot of 0.155 V, 0.191 V, 0.248 V and 0.274 V for fingers of 15.6,
+31.25, 50 and 62.5 um, and at 54 uA and ss_cold 0.595 V, 0.637 V, 0.704 V and 0.730 V (operating
+points of a 250 um by 7.5 um device alone). A shorter or longer device of the same area moves both
+ends together, so the width of a finger is the one free choice, and 50 um is the width at which the
+schematic met every row at ff_hot before the layout. The layout draws each device as a piece of two
+fingers and a piece of three, with a column of well tie beside every piece, so that no point of a
+finger lies more than 20 um from a tie; netgen adds parallel widths, so the pieces match the
+schematic's one device. The mirror is four rows of five devices with the halves alternating, where
+it was ten rows of two. After the change the loop bench gives 71.0 and 65.9 degrees at ff_hot
+(0.5 and 2 uA ranges, schematic mirror), and the calibrate runs at ff_hot on the extracted core give
+0.188 LSB with codes 12 to 15 (0.5 uA range) and 0.139 LSB with codes 13 to 16 (2 uA range)
+(signoff sim, calibrate and loop benches, ff_hot). The cost is at ss_cold: the input node sits
+about 0.1 V lower (0.435 V at code 0 in the 2 uA range, step bench), which the next note deals
+with.
+
+Cascode gate line at a full-scale step
+--------------------------------------
+With the mirror's 50 um fingers back, the full-scale step at ss_cold in the 2 uA range took 190 ns
+on the extracted core (step bench, signoff sim), against 79.7 ns with 15.6 um fingers. The rise
+(code 0 to 255) held a tail of 1.4 LSB that decayed over 400 ns, and the fall settled in 6.8 ns.
+Read from the step bench's waveforms: at code 0 the cells dump into the input node at 0.435 V and
+the dump switch leaves each cell's common node at 0.310 V; on the load side the switch's gate at
+VDD holds it at 0.345 V. All 255 common nodes rise by 30 to 35 mV at once, the cascodes' gate
+capacitance kicks VBC up by 5.4 mV within 0.5 ns, and the unit drains and VBN follow. The VBC diode
+carried 8 uA, about 3 kohm at -40 C against the line's capacitance, and took the 400 ns to pull it
+back. With VBC held by an ideal source the same run settled in 6.8 ns, so the line's impedance was
+the whole cause.
+
+Fix: the pmos mirror of the cascode bias is 1 to 16, so that the VBC diode carries 128 uA in the
+2 uA range (64 uA in the 0.5 uA range), with sixteen times its width so that VBC keeps its level.
+A trial with 8 times the current gave 22.9 ns and with 16 times 11.9 ns (ss_cold, 2 uA range). With
+the change the step settles in 6.7 to 16.1 ns at tt, ss_cold and ff_hot in both ranges, and the
+supply power at code 255 in the 2 uA range rises from 0.758 mW to 0.910 mW at tt (step and power
+benches, signoff sim, extracted core). The bias cell's comment had said that twelve more units
+keep 8 uA in the 0.5 uA range; the netlist has four, which keep half the current, and the comment
+now says so.
 
 Layout of the core
 ------------------

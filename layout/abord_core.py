@@ -315,19 +315,36 @@ def mirror_block(bus):
     # rows alternate the two halves, and each cascode is split between opposite corners
     cell = layout.create_cell('mirror')
 
-    # fingers of 15.6 um, so that every point lies within 20 um of the tie at the back of its row (LU.a)
-    main = {half: Mos('pmos', SIZES['mirror_main'], 'VDD', 'IN', f'd{half}', ng=16) for half in ('in', 'out')}
+    # fingers of 50 um as in the schematic (narrower fingers get less Vsg from the kit, see spice/abord_mirror.spice).
+    # Each device is a piece of 2 and a piece of 3 fingers with a well tie column beside every piece, so that
+    # every point lies within 20 um of a tie (LU.a); four rows of five devices, the halves alternating.
+    finger = SIZES['mirror_main'][0] / 5
+
+    def main_device(half, order):
+        return [Mos('pmos', (finger * n, SIZES['mirror_main'][1]), 'VDD', 'IN', f'd{half}', ng=n) for n in order]
+
+    def tie_column():
+        tie = Tap('ntap1', 'VDD')
+        tie.finger = finger
+        return tie
+
     w, l = SIZES['mirror_cascode']
     cascode = {'in': Mos('pmos', (w / 2, l), 'din', 'cin', 'IN', ng=64, well='din'),
                'out': Mos('pmos', (w / 2, l), 'dout', 'cout', 'ERR', ng=64, well='dout')}
-    length = 2 * main['in'].width + GAP
+    main_rows = []
+    for r in range(4):
+        devices = [tie_column()]
+        for c in range(5):
+            half = ('in', 'out')[(r in (0, 3)) == (c % 2 == 1)]
+            for piece in main_device(half, (2, 3) if c < 2 else (3, 2)):
+                devices += [piece, tie_column()]
+        # the end columns lie 1.6 um inside the ends of the tie strips, as the inner ones do (NBL.b, nmosi.d)
+        main_rows.append(packed(devices, 1.6))
+    length = max(x + device.width for x, device in main_rows[0]) + 1.6
     piece = cascode['in'].width
     corners = ((length - 2 * piece - 3.0) / 2, (length + 3.0) / 2)
     ends = [('out', 'in'), ('in', 'out')]
-    rows = [[(x, cascode[half]) for x, half in zip(corners, ends[0])]]
-    for r in range(10):
-        halves = ('in', 'out') if r % 2 == 0 else ('out', 'in')
-        rows.append([(0.0, main[halves[0]]), (length - main['in'].width, main[halves[1]])])
+    rows = [[(x, cascode[half]) for x, half in zip(corners, ends[0])]] + main_rows
     rows.append([(x, cascode[half]) for x, half in zip(corners, ends[1])])
 
     left = {'dout': -1.5, 'din': -1.5 - PITCH}
@@ -348,7 +365,7 @@ def mirror_block(bus):
 
     y = well_ties(0.0, ends[0])
     channels = []
-    for n in range(0, 12, 2):
+    for n in range(0, len(rows), 2):
         if n:
             middle, y = strip(cell, 'ntap1', 0, length, y, reach['VDD'])
             points['VDD'].append(middle)

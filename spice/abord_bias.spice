@@ -21,17 +21,21 @@ xs15 cd15 rsb IREF VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u 
 xrf IREF VBN VSS rsil w=2u l=2u
 
 * cascode bias
-* four units sink four LSB through a pmos mirror into a long diode that sits one overdrive above a unit's vgs
+* four units sink four LSB through a pmos mirror of 1 to 16 into a long diode that sits one overdrive above a unit's vgs
 * no cascode in this leg, so that vbc cannot hold itself at zero
 * four LSB rather than one, so that the cascode gate line charges within the start-up time in the 0.5 uA range
 xbn1 pb1 VBN VSS VSS sg13_lv_nmos w=6.4u l=7.5u ng=4 as=1.2p ad=1.2p ps=9.4u pd=9.4u
-* 12 more units in the 0.5 uA range keep 8 uA in the diode, because in weak inversion a quarter of the
-* current would take 60 mV off VBC and leave the units at the edge of saturation at ss_cold
+* four more units in the 0.5 uA range keep half the current rather than a quarter, because in weak inversion a
+* quarter of the current would take 60 mV off VBC and leave the units at the edge of saturation at ss_cold
 xbn12 pb12 VBN VSS VSS sg13_lv_nmos w=6.4u l=7.5u ng=4 as=1.2p ad=1.2p ps=9.4u pd=9.4u
 xsbn pb1 rsb pb12 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbp1 pb1 pb1 VDD VDD sg13_lv_pmos w=8u l=4u ng=2 as=1.5p ad=1.5p ps=10u pd=10u
-xbp2 VBC pb1 VDD VDD sg13_lv_pmos w=8u l=4u ng=2 as=1.5p ad=1.5p ps=10u pd=10u
-xbd VBC VBC VSS VSS sg13_lv_nmos w=6.4u l=25u ng=4 as=1.2p ad=1.2p ps=9.4u pd=9.4u
+* 128 uA in the 2 uA range: at a full-scale step every cell's common node moves by 30 to 40 mV and kicks VBC
+* through the cascodes' gate capacitance, and with 8 uA its diode took 400 ns to pull the line back (190 ns to
+* settle at ss_cold, 6.8 ns with VBC held by a source)
+xbp2 VBC pb1 VDD VDD sg13_lv_pmos w=128u l=4u ng=32 as=24.4p ad=24.4p ps=144.2u pd=144.2u
+* sixteen times the width of the first diode, so that VBC keeps its level at sixteen times the current
+xbd VBC VBC VSS VSS sg13_lv_nmos w=102.4u l=25u ng=64 as=19.2p ad=19.2p ps=128u pd=128u
 
 * mirror drain reference, 2 uA in either range through 75 kohm
 xr1 VDD VREFD VSS rhigh w=0.5u l=27u

@@ -2,17 +2,18 @@
 * main devices
 * 18,750 um2 of gate, because the kit gives a gm/I near 27 /V at 64 uA and -40 C, where 12,500 um2 left a gain sigma of 0.08 %
 * ten devices rather than one, so that the kit draws ten length errors as an array would
-* fingers of 15.6 um as drawn: the kit's PSP gives 100 mV less Vsg at 256 uA and -40 C than with 50 um fingers
-xm1 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=16 as=47.5p ad=47.5p ps=256u pd=256u
-xm2 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=16 as=47.5p ad=47.5p ps=256u pd=256u
-xm3 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=16 as=47.5p ad=47.5p ps=256u pd=256u
-xm4 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=16 as=47.5p ad=47.5p ps=256u pd=256u
-xm5 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=16 as=47.5p ad=47.5p ps=256u pd=256u
-xm6 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=16 as=47.5p ad=47.5p ps=256u pd=256u
-xm7 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=16 as=47.5p ad=47.5p ps=256u pd=256u
-xm8 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=16 as=47.5p ad=47.5p ps=256u pd=256u
-xm9 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=16 as=47.5p ad=47.5p ps=256u pd=256u
-xm10 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=16 as=47.5p ad=47.5p ps=256u pd=256u
+* fingers of 50 um as drawn: the kit's PSP gives 15.6 um fingers 95 mV less Vsg at 0.8 uA and 125 C, less than
+* the drain drop, which left the cascodes no headroom and railed both amplifiers at ff_hot
+xm1 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=5 as=55p ad=55p ps=302.2u pd=302.2u
+xm2 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=5 as=55p ad=55p ps=302.2u pd=302.2u
+xm3 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=5 as=55p ad=55p ps=302.2u pd=302.2u
+xm4 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=5 as=55p ad=55p ps=302.2u pd=302.2u
+xm5 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=5 as=55p ad=55p ps=302.2u pd=302.2u
+xm6 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=5 as=55p ad=55p ps=302.2u pd=302.2u
+xm7 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=5 as=55p ad=55p ps=302.2u pd=302.2u
+xm8 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=5 as=55p ad=55p ps=302.2u pd=302.2u
+xm9 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=5 as=55p ad=55p ps=302.2u pd=302.2u
+xm10 DRAIN GATE VDD VDD sg13_lv_pmos w=250u l=7.5u ng=5 as=55p ad=55p ps=302.2u pd=302.2u
 
 * cascode, in its own well tied to its source, so that it passes 256 uA at ss_cold with its gate near 0.12 V
 xcasc OUT CASC DRAIN DRAIN sg13_lv_pmos w=2000u l=1u ng=128 as=380p ad=380p ps=2049u pd=2049u
