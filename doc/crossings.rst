@@ -34,8 +34,10 @@ limits, on the nominal die, with the core extracted from its layout.
 Figures
 -------
 
-All from the run of ``make crossings`` at commit 673905f, in ngspice 45. Where a cell holds two
-figures, the first is the 2 uA range and the second the 0.5 uA range.
+From the run of ``make crossings`` on the design of commit afbfe43 (mirror fingers of 50 um, VBC
+diode at sixteen times its current), in ngspice 45. Where a cell holds two figures, the first is
+the 2 uA range and the second the 0.5 uA range. The earlier run, at commit 673905f with the 15.6 um
+mirror fingers, is summarised below the failures.
 
 .. list-table::
    :header-rows: 1
@@ -45,25 +47,25 @@ figures, the first is the 2 uA range and the second the 0.5 uA range.
      - ss_bcs_cold
      - ff_wcs_hot
    * - loop_stability (45 deg)
-     - 0 deg, 0 deg: missed
-     - 61.9 deg, 67.2 deg
-     - 0 deg, 0 deg: missed
+     - 68.4 deg, 72.8 deg
+     - 61.8 deg, 67.1 deg
+     - 69.1 deg, 0 deg: missed
    * - mirror_gain (0.25 LSB)
-     - -0.024, -0.039 LSB
-     - -0.002, -0.008 LSB
-     - -0.032, -0.039 LSB
+     - -0.038, -0.079 LSB
+     - +0.000, -0.017 LSB
+     - -0.064, -0.078 LSB
    * - shortfall_low and shortfall_high (0.2 to 6.0 LSB)
-     - 2.74 to 2.99, 2.96 to 3.00 LSB
-     - 2.74 to 2.99, 2.91 to 3.00 LSB
-     - no value: the run stopped (see below)
+     - 2.54 to 2.99, 2.95 to 3.00 LSB
+     - 2.54 to 2.97, 2.91 to 3.00 LSB
+     - 2.96 to 3.00, 2.96 to 3.00 LSB
    * - settle_2u (20 ns)
-     - 6.7 ns
-     - 78.1 ns: missed
+     - 8.9 ns
+     - 11.8 ns
      - 6.7 ns
    * - startup (10 us)
-     - 7.3 us, 3.7 us
-     - no value, 4.5 us
-     - 7.2 us, 3.7 us
+     - 7.2 us, 3.6 us
+     - no value: the run stopped, 4.5 us
+     - 7.2 us, 3.6 us
    * - CLKD delay (30 to 150 ns, clkd bench)
      - 61.6 ns rising, 68.3 ns falling
      - no value: the run stopped
@@ -72,16 +74,26 @@ figures, the first is the 2 uA range and the second the 0.5 uA range.
 Failures
 --------
 
-- The regulation loops find no crossing of unity loop gain at both hot crossings, as at ff_hot:
-  the drawn mirror's 15.6 um fingers need about 90 mV less Vsg than the first schematic's 50 um
-  fingers (design notes, finger width of the mirror devices). Listed in signoff/pending.
-- The 2 uA full-scale step misses at ss_bcs_cold as at ss_cold (row settle_2u, pending).
-- The shortfall runs at ff_wcs_hot stopped with 'timestep too small' at 15.0005 us, the step of
-  the bench's controls, which came from behavioural sources at the time. The bench now drives
-  them with PWL sources; the crossing has not been run again.
+- At ff_wcs_hot in the 0.5 uA range both regulation loops find no crossing of unity loop gain at
+  code 255, where the mirror carries one unit and the bleed of 16 units (8.5 uA). The resistors'
+  wcs corner makes VREFD's drop (2 uA through the rhigh resistor) larger while the ff devices
+  need the least Vsg, so the main devices need less Vsg than their drain drop, as at ff_hot before
+  the mirror went back to 50 um fingers. At ff_hot (resistors bcs) the same point has 72.0 and
+  75.1 degrees. A trial with a bleed of 32 units (loop bench at this crossing, schematic mirror,
+  not kept) gave 82.9 and 83.7 degrees at code 255, and left the input loop at the 16-LSB point,
+  where no bleed flows, with a unity-gain frequency of only 29 kHz. The lasting fix is a drain
+  reference that tracks the main devices' Vsg rather than a resistor. Listed in signoff/pending.
 - The start-up run at ss_bcs_cold in the 2 uA range stopped with 'timestep too small' at
-  1.50278 us, 2.8 ns after a rising edge of CLK, and the clkd bench at ss_bcs_cold stopped at
-  53.0544 us, 54 ns after a falling edge of CLK, as CLKD falls. The CLKD delay's inverter chain
-  removed every such stop at the specification's corners (clkd bench over 21 runs, all six
-  calibrate runs in CI), but not at this crossing, so a timestep hazard at the comparator's
-  edges remains. Listed in signoff/pending.
+  18.5466 us, 46.6 ns after an edge of CLK, as CLKD switches (the earlier run stopped at
+  1.50278 us). With the IREF strap ten times wider (a trial, not kept) it stopped at 23.5466 us,
+  at the same phase of the clock. The clkd bench at ss_bcs_cold stopped at 53.0544 us as CLKD
+  falls, as before. Read from a copy of that deck (not kept): without the capacitive kick of the
+  CLKD detector the run finishes, and with the kick at 2.5, 3.0 or 4.2 um a side it finishes too,
+  while at its drawn 3.6 um it stops. The kick closes a fast regenerative loop around the
+  detector's first two stages, and where Newton's method fails inside that loop moves with every
+  change, so no size is a fix. Listed in signoff/pending.
+
+The run at commit 673905f (15.6 um mirror fingers, VBC diode at 8 uA) missed loop_stability at both
+hot crossings (0 degrees in both ranges), settle_2u at ss_bcs_cold (78.1 ns), and gave no shortfall
+figures at ff_wcs_hot, where the bench's controls were behavioural sources; its mirror_gain
+figures were -0.002 to -0.039 LSB and its start-up figures 3.7 to 7.3 us where the runs finished.

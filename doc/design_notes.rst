@@ -181,8 +181,53 @@ The 127/128 step of the die without mismatch is negative at every corner in both
   At tt every cell lies within 0.16 to 0.19 % (below 0.01 LSB), at ff_hot within 0.66 to 0.96 %
   (about 0.02 LSB).
 
-The rest, about 0.2 LSB at ss_cold in the 2 uA range, is not yet accounted for. Centring the step
-is open.
+The rest is now accounted for at ss_cold in the 2 uA range, where the calibrate run on the extracted
+core with the 50 um mirror fingers and the stiffer VBC gave -0.267 LSB with codes 14, 14, 14 and
+13. A DC deck of the cells alone at that corner with those codes (a scratch deck, not kept: the
+bias, abord_lsb and abord_core's cell subcircuit, rails held by sources) splits it as follows.
+
+- Quantization of this die: at code 13, bit 7 with its half-step on the subtraction rail exceeds
+  the 127 LSB below it plus the reference unit by 0.015 LSB (both at 0.441 V), where the mean over
+  dies is half a trim step. The trim step is 0.216 LSB there and the half-step 0.124 LSB, so this
+  die lies 0.093 LSB below the mean. This is the spread that the half-step centres; it is not a
+  bias.
+- The half-step is 0.57 of a trim step at ss_cold, 0.54 at tt and 0.52 at ff_hot (same deck),
+  which leaves -0.016, -0.008 and -0.005 LSB.
+- Drain voltage, as above: -0.06 LSB (static 127/128 step in the deck: -0.167 LSB).
+- The bias line VBN after a code change: the calibrate bench averages each code from 0.3 us to
+  0.95 us after its edge, and VBN is still recovering then. A step deck with codes 64, 127, 128
+  and 255 held 3 us each (scratch deck) shows VBN kicked by 128 uV within 5 ns of the 64 to 127
+  change, recovering with a time constant of about 0.8 us, and the load current drifting by
+  0.21 uA across the window. Averaged as the bench does, the 127/128 step is -0.507 LSB in that
+  deck against -0.390 LSB at 3 us and -0.384 LSB with VBN held by a source: -0.12 LSB. In the
+  0.5 uA range the same deck gives 0.014 LSB. VBN is fed from the reference diode alone, 10 uA of
+  IREF into about 100 pF.
+
+A trial made VBN from a cascoded copy of the reference at forty units through a 1 to 1 pmos
+mirror (80 uA in the 2 uA range): in the step deck the VBN tail was gone within 0.3 us, and the
+calibrate run at ss_cold in the 2 uA range gave -0.179 LSB. The copy's faster VBN turned the kick
+of a full-scale step into a visible dip (21.6 ns at ss_cold in the 2 uA range), which 100 pF of
+nmos gate on VBN brought back to 6.7 to 13.9 ns at the three corners in both ranges (step bench);
+supply power 1.106 mW. But the calibrate run at ff_hot in the 0.5 uA range (copy without the
+decoupling, which moves nothing at DC) put the mean LSB 8.96 % above IREF/20 against 4.3 %, because of how the
+reference diode is built: its gate sits at its cascode's drain, and at ff_hot in the 0.5 uA range
+VBN (0.403 V) lies only 60 mV above the cascode's source, so that cascode is in triode and the
+reference unit's drain sits 47 mV below the array's units, whose cascodes are saturated (0.344 V
+against 0.391 V, operating point). That is the source of the 4.3 % that the design already has, and
+a copy built the same way doubles it. The trial was taken back out; the VBN tail and the reference
+cascode at ff_hot stay open together, since one fix (a reference whose unit sits at the array's
+drain voltage) serves both.
+
+What sets the gap: VBC comes from a long diode whose Vgs rises faster with temperature than a
+unit's, so VBC lies 0.134 V above VBN at ss_cold, 0.182 V at tt and 0.255 V at ff_hot, and the
+array's unit drains sit at 0.185, 0.267 and 0.390 V (2 uA range, operating points on the extracted
+core). A trial generator (scratch deck, not kept), a cascode-like device of 64 fingers over a
+1 um device 8.96 um wide in triode, both on VBC, gives unit drains of 0.160, 0.207 and 0.280 V,
+close to proportional to absolute temperature, and the reference's drain then lies 13 mV from the
+array's at ff_hot in the 2 uA range against 48 mV. In the 0.5 uA range at ff_hot VBN is 0.233 V,
+which leaves no room for a unit and a saturated cascode below it: 0.203 V against 0.264 V with the
+trial generator, 0.219 V against 0.342 V without. No change was made; the reference cell needs a
+form that does not take its gate from its cascode's drain.
 
 Finger width of the mirror devices
 ----------------------------------
@@ -250,20 +295,22 @@ Layout of the core
 ------------------
 layout/abord_core.py places the kit's PCells one at a time and draws the wires of abord_core: the
 228 MSB units, 124 trim elements and 4 half-steps in one common-centroid array with dummies on
-every edge, the two mirror halves interleaved row by row with each cascode split between opposite
-corners, and the amplifiers, switches and drivers beside them. The block is 392.7 um by 525.5 um
-(206,380 um2). The kit's KLayout deck finds no DRC error, Magic and netgen match it to the
-schematic, and the capacitance-only extraction gives 18.4 pF of wiring in all (`signoff run
-signoff/abord_core.toml`). The centroids of the MSB cells lie within 7.5 um of the array's centre
+every edge, the two mirror halves in four rows of five devices, alternating, with each cascode
+split between opposite corners, and the amplifiers, switches and drivers beside them. The block is
+392.7 um by 553.4 um (217,336 um2) since the mirror went back to 50 um fingers; it was 392.7 um by
+525.5 um with 15.6 um fingers. The kit's KLayout deck finds no DRC error, Magic and netgen match it
+to the schematic, and the capacitance-only extraction gives 17.7 pF of wiring in all (`signoff run
+signoff/abord_core.toml`, `make extracted`). The centroids of the MSB cells lie within 7.5 um of the array's centre
 (bit 4 is off by 0.84 um and -7.44 um, because one unit of each odd count cannot be paired); the
 single T0 trim elements lie about 61 um off in x.
 
 Magic counts the gate area as wiring capacitance as well: in a small test it added about 0.10 fF
 per um2 of gate to the gate net, on top of the model's own gate charge. The extracted input node
-therefore carries 4.2 pF to VDD, mostly the mirror's 37,500 um2 of gate, which makes every run on
+therefore carries 4.5 pF (4.2 pF with the 15.6 um fingers), mostly the mirror's 37,500 um2 of gate, which makes every run on
 the extracted core pessimistic on the mirror's speed.
 
-Magic writes every finger as its own transistor, 1,886 in all. With that netlist a calibrate
+Magic writes every finger as its own transistor, 1,886 in all with the mirror's 15.6 um fingers and
+1,666 with its 50 um fingers. With that netlist a calibrate
 run at tt in the 2 uA range had not finished after 37 minutes and was stopped. The whole-DAC
 configuration therefore simulates the extracted netlist with its parallel fingers merged into one
 instance each with m (layout/merge_fingers.py, 317 instances, every wiring capacitor kept), and

@@ -185,10 +185,15 @@ ranges at all three corners and its waveforms read.
      - The 127/128 step of the die without mismatch is negative at all six points, which eats the
        margin that mismatch needs.
      - moderate
-     - Partly explained: the search follows the static balance once the reset switch ties the
-       nodes, and bit 7's current rises 0.05 % less with drain voltage than the bits below it at
-       ss_cold (0.06 LSB). About 0.2 LSB at ss_cold is not yet explained; no fix yet.
-     - calibrate runs (dnl_127_lsb), drain bench
+     - Explained, not yet centred. At ss_cold in the 2 uA range (-0.267 LSB) the search follows
+       the static balance; bit 7's current rises 0.05 % less with drain voltage than the bits
+       below it (-0.06 LSB); the half-step is 0.57 of a trim step (-0.016 LSB); VBN recovers from
+       each code change with a time constant of 0.8 us inside the bench's averaging window
+       (-0.12 LSB); the rest is this die's quantization. A cascoded copy of the reference for VBN
+       removed the VBN part but doubled the LSB error at ff_hot in the 0.5 uA range, whose source
+       is the reference's own cascode in triode there; taken back out, both open.
+     - calibrate runs (dnl_127_lsb), drain bench, design notes (systematic part of the 127/128
+       step)
    * - 21
      - The loop bench loads the mirror with stand-in cells whose switches are not the drawn ones.
      - moderate
@@ -197,9 +202,12 @@ ranges at all three corners and its waveforms read.
    * - 22
      - The full-scale step at ss_cold in the 2 uA range settles in 29 ns against 20 ns.
      - serious
-     - Open after three attempts. In conversion the dump and the load rail sit far apart, so each
-       cell's common node jumps at every code change and kicks VBN and VBC.
-     - step bench, row settle_2u on the pending list
+     - Each cell's common node jumps by 30 to 35 mV at the step and kicks VBC through the
+       cascodes' gate capacitance; with VBC held by a source the step settled in 6.8 ns. The VBC
+       diode carries sixteen times its current (128 uA in the 2 uA range) at sixteen times its
+       width.
+     - step bench at the three corners in both ranges, row settle_2u (design notes, cascode gate
+       line at a full-scale step)
    * - 23
      - The review's findings had no table of their own.
      - minor
