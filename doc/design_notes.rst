@@ -373,6 +373,37 @@ each amplifier and its cascode gate inside the mirror, so its row is judged with
 loads and not with the extracted core's capacitance (4.2 pF on the input node against the 650 fF
 estimated, most of it the gate area that Magic also counts).
 
+Runs that stop at the comparator's edges
+----------------------------------------
+The inverter-chain CLKD delay did not end the 'timestep too small' stops. At the committed design
+every run of CI finishes at the specification's three corners, but small changes bring the stops
+back there. Seen in this work (start-up bench unless named, each a deterministic stop):
+
+- The bias strap from IREF to VBN (an rsil resistor of 2 um by 2 um) 20 um wide: stop at ss_cold
+  in the 2 uA range at 21.5031 us. As an ideal 7 ohm resistor: stop at 32.5693 us. As a source of
+  0 V: that run finishes, and the run at tt in the 2 uA range stops at 7.06407 us. None of these
+  was kept.
+- At the crossing ss_bcs_cold the committed design stops at 18.5466 us; with the 20 um strap at
+  23.5466 us.
+- In the faulted loop bench (mirror_comp_to_ground) the operating point at ss_cold in the 0.5 uA
+  range fails outright with the committed strap; with the 20 um strap, an ideal resistor or a
+  source of 0 V it is found.
+
+Most stops fall 3.1 ns after a rising edge of CLK, where the StrongARM comparator regenerates
+(x.5031 us), or a few ns after an edge of CLKD. ngspice names the bias node iref in most of them,
+which is where Newton's method last failed to converge and not necessarily the cause. Copies of
+the stopping decks (not kept) show that the stops depend on the linear solver: on the tt deck,
+itl4=100 and gmin=1e-15 stop at the same instant, SPARSE's pivrel at 1e-2 and 0.1 moves the stop to
+18.5031 us, and pivrel=0.5, KLU, vntol=1e-7 or chgtol=1e-16 let it finish. KLU lets four of five
+stopping decks finish (the 20 um strap at ss_cold, ss_bcs_cold, the clkd bench at ss_bcs_cold and
+the faulted loop bench's operating point), but the ideal-resistor deck still stops with KLU, at
+39.5031 us. So the cause is a step at which Newton's method cannot converge at any step size, most
+often at the comparator's decision, and whether it happens depends on rounding in the linear solve.
+It is not fixed. A fix has to remove the event that Newton cannot cross (the comparator's
+regeneration from an input near zero, which the start-up bench holds at every clock, is the first
+candidate), and then show that every deck above finishes with SPARSE. KLU is not a fix on its own,
+and it breaks .noise, which the comparator bench uses.
+
 Run time of the whole-DAC bench
 -------------------------------
 With a time step of 1 ns the calibrate run took over 20 minutes for less than a third of its

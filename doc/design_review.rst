@@ -158,7 +158,10 @@ ranges at all three corners and its waveforms read.
      - The benches' clock is a PWL of every edge, because the PULSE source lost its edge
        breakpoints. The CLKD delay detects its RC ramp with an inverter chain and a capacitive
        kick in place of a Schmitt trigger, whose folded transfer curve sent Newton's method to
-       NaN. The bench's largest step is back at its default.
+       NaN. The bench's largest step is back at its default. Not closed: small changes of the
+       circuit still bring stops back at the specification's corners, most at the comparator's
+       decision, and they depend on the linear solver's rounding (design notes, runs that stop
+       at the comparator's edges).
      - all six calibrate runs in CI; the clkd bench at the three corners with largest steps from
        1 ns to 50 ns (design notes, timestep failure at a CLKD edge)
    * - 17

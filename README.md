@@ -46,27 +46,29 @@ IREF ─► abord_bias ─► VBN, VBC, VREFD        (range from the sequencer) 
 
 ## Results
 
-The core (abord_core) is simulated from its extracted layout: capacitance-only extraction by Magic, with its parallel fingers merged into one instance each (layout/merge_fingers.py). The bias, the lower bits and the comparator are hand-written netlists with junction areas; the sequencer runs as Icarus logic through d_cosim. Every figure below was printed by `signoff run signoff/abord.toml` in the CI run of commit f6cb3a2 (`.ci/run` on a clean clone) unless the row says otherwise, in ngspice 45 with the kit's PSP models. signoff labels these rows 'on the schematic', because the other blocks still are. The limits are the specification's. Rows that are not met, not measured or not built yet are listed with their reasons in signoff/pending.
+The core (abord_core) is simulated from its extracted layout: capacitance-only extraction by Magic, with its parallel fingers merged into one instance each (layout/merge_fingers.py). The bias, the lower bits and the comparator are hand-written netlists with junction areas; the sequencer runs as Icarus logic through d_cosim. Every figure below was printed by `signoff run signoff/abord.toml` in a CI run (`.ci/run` on a clean clone, empty HOME) of the design of commit afbfe43 (see the last paragraph for which run), in ngspice 45 with the kit's PSP models. signoff labels these rows 'on the schematic', because the other blocks still are; the loop bench alone builds the mirror from its schematic parts with estimated wire loads. The limits are the specification's. Rows that are not met, not measured or not built yet are listed with their reasons in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| DNL at 15/16, 31/32, 63/64, 127/128 after calibration | 0.5 LSB | 0.084 (2 uA), 0.116 (0.5 uA) | 0.021 (2 uA), 0.095 (0.5 uA) | 0.248 (2 uA), 4.02 missed (0.5 uA) | calibrate |
-| calibration time from reset release | 140 us | 72.3 us, 62.3 us | 69.3 us, 56.3 us | 90.3 us, 54.3 us | calibrate |
-| trim codes | 1 to 30 | 14 to 15, 11 to 13 | 14, 10 to 11 | 18 to 22, 0 to 23 (missed) | calibrate |
-| mean LSB against IREF/5 or IREF/20 (own row) | 5 % | 0.59 %, 0.95 % | 0.29 %, 0.62 % | 1.81 %, 3.13 % | calibrate |
-| mirror gain error, 20 samples, both ranges | 0.25 LSB | | -0.178 to +0.178 LSB | | mirror |
-| untrimmed shortfall, 20 samples, both ranges | 0.2 to 6.0 LSB | | 1.54 to 4.16 LSB | | shortfall |
-| full-scale step, 2 uA range | 20 ns | 6.7 ns | 79.7 ns (missed) | 6.7 ns | step |
-| full-scale step, 0.5 uA range (stretch) | 40 ns | 41.2 ns | 85.7 ns | 15.4 ns | step |
-| supply power at code 255, 2 uA range | 1.4 mW | 0.758 mW | | | power |
-| start-up of the bias lines and the input node | 10 us | 5.6 us, 3.1 us | 4.6 us, 3.6 us | 7.2 us, 3.7 us | startup |
-| regulation loops' phase margin | 45 deg | 64.4 deg, 70.9 deg | 62.8 deg, 69.6 deg | 0 deg (missed), 0 deg (missed) | loop |
+| DNL at 15/16, 31/32, 63/64, 127/128 after calibration | 0.5 LSB | 0.094 (2 uA), 0.124 (0.5 uA) | 0.267 (2 uA), 0.110 (0.5 uA) | 0.137 (2 uA), 0.181 (0.5 uA) | calibrate |
+| calibration time from reset release | 140 us | 72.3 us, 62.3 us | 68.3 us, 56.3 us | 73.3 us, 69.3 us | calibrate |
+| trim codes | 1 to 30 | 14 to 15, 11 to 13 | 13 to 14, 10 to 11 | 13 to 16, 12 to 15 | calibrate |
+| mean LSB against IREF/5 or IREF/20 (own row) | 5 % | 0.60 %, 0.96 % | 0.24 %, 0.64 % | 0.59 %, 4.30 % | calibrate |
+| mirror gain error, 20 samples, both ranges | 0.25 LSB | | -0.117 to +0.101 LSB | | mirror |
+| untrimmed shortfall, 20 samples, both ranges | 0.2 to 6.0 LSB | | 0.97 to 4.39 LSB | | shortfall |
+| full-scale step, 2 uA range | 20 ns | 6.7 ns | 11.9 ns | 6.7 ns | step |
+| full-scale step, 0.5 uA range (stretch) | 40 ns | 15.1 ns | 16.1 ns | 14.6 ns | step |
+| supply power at code 255, 2 uA range | 1.4 mW | 0.910 mW | | | power |
+| start-up of the bias lines and the input node | 10 us | 5.5 us, 3.3 us | 4.5 us, 3.9 us | 7.2 us, 3.6 us | startup |
+| regulation loops' phase margin | 45 deg | 63.8 deg, 69.0 deg | 62.6 deg, 69.4 deg | 65.9 deg, 71.0 deg | loop |
 
-Where a cell holds two figures, the first is the 2 uA range and the second the 0.5 uA range. The misses at ff_hot come from the drawn mirror: its main devices are fingers of 15.6 um, for which the kit's PSP gives about 90 mV less Vsg than for the 50 um fingers of the first schematic, and at ff_hot the main devices then need less Vsg than their drain drop, the cascodes are left with no voltage across them and the regulation amplifiers rail, at code 255 and, in the 0.5 uA range, at the 16-LSB point (signoff/pending, doc/design_notes.rst). On the schematic with 50 um fingers every one of these rows except the 2 uA step was met at all three corners in both ranges, in the CI run of commit 4ff4f50 with estimated wire loads.
+Where a cell holds two figures, the first is the 2 uA range and the second the 0.5 uA range. Every row that the transistors hold is met at all three corners in both ranges. The 127/128 step of the die without mismatch is still negative at most points; its parts are known but it is not centred (doc/design_notes.rst, systematic part of the 127/128 step). The mean LSB at ff_hot in the 0.5 uA range sits 4.3 % above IREF/20 because the reference diode's cascode is in triode there (same section).
 
-signoff/abord_core.toml holds the core alone: the kit's KLayout DRC finds no error, Magic and netgen match the layout to the schematic, and the mirror gain on the extracted core is within the limit over 20 samples at ss_cold in both ranges. The drawn core is 392.7 um by 525.5 um (206,380 um2, layout/abord_core.png).
+signoff/abord_core.toml holds the core alone: the kit's KLayout DRC finds no error, Magic and netgen match the layout to the schematic, and the mirror gain on the extracted core is within the limit over 20 samples at ss_cold in both ranges. The drawn core is 392.7 um by 553.4 um (217,336 um2, layout/abord_core.png); the mirror's main devices are fingers of 50 um with well tie columns between them.
 
-Every whole-DAC run finishes at the specification's three corners (not yet at every crossing, doc/crossings.rst): the CLKD delay detects its RC ramp with an inverter chain and a capacitive kick, because the Schmitt trigger it replaced sent ngspice's Newton iteration to NaN (doc/design_notes.rst). A calibrate run takes 540 to 600 accepted time points a clock (the bench prints points_a_clock; the target of 300 is not reached) and 8 to 11 minutes on one thread. The whole of `.ci/run` (`make test`) took 23 minutes on 8 cores from a clean clone with an empty HOME (165 minutes of CPU time, so roughly 85 minutes on 2 cores, an estimate that was not run), and ended SIGNOFF OPEN for abord and SIGNOFF PASS for abord_core. The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation.
+Every whole-DAC run of CI finishes at the specification's three corners, but small changes of the circuit can still bring back 'timestep too small' stops at the comparator's edges (signoff/pending, comparator_edge_stops; doc/crossings.rst for the crossings). A calibrate run takes 565 to 605 accepted time points a clock (the bench prints points_a_clock; the target of 300 is not reached) and 8 to 11 minutes on one thread. The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation.
+
+The whole of `.ci/run` (`make test`) is timed in the CI run recorded below.
 
 ## Tools
 
