@@ -151,7 +151,11 @@ the 2 uA range, 5.6 to 11.9 mV and -1.3 to -0.3 mV in the 0.5 uA range, 0.3 to 2
 -0.1 mV at tt. In each search the comparator now flips at the first code past the point where the
 residue changes sign, so the search follows the static balance. The 63/64 step at ss_cold in the
 0.5 uA range went to +0.080 LSB. The pmos is twice the nmos, and about 1 fC of net gate
-feedthrough lands on the error node at each opening, 0.005 LSB in the 0.5 uA range.
+feedthrough lands on the error node at each opening, 0.005 LSB in the 0.5 uA range. With the mirror
+back at 50 um fingers and the stiffer VBC, the CI run's calibrate runs read back the same way: at
+ss_cold 7.0 to 48.8 mV at the last code-0 clock and -2.9 to -0.3 mV at the last code in the 2 uA
+range, 5.4 to 12.4 mV and -1.4 to -0.4 mV in the 0.5 uA range; at tt and ff_hot 0.1 to 2.8 mV and
+-0.4 to -0.1 mV.
 
 Start-up in the 0.5 uA range at the cold corner
 -----------------------------------------------
@@ -418,6 +422,8 @@ longest calibration. It prints its accepted time points a clock.
 - With the wider reset switch: 541 to 580 a clock.
 - On the extracted core with merged fingers: 567 and 598 a clock (ss_cold in the 0.5 uA range and
   tt in the 2 uA range).
+- With the mirror back at 50 um fingers and the stiffer VBC: 565 to 605 a clock over the six runs
+  of the CI run of commit 0653197.
 
 Where the points fall was read from the raw file of the tt run in the 0.5 uA range over ten
 search clocks: about 130 in the first 5 ns after the rising edge of CLK (the comparator firing and

@@ -46,7 +46,7 @@ IREF ─► abord_bias ─► VBN, VBC, VREFD        (range from the sequencer) 
 
 ## Results
 
-The core (abord_core) is simulated from its extracted layout: capacitance-only extraction by Magic, with its parallel fingers merged into one instance each (layout/merge_fingers.py). The bias, the lower bits and the comparator are hand-written netlists with junction areas; the sequencer runs as Icarus logic through d_cosim. Every figure below was printed by `signoff run signoff/abord.toml` in a CI run (`.ci/run` on a clean clone, empty HOME) of the design of commit afbfe43 (see the last paragraph for which run), in ngspice 45 with the kit's PSP models. signoff labels these rows 'on the schematic', because the other blocks still are; the loop bench alone builds the mirror from its schematic parts with estimated wire loads. The limits are the specification's. Rows that are not met, not measured or not built yet are listed with their reasons in signoff/pending.
+The core (abord_core) is simulated from its extracted layout: capacitance-only extraction by Magic, with its parallel fingers merged into one instance each (layout/merge_fingers.py). The bias, the lower bits and the comparator are hand-written netlists with junction areas; the sequencer runs as Icarus logic through d_cosim. Every figure below was printed by `signoff run signoff/abord.toml` in the CI run of commit 0653197 (`.ci/run` on a clean clone, empty HOME; the circuit is that of commit afbfe43), in ngspice 45 with the kit's PSP models. signoff labels these rows 'on the schematic', because the other blocks still are; the loop bench alone builds the mirror from its schematic parts with estimated wire loads. The limits are the specification's. Rows that are not met, not measured or not built yet are listed with their reasons in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -64,11 +64,11 @@ The core (abord_core) is simulated from its extracted layout: capacitance-only e
 
 Where a cell holds two figures, the first is the 2 uA range and the second the 0.5 uA range. Every row that the transistors hold is met at all three corners in both ranges. The 127/128 step of the die without mismatch is still negative at most points; its parts are known but it is not centred (doc/design_notes.rst, systematic part of the 127/128 step). The mean LSB at ff_hot in the 0.5 uA range sits 4.3 % above IREF/20 because the reference diode's cascode is in triode there (same section).
 
-signoff/abord_core.toml holds the core alone: the kit's KLayout DRC finds no error, Magic and netgen match the layout to the schematic, and the mirror gain on the extracted core is within the limit over 20 samples at ss_cold in both ranges. The drawn core is 392.7 um by 553.4 um (217,336 um2, layout/abord_core.png); the mirror's main devices are fingers of 50 um with well tie columns between them.
+signoff/abord_core.toml holds the core alone: the kit's KLayout DRC finds no error, Magic and netgen match the layout to the schematic, and the mirror gain on the extracted core with every finger as its own device is within the limit over 20 samples at ss_cold in both ranges (-0.128 to +0.098 LSB; the table's figure is from the merged netlist). The drawn core is 392.7 um by 553.4 um (217,336 um2, layout/abord_core.png); the mirror's main devices are fingers of 50 um with well tie columns between them.
 
 Every whole-DAC run of CI finishes at the specification's three corners, but small changes of the circuit can still bring back 'timestep too small' stops at the comparator's edges (signoff/pending, comparator_edge_stops; doc/crossings.rst for the crossings). A calibrate run takes 565 to 605 accepted time points a clock (the bench prints points_a_clock; the target of 300 is not reached) and 8 to 11 minutes on one thread. The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation.
 
-The whole of `.ci/run` (`make test`) is timed in the CI run recorded below.
+The whole of `.ci/run` (`make test`) took 22.6 minutes on 8 cores in that run (150 minutes of CPU time, so roughly 75 minutes on 2 cores, an estimate that was not run), and ended SIGNOFF OPEN for abord (13 of 20 rows met; one planted fault, mirror_comp_to_ground, not caught and listed in signoff/pending) and SIGNOFF PASS for abord_core.
 
 ## Tools
 
