@@ -401,8 +401,12 @@ itl4=100 and gmin=1e-15 stop at the same instant, SPARSE's pivrel at 1e-2 and 0.
 18.5031 us, and pivrel=0.5, KLU, vntol=1e-7 or chgtol=1e-16 let it finish. KLU lets four of five
 stopping decks finish (the 20 um strap at ss_cold, ss_bcs_cold, the clkd bench at ss_bcs_cold and
 the faulted loop bench's operating point), but the ideal-resistor deck still stops with KLU, at
-39.5031 us. So the cause is a step at which Newton's method cannot converge at any step size, most
-often at the comparator's decision, and whether it happens depends on rounding in the linear solve.
+39.5031 us. A copy of the 20 um strap deck that saved every node from 21.45 us (which changes the run's
+steps) stopped instead at 38.0702 us, 70 ns after a rising edge of CLK, where CLKD rises: in its
+last eight points the delay's capacitor node moved by 0.127 V in one step, the first detector stage
+had switched and the kick had fired, and every internal noise node of the PSP devices sat at 0.
+So the cause is a step at which Newton's method cannot converge at any step size, most
+often at the comparator's decision or in the CLKD detector's kick, and whether it happens depends on rounding in the linear solve.
 It is not fixed. A fix has to remove the event that Newton cannot cross (the comparator's
 regeneration from an input near zero, which the start-up bench holds at every clock, is the first
 candidate), and then show that every deck above finishes with SPARSE. KLU is not a fix on its own,
