@@ -195,8 +195,8 @@ ranges at all three corners and its waveforms read.
        (-0.12 LSB); the rest is this die's quantization. A cascoded copy of the reference for VBN
        removed the VBN part but doubled the LSB error at ff_hot in the 0.5 uA range, whose source
        is the reference's own cascode in triode there; taken back out, both open.
-     - calibrate runs (dnl_127_lsb), drain bench, design notes (systematic part of the 127/128
-       step)
+     - calibrate runs (dnl_127_lsb) in the CI run of commit 0653197, drain bench, design notes
+       (systematic part of the 127/128 step)
    * - 21
      - The loop bench loads the mirror with stand-in cells whose switches are not the drawn ones.
      - moderate
@@ -209,8 +209,8 @@ ranges at all three corners and its waveforms read.
        cascodes' gate capacitance; with VBC held by a source the step settled in 6.8 ns. The VBC
        diode carries sixteen times its current (128 uA in the 2 uA range) at sixteen times its
        width.
-     - step bench at the three corners in both ranges, row settle_2u (design notes, cascode gate
-       line at a full-scale step)
+     - step bench at the three corners in both ranges, row settle_2u, in the CI run of commit
+       0653197 (design notes, cascode gate line at a full-scale step)
    * - 23
      - The review's findings had no table of their own.
      - minor
