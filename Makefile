@@ -1,4 +1,4 @@
-.PHONY: rtl test calibrate layout extracted crossings clean
+.PHONY: rtl test calibrate layout extracted crossings spread temperature plots clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= python3
@@ -28,6 +28,22 @@ crossings: rtl extracted
 	-signoff run signoff/crossings/abord_crossings.toml
 	for corner in ff_low_hot ss_bcs_cold ff_wcs_hot; do \
 	  signoff sim signoff/crossings/abord_crossings.toml clkd --corner $$corner || exit 1; done
+
+# not run by CI: whole-DAC mismatch runs against the model's spread at the same points
+spread: rtl extracted
+	signoff sim signoff/abord.toml calibrate --corner ss_cold --samples 8 --at lsb_ua=2 --out build/spread/calibrate_ss_cold_2u
+	signoff sim signoff/abord.toml calibrate --corner ff_hot --samples 8 --at lsb_ua=0.5 --out build/spread/calibrate_ff_hot_05u
+	signoff sim signoff/abord.toml model --corner ss_cold --at lsb_ua=2 --at vdd=1.08 --out build/spread/model_ss_cold_2u
+	signoff sim signoff/abord.toml model --corner ff_hot --at lsb_ua=0.5 --at vdd=1.32 --out build/spread/model_ff_hot_05u
+	python3 model/spread.py build/spread
+
+# not run by CI: codes found at one end of the temperature range applied at the other
+temperature: rtl extracted
+	signoff sim signoff/abord.toml temperature --corner tt --at lsb_ua=0.5,2
+
+# not run by CI: the datasheet curves in doc/, from their own runs under build/plots
+plots: rtl extracted
+	python3 doc/plots.py all
 
 clean:
 	rm -rf build

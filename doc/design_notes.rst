@@ -468,3 +468,57 @@ Summing mirror
 - VREFD is only 0.107 V below VDD at ff_hot, which puts the main devices in triode, where 1 mV of
   amplifier offset moves the gain by 0.19 LSB at the 128-LSB point. The input amplifier's pair is
   made unequal so that the main drains sit 50 to 90 mV further below VDD than VREFD.
+
+Static-error model's block decks
+--------------------------------
+- The static deck first held every state for 3 us. At ff_hot in the 0.5 uA range at 1.08 V the
+  error current of the first state of bit 5's search still moved by 0.174 LSB between its two
+  windows, because the mirror then settles at a new input current through its gates' capacitance
+  with a time constant of about 0.6 us. The first state of each search is now held for 8 us, and
+  the mirror's mismatch decks order their states so that the search of bit 7 follows bit 7 alone on
+  the load rail, where the input node carries the same current.
+- The comparator's offset deck first had 16 copies at each of two common modes with a largest
+  step of 1 ns, and had not finished after 9 minutes of CPU time. With 6 copies in one deck and a
+  largest step of 50 ns it stopped with 'timestep too small' at tt after the first CLK edge, and at
+  ss_cold with 20 ns (8.07 us, as CLKD falls) and 10 ns (5.503 us, 3 ns after a CLK edge, as the
+  copies regenerate from inputs near their thresholds). Each copy now has a deck of its own with
+  its own seed, at both ends of the corner's input-node range, with a search of 8 halvings from
+  102.4 mV (0.8 mV last step), about 22 s each. A block deck that stops with 'timestep too small'
+  runs again with a smaller largest step (the comparator's from 20 ns down to 3 ns) and fails if
+  none finishes. The stop itself is the one recorded under runs that stop at the comparator's edges.
+- The offsets' mean over six copies is uncertain by 4 mV (sigma 10 mV over the square root of six),
+  and one set of copies gave +12.5 mV where another gave +0.8 mV, which moved every model die's
+  bit 7 by several codes. The systematic part is now the offset of the comparator without
+  mismatch, and the copies give the sigma about their own mean.
+- The error-node deck first gave bit 4 at ff_hot in the 0.5 uA range at 1.08 V a decision
+  threshold 2.7 LSB below its static balance: its error node sat 45 to 52 mV above the input node
+  at the decision for three codes around the balance. The whole DAC at the same point latched
+  bit 4 at code 15 with its error node at +5.3 mV at code 14 and -4.1 mV at code 15, and gave a DNL
+  of 0.096 LSB at the major transitions (signoff sim calibrate, ff_hot, 0.5 uA range, 1.08 V). The
+  deck starts from an operating point with the reset open and the error node 79 mV above the input
+  node, and the input node then drifted by 4 mV a microsecond 7 us later. With six clocks before
+  bit 4's decisions the threshold was +0.20 LSB and one decision was out of line (-43 mV at code 15,
+  -15 mV at code 16); with twelve it is +0.065 LSB, and the error node reads +4.7, -4.5 and
+  -14.9 mV at codes 14, 15 and 16. The comparator is held off for the first ten clocks, which
+  saves its events.
+Sequencer bench and flow
+------------------------
+- The logic bench first compared the clocks from reset release to READY with the totals of the
+  plan, 77 with every code at 15 and 137 with every code at 30, and found 74 and 134 (135 from a
+  RANGE edge). Every wait and every search length matched. The plan's totals allow up to 4 clocks
+  for the pin's edge and the synchroniser; the sequencer takes 2 edges after reset release and 3
+  after a RANGE edge. The bench now holds the count to the plan's total as a worst case, and to the
+  sequencer's own count exactly.
+- Icarus 13's $isunknown returned 1 for a concatenation with a variable bit select whose bits were
+  all known, so the bench's comparator answered x and every code latched 0. The bench tests for an
+  unknown with a reduction xor instead. `before` and `expect` are keywords of SystemVerilog and
+  cannot name variables.
+- The flow reads the clock period out of the SDC with a pattern, and `-period $period` came through
+  as 0, so synthesis ran with no target. The SDC sets the period from a literal.
+- RST_N and RANGE with only a largest delay were reported as inputs without an input delay, and the
+  synchroniser's first flop as an unconstrained endpoint. Each now has a zero input delay to start
+  its path, a largest delay of 10 ns and no hold check, with the reason in the SDC.
+- The reset output is CLKD gated by READY, so the clock reaches it as data. An output delay
+  checked its falling edge against the next rising edge of CLKD and failed by about 475 ns. The
+  path is held by a largest and a smallest delay from the clock, measured from the edge that causes
+  each change.

@@ -216,3 +216,57 @@ ranges at all three corners and its waveforms read.
      - minor
      - This table.
      - this document
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed from its netlists, benches and design notes, with the sign-off run
+repeated on a clean clone, the step bench rerun with code 255 held for 7 us, and the whole-DAC
+calibrate bench run over fixed-seed mismatch samples and its waveforms read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The sequencer's range register comes from three flops with no reset, so with CLK stopped
+       during reset the bias sits in an unknown range for the whole reset, and the register is
+       unknown until three edges of CLKD have passed.
+     - moderate
+     - The chain keeps no reset, so that the bias follows RANGE during reset and has settled in
+       the right range at release. The port table states that CLK must run while RST_N is low,
+       with RANGE driven.
+     - logic bench, reset test with CLK running from power-up, row logic_reset (RUN_CI)
+   * - 25
+     - The reset output is CLKD gated by READY, a gate on the clock net, so the flow's timing
+       leaves an output driven from the clock unconstrained.
+     - moderate
+     - The SDC holds the path by a largest and a smallest delay from CLKD (25 ns, 0 ns), measured
+       from the edge that causes each change, and the flow script prints the count of
+       unconstrained endpoints.
+     - flow bench, rows flow_routed, flow_setup, flow_hold and the project's row
+       flow_constrained (RUN_CI)
+   * - 26
+     - The step bench takes its final level 0.4 us after the step, while the bias lines still
+       recover with a time constant of about 0.8 us; against the level at 7 us the full-scale
+       step at ss_cold in the 2 uA range settles in 29.7 ns, over the 20 ns limit.
+     - serious
+     - Open. The budget now holds the bias lines to 0.25 LSB from 20 ns and 0.1 LSB from 1 us,
+       and settling is to be judged against the held level.
+     - step_hold deck (doc/step.png), pending row settle_final_level
+   * - 27
+     - The comparator's offset was priced at 0.002 LSB a millivolt; the error node swings 66 to
+       80 mV/LSB at the decision at ff_hot in the 0.5 uA range, and one die's offset moves each
+       MSB's threshold alike, so bit 7's code spreads over the trim range and some searches end
+       at code 0.
+     - serious
+     - Open. The static-error model carries the term, measured at every corner: the comparator's
+       offset over fixed-seed copies at the input node's voltages, divided by the error node's
+       swing per LSB at the decision.
+     - model bench (comparator_sigma_lsb_bit4, comparator_sigma_lsb_bit7, yield_pct), the
+       whole-DAC mismatch runs (make spread), pending row model_yield

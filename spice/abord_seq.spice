@@ -32,7 +32,8 @@ aseq [clkd_bit rst_n_bit range_bit cmp_bit d7_bit d6_bit d5_bit d4_bit d3_bit d2
 + trim4_4_bit trim4_3_bit trim4_2_bit trim4_1_bit trim4_0_bit trim5_4_bit trim5_3_bit trim5_2_bit trim5_1_bit trim5_0_bit
 + trim6_4_bit trim6_3_bit trim6_2_bit trim6_1_bit trim6_0_bit trim7_4_bit trim7_3_bit trim7_2_bit trim7_1_bit trim7_0_bit
 + reset_bit join_bit comp_en_bit range_q_bit ready_bit calfail_bit] seq_logic
-.model seq_logic d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/abord_seq.vvp"]
+* output delay: the clock-to-output delay of the routed sequencer at the slow corner (flow bench, 1.98 ns)
+.model seq_logic d_cosim simulation="ivlng" delay=2n sim_args=["$ROOT/build/abord_seq.vvp"]
 
 * output drivers
 aout [lsb_load3_bit lsb_load2_bit lsb_load1_bit lsb_load0_bit msb_load3_bit msb_load2_bit msb_load1_bit msb_load0_bit

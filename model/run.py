@@ -1,0 +1,303 @@
+#!/usr/bin/env python3
+"""The model and agree benches: block decks at the corner that signoff gives, then the model."""
+
+import json
+import math
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import abord_model as model  # noqa: E402
+import blocks  # noqa: E402
+import calibrate_figures  # noqa: E402
+
+DIES = 2000
+DIE_SEED = 20261
+UNIT_SEED = 11
+MIRROR_SEEDS = (21, 22, 23, 24, 25, 26)
+COMP_SEED = 31
+COMP_COPIES = 16
+WORKERS = 2
+
+
+def corner_from_environment():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        lsb_ua = float(os.environ["SIGNOFF_LSB_UA"])
+    except (KeyError, ValueError) as error:
+        raise blocks.BlockError(f"the sign-off environment lacks {error}")
+    return blocks.Corner(header, netlist, folder, vdd, lsb_ua)
+
+
+def to_blocks(corner, static, swing, units=None, offsets=None, mirror=None):
+    """The model's parameters from the block figures; without mismatch runs, the die without mismatch."""
+    cells = [model.Cell(static["cells"][bit]["units"], static["cells"][bit]["volts"], static["cells"][bit]["slope_per_v"])
+             for bit in blocks.LOWER]
+    msbs = [static["msb"][bit] for bit in blocks.MSBS]
+    # REF is measured with bits 0 to 3 at the input node of the 16-LSB comparison, and drains like bit 0
+    ref = model.Cell(static["ref_units"], msbs[0]["in_node_v"], cells[0].slope_per_v)
+    if offsets is None:
+        offsets = {bit: {"mean_mv": 0.0, "sigma_mv": 0.0} for bit in blocks.MSBS}
+    return model.Blocks(
+        vdd=corner.vdd,
+        unit_amps=static["unit_a"],
+        unit_sigma=units["sigma_rel"] if units else 0.0,
+        ref=ref,
+        lower=cells,
+        msb=[model.Cell(m["zero_units"], m["volts"], m["slope_per_v"]) for m in msbs],
+        step_units=[m["step_units"] for m in msbs],
+        half_units=[m["half_units"] for m in msbs],
+        in_node_v=[m["in_node_v"] for m in msbs],
+        gain_error=[m["gain_error"] for m in msbs],
+        gain_sigma=[mirror[bit]["sigma"] if mirror else 0.0 for bit in blocks.MSBS],
+        offset_mean_mv=[offsets[bit]["mean_mv"] for bit in blocks.MSBS],
+        offset_sigma_mv=[offsets[bit]["sigma_mv"] for bit in blocks.MSBS],
+        swing_mv_per_unit=[swing[bit]["mv_per_unit"] for bit in blocks.MSBS],
+        threshold_units=[swing[bit]["threshold_units"] for bit in blocks.MSBS],
+    ).check()
+
+
+def comparator_ends(static):
+    """The highest and lowest input node of the four comparisons."""
+    volts = [static["msb"][bit]["in_node_v"] for bit in blocks.MSBS]
+    return [max(volts), min(volts)]
+
+
+def offsets_at(static, measured):
+    """Comparator offset at the input node of each comparison, taken linearly between the offsets
+    measured at the highest and lowest input node."""
+    ends = [entry["common_mode_v"] for entry in measured]
+    span = ends[0] - ends[1]
+    result = {}
+    for bit in blocks.MSBS:
+        level = static["msb"][bit]["in_node_v"]
+        share = (ends[0] - level) / span if span > 1e-6 else 0.0
+        result[bit] = {key: (1 - share) * measured[0][key] + share * measured[1][key] for key in ("mean_mv", "sigma_mv")}
+    return result
+
+
+def mirror_spread(gains):
+    """Gain error of the summing mirror over fixed-seed mismatch runs, at each comparison."""
+    result = {}
+    for bit in blocks.MSBS:
+        values = [gain[bit] for gain in gains]
+        mean = sum(values) / len(values)
+        sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+        result[bit] = {"mean": mean, "sigma": sigma, "values": values}
+    return result
+
+
+def describe(values):
+    values = np.asarray(values)
+    return f"{values.min():.3f} / {np.median(values):.3f} / {np.percentile(values, 99):.3f} / {values.max():.3f}"
+
+
+def model_bench():
+    corner = corner_from_environment()
+    static = blocks.static_figures(corner)
+    ends = comparator_ends(static)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        swing_job = pool.submit(blocks.swing_figures, corner, static)
+        comp_jobs = [pool.submit(blocks.comp_copy, corner, ends, COMP_SEED, copy) for copy in range(COMP_COPIES)]
+        nominal_comp_job = pool.submit(blocks.comp_copy, corner, ends)
+        mirror_jobs = [pool.submit(blocks.mirror_gains, corner, static, seed) for seed in MIRROR_SEEDS]
+        unit_job = pool.submit(blocks.unit_figures, corner, static["msb"][4]["in_node_v"], UNIT_SEED)
+        swing, units = swing_job.result(), unit_job.result()
+        # the spread about the copies' own mean, and the offset of the comparator without mismatch
+        # as every die's systematic part, since six copies leave their mean uncertain by a sigma
+        # over the square root of six
+        measured = blocks.comp_summary(ends, [job.result() for job in comp_jobs])
+        for entry, offset in zip(measured, nominal_comp_job.result()):
+            entry["copies_mean_mv"], entry["mean_mv"] = entry["mean_mv"], offset
+        mirror = mirror_spread([job.result() for job in mirror_jobs])
+    offsets = offsets_at(static, measured)
+
+    parameters = to_blocks(corner, static, swing, units, offsets, mirror)
+    study = model.study(parameters, model.Die.draw(DIES, DIE_SEED))
+    nominal = model.study(parameters, model.Die.nominal())
+
+    log = sys.stderr
+    print(f"block figures at {os.environ.get('SIGNOFF_CORNER')} {corner.lsb_ua} uA:", file=log)
+    print(f"  unit {static['unit_a'] * 1e6:.4f} uA, sigma {units['sigma_rel'] * 100:.3f} % over {units['draws']} units "
+          f"({units['sigma_rel_from_sums'] * 100:.3f} % from 15-unit sums)", file=log)
+    for index, bit in enumerate(blocks.MSBS):
+        print(f"  bit {bit}: code 0 {parameters.msb[index].units:.3f} units, step {parameters.step_units[index]:.4f}, "
+              f"half {parameters.half_units[index]:.4f}, input node {parameters.in_node_v[index]:.3f} V, "
+              f"gain {parameters.gain_error[index] * 1e2:+.4f} % sigma {parameters.gain_sigma[index] * 1e2:.4f} %, "
+              f"swing {parameters.swing_mv_per_unit[index]:.2f} mV/LSB, threshold {parameters.threshold_units[index]:+.3f} LSB, "
+              f"offset {parameters.offset_mean_mv[index]:+.2f} mV sigma {parameters.offset_sigma_mv[index]:.2f} mV",
+              file=log)
+    with open(os.path.join(corner.folder, "model.json"), "w") as out:
+        json.dump({"static": static, "swing": swing, "units": units, "offsets": measured, "mirror": mirror,
+                   "yield_pct": study.yield_pct,
+                   "distributions": {"dnl15": study.step(15).tolist(), "dnl127": study.step(127).tolist(),
+                                     "codes": study.codes.tolist(), "worst_dnl": study.worst_dnl.tolist(),
+                                     "worst_inl": study.worst_inl.tolist(), "calfail": study.calfail.tolist()},
+                   "nominal": {"inl": nominal.inl[:, 0].tolist(), "dnl": nominal.dnl[:, 0].tolist(),
+                               "codes": nominal.codes[:, 0].tolist()}},
+                  out, indent=1, default=float)
+
+    figures = {
+        "yield_pct": study.yield_pct,
+        "calfail_pct": 100 * np.mean(study.calfail),
+        "code_end_pct": 100 * np.mean((study.codes == 0) | (study.codes == model.LAST_CODE)),
+        "dnl_worst_p99_lsb": np.percentile(study.worst_dnl, 99),
+        "inl_worst_p99_lsb": np.percentile(study.worst_inl, 99),
+        "dnl_worst_median_lsb": np.median(study.worst_dnl),
+        "inl_worst_median_lsb": np.median(study.worst_inl),
+        "dnl127_sigma_lsb": np.std(study.step(127)),
+        "dnl15_sigma_lsb": np.std(study.step(15)),
+        "nominal_dnl127_lsb": float(nominal.step(127)[0]),
+        "nominal_dnl_worst_lsb": float(nominal.worst_dnl[0]),
+        "trim_code_low": int(study.codes.min()),
+        "trim_code_high": int(study.codes.max()),
+        "shortfall_min_lsb": study.shortfall.min(),
+        "shortfall_max_lsb": study.shortfall.max(),
+        "comparator_sigma_lsb_bit4": parameters.offset_sigma_mv[0] / parameters.swing_mv_per_unit[0],
+        "comparator_sigma_lsb_bit7": parameters.offset_sigma_mv[3] / parameters.swing_mv_per_unit[3],
+        "settle_drift_lsb": static["settle_drift_lsb"],
+    }
+    print(f"  |DNL| min/median/p99/max {describe(study.worst_dnl)} LSB, |INL| {describe(study.worst_inl)} LSB", file=log)
+    for index, bit in enumerate(blocks.MSBS):
+        counts = np.bincount(study.codes[index], minlength=model.CODES)
+        print(f"  bit {bit} codes: " + " ".join(f"{code}:{count}" for code, count in enumerate(counts) if count), file=log)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def whole_dac_deck(corner):
+    """The calibrate testbench on the cells that signoff gives: the sequencer's netlist and the top
+    level come from the project, every analog block from $SIGNOFF_NETLIST."""
+    with open(os.path.join(ROOT, "spice", "abord.spice")) as top:
+        top_level = "".join(line for line in top if not line.lower().startswith(".include"))
+    with open(os.path.join(ROOT, "benches", "calibrate.sp")) as bench:
+        deck = bench.read()
+    title, body = deck.split("\n", 1)
+    with open(os.path.join(ROOT, "spice", "abord_seq.spice")) as sequencer:
+        sequencer_level = sequencer.read()
+    body = body.replace(".include $ROOT/spice/abord.spice", "\n".join([
+        f".include {corner.header}", f".include {corner.netlist}", sequencer_level, top_level]))
+    body = body.replace(".param lsb_ua=2", f".param lsb_ua={corner.lsb_ua:g}")
+    # Icarus loads the sequencer's build from a short name in the run folder; given the whole path
+    # it started with no ports at all
+    build = os.path.join(ROOT, "build", "abord_seq.vvp")
+    if not os.path.exists(build):
+        raise blocks.BlockError(f"{build} is missing (make rtl)")
+    link = os.path.join(corner.folder, "abord_seq.vvp")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(build, link)
+    body = body.replace('sim_args=["$ROOT/build/abord_seq.vvp"]', 'sim_args=["abord_seq.vvp"]')
+    body = body.replace("$ROOT", ROOT)
+    if 'sim_args=["abord_seq.vvp"]' not in body or f".param lsb_ua={corner.lsb_ua:g}" not in body:
+        raise blocks.BlockError("the calibrate testbench no longer has the lines that the agree bench replaces")
+    path = os.path.join(corner.folder, "whole_dac.sp")
+    with open(path, "w") as out:
+        out.write(f"{title} (agree)\n{body}")
+    return path
+
+
+def whole_dac_dnl127(corner):
+    path = whole_dac_deck(corner)
+    log = os.path.join(corner.folder, "whole_dac.log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path], cwd=corner.folder, stdout=out, stderr=subprocess.STDOUT)
+    with open(log, errors="replace") as out:
+        text = out.read()
+    if done.returncode != 0 or "timestep too small" in text.lower():
+        raise blocks.BlockError(f"the whole-DAC run stopped (exit {done.returncode}), see {log}")
+    try:
+        result = calibrate_figures.figures(calibrate_figures.read_measures(text))
+    except calibrate_figures.BadInput as error:
+        raise blocks.BlockError(f"the whole-DAC run: {error}")
+    if not result["ready_high"] or result["calfail_high"]:
+        raise blocks.BlockError("the whole-DAC run did not end its calibration with READY high and CALFAIL low")
+    return result
+
+
+def agree_bench():
+    corner = corner_from_environment()
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        transistors_job = pool.submit(whole_dac_dnl127, corner)
+        parameters = nominal_blocks(corner)
+        transistors = transistors_job.result()
+    nominal = model.study(parameters, model.Die.nominal())
+    modelled = float(nominal.step(127)[0])
+    measured_step = transistors["dnl_127_lsb"]
+    log = sys.stderr
+    print(f"model codes {[int(code) for code in nominal.codes[:, 0]]}, transistor codes "
+          f"{[transistors[f'trim_code_{bit}'] for bit in blocks.MSBS]}", file=log)
+    for name, value in {"model_dnl127_lsb": modelled, "transistor_dnl127_lsb": measured_step,
+                        "dnl127_delta_lsb": abs(modelled - measured_step)}.items():
+        print(f"{name} = {value:.6g}")
+
+
+def nominal_blocks(corner):
+    static = blocks.static_figures(corner)
+    swing = blocks.swing_figures(corner, static)
+    ends = comparator_ends(static)
+    offsets = offsets_at(static, blocks.comp_summary(ends, [blocks.comp_copy(corner, ends)]))
+    return to_blocks(corner, static, swing, offsets=offsets)
+
+
+def temperature_bench():
+    """The die without mismatch calibrated at one end of the temperature range and run at the other."""
+    corner = corner_from_environment()
+    ends = (-40, 125)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        found = list(pool.map(lambda temp: nominal_blocks(corner.at_temperature(temp, os.path.join(corner.folder, f"t{temp}"))), ends))
+    die = model.Die.nominal()
+    steps = {}
+    for calibrated, running in ((0, 1), (1, 0), (0, 0), (1, 1)):
+        codes, _ = model.calibrate(found[calibrated], die)
+        _, dnl = model.linearity(model.transfer(found[running], die, codes))
+        steps[(calibrated, running)] = (codes[:, 0], dnl[list(model.MAJOR), 0])
+    figures = {}
+    for calibrated, running in ((0, 1), (1, 0)):
+        stale = steps[(calibrated, running)][1]
+        fresh = steps[(running, running)][1]
+        name = f"at_{ends[running]}c_with_{ends[calibrated]}c_codes".replace("-", "minus")
+        figures[f"dnl_major_{name}_lsb"] = float(np.max(np.abs(stale)))
+        figures[f"dnl_major_shift_{name}_lsb"] = float(np.max(np.abs(stale - fresh)))
+        print(f"codes found at {ends[calibrated]} C {list(steps[(calibrated, calibrated)][0])}, at {ends[running]} C "
+              f"{list(steps[(running, running)][0])}; major steps at {ends[running]} C with the stale codes "
+              + ", ".join(f"{value:+.3f}" for value in stale) + " LSB, with its own "
+              + ", ".join(f"{value:+.3f}" for value in fresh), file=sys.stderr)
+    shift = max(figures[key] for key in figures if "shift" in key)
+    figures["shift_per_kelvin_lsb"] = shift / (ends[1] - ends[0])
+    # the error budget of the 127/128 step leaves 0.13 LSB of the 0.5 LSB limit
+    figures["recalibrate_after_kelvin"] = 0.13 / figures["shift_per_kelvin_lsb"] if shift > 0 else float("inf")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv):
+    command = argv[1] if len(argv) > 1 else ""
+    try:
+        if command == "model":
+            model_bench()
+        elif command == "agree":
+            agree_bench()
+        elif command == "temperature":
+            temperature_bench()
+        else:
+            print("usage: run.py model|agree|temperature", file=sys.stderr)
+            return 2
+    except (blocks.BlockError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,111 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import abord_model as model  # noqa: E402
+import blocks  # noqa: E402
+
+
+def ideal(lsb_amps=2e-6, gain=0.0, fine=False, **changes):
+    """A die without mismatch whose cells are exactly their unit counts; with fine trim steps
+    the search lands within a small fraction of an LSB."""
+    weights = [2 ** bit for bit in model.MSBS]
+    if fine:
+        zero = [w * (1 - 3e-3) for w in weights]
+        step = [w * 2e-4 for w in weights]
+    else:
+        zero = [float(units) for units in model.MSB_UNITS]
+        step = [0.2] * 4
+    values = dict(
+        vdd=1.2, unit_amps=lsb_amps, unit_sigma=0.0, ref=model.Cell(1.0, 0.5, 0.0),
+        lower=[model.Cell(float(u), 0.5, 0.0) for u in model.LOWER_UNITS],
+        msb=[model.Cell(z, 0.5, 0.0) for z in zero], step_units=step, half_units=[s / 2 for s in step],
+        in_node_v=[0.5] * 4, gain_error=[gain] * 4, gain_sigma=[0.0] * 4, offset_mean_mv=[0.0] * 4,
+        offset_sigma_mv=[0.0] * 4, swing_mv_per_unit=[50.0] * 4, threshold_units=[0.0] * 4)
+    values.update(changes)
+    return model.Blocks(**values)
+
+
+def test_ideal_die_has_no_error():
+    result = model.study(ideal(), model.Die.nominal())
+    assert list(result.codes[:, 0]) == [15, 15, 15, 15]
+    assert not result.calfail[0]
+    assert np.max(np.abs(result.dnl)) < 1e-9
+    assert np.max(np.abs(result.inl)) < 1e-9
+
+
+def expected_dnl127(gain):
+    """Each MSB equals the mirror's copy of the 16 units below bit 4 and of every MSB below it."""
+    msbs = []
+    for _ in model.MSBS:
+        msbs.append((1 + gain) * (16 + sum(msbs)))
+    lsb = (15 + sum(msbs)) / 255
+    return (msbs[3] - 15 - sum(msbs[:3])) / lsb - 1
+
+
+@pytest.mark.parametrize("lsb_amps", [2e-6, 0.5e-6])
+@pytest.mark.parametrize("gain", [1e-3, -1e-3])
+def test_mirror_gain_sets_the_127_step(lsb_amps, gain):
+    result = model.study(ideal(lsb_amps, gain, fine=True), model.Die.nominal())
+    expected = expected_dnl127(gain)
+    assert abs(expected) > 0.1
+    assert result.step(127)[0] == pytest.approx(expected, abs=0.03)
+    assert math.copysign(1, result.step(127)[0]) == math.copysign(1, gain)
+
+
+def test_worst_step_is_found_in_either_order():
+    ramp = np.arange(256, dtype=float)
+    first = ramp.copy()
+    first[64:] += 0.3
+    first[128:] -= 0.7
+    second = ramp.copy()
+    second[64:] -= 0.7
+    second[128:] += 0.3
+    worst = [np.max(np.abs(model.linearity(curve[:, None])[1])) for curve in (first, second)]
+    assert worst[0] == pytest.approx(worst[1])
+    assert worst[0] > 0.6
+
+
+def test_search_ends_flag_calfail():
+    # bit 5 already exceeds its reference at code 0; bit 7 is short by more than 31 steps
+    msb = [model.Cell(13.0, 0.5, 0.0), model.Cell(32.5, 0.5, 0.0), model.Cell(61.0, 0.5, 0.0), model.Cell(120.0, 0.5, 0.0)]
+    result = model.study(ideal(msb=msb), model.Die.nominal())
+    assert result.codes[1, 0] == 0
+    assert result.codes[3, 0] == model.LAST_CODE
+    assert result.calfail[0]
+
+
+def test_comparator_offset_moves_the_code_by_its_current():
+    # 20 mV over 100 mV/LSB is 0.2 LSB: bit 4 stops one trim step early, and each MSB above it
+    # meets a reference that the earlier ones have already made smaller
+    plain = model.study(ideal(), model.Die.nominal())
+    for sign in (1, -1):
+        moved = model.study(ideal(offset_mean_mv=[sign * 20.0] * 4, swing_mv_per_unit=[100.0] * 4), model.Die.nominal())
+        earlier = sign * (plain.codes[:, 0] - moved.codes[:, 0])
+        assert earlier[0] == 1
+        assert all(later > before for before, later in zip(earlier[:-1], earlier[1:]))
+
+
+def test_unit_mismatch_spreads_the_shortfall_as_counted():
+    blocks_ = ideal(unit_sigma=0.02)
+    result = model.study(blocks_, model.Die.draw(4000, 7))
+    # bit 7: eight times REF and bits 0 to 3 (16 units) less 125 units
+    expected = 0.02 * math.sqrt(64 * 16 + 125)
+    assert np.std(result.shortfall[3]) == pytest.approx(expected, rel=0.06)
+
+
+def test_missing_or_garbled_block_figures_fail():
+    with pytest.raises(ValueError):
+        ideal(step_units=[0.2] * 3).check()
+    with pytest.raises(ValueError):
+        ideal(gain_error=[0.0, float("nan"), 0.0, 0.0]).check()
+    with pytest.raises(ValueError):
+        ideal(swing_mv_per_unit=[50.0, 0.0, 50.0, 50.0]).check()
+    with pytest.raises(blocks.BlockError):
+        blocks.need({"unit": None}, "unit")
+    with pytest.raises(blocks.BlockError):
+        blocks.need({}, "unit")

@@ -29,6 +29,8 @@ IREF ─► abord_bias ─► VBN, VBC, VREFD        (range from the sequencer) 
 | abord_seq | rtl/abord_seq.sv, spice/abord_seq.spice | calibration sequencer, run in ngspice through d_cosim and Icarus |
 | abord | spice/abord.spice | the top level that joins the blocks |
 | layout | layout/abord_core.py | the drawn core (abord_core): common-centroid unit array, interleaved mirror halves, amplifiers and switches; layout/merge_fingers.py merges the extracted netlist's parallel fingers for simulation |
+| model | model/abord_model.py, model/blocks.py, model/run.py | static-error model, the block decks that give it its parameters, and the command benches model, agree and temperature |
+| sequencer flow | flow/ | the stock OpenROAD flow on abord_seq at its slow and fast corners, with the SDC and the script that prints slack, violations and unconstrained endpoints |
 
 ## Ports
 
@@ -37,8 +39,8 @@ IREF ─► abord_bias ─► VBN, VBC, VREFD        (range from the sequencer) 
 | VDD, VSS | supply | 1.08 to 1.32 V, one supply for analog and logic |
 | IOUT | analog output | sinks code times LSB from 500 ohm to VDD in parallel with 2 pF |
 | IREF | analog input | 10 uA sourced into the pin; the LSB is IREF/5 or IREF/20 |
-| CLK | input | 1 MHz, 50 % duty; calibration and data clock |
-| RST_N | input | asynchronous assertion, synchronised release, active low; must stay low for at least 10 us after VDD and IREF are valid, and its release starts calibration |
+| CLK | input | 1 MHz, 50 % duty; calibration and data clock; must run while RST_N is low |
+| RST_N | input | asynchronous assertion, synchronised release, active low; must stay low for at least 10 us after VDD, IREF and CLK are valid, with CLK running and RANGE driven throughout, because the sequencer's registered range follows RANGE through its synchroniser during reset and selects the bias range (it is unknown until three rising edges of CLKD have passed); its release starts calibration |
 | RANGE | input | high selects 2 uA per LSB, low selects 0.5 uA; every change restarts calibration |
 | D[7:0] | input | code, sampled while READY is high; stable from each rising edge of CLK to 200 ns after it |
 | READY | output | high once calibration has finished; IOUT follows D only then. READY falls within 4 clocks of a change of RANGE, so a host must wait for READY to fall and then to rise again |
@@ -72,7 +74,7 @@ The whole of `.ci/run` (`make test`) took 22.6 minutes on 8 cores in that run (1
 
 ## Tools
 
-The project needs the sign-off command `signoff`, ngspice 45 with its XSPICE code models and Icarus bridge (ivlng.so), Icarus Verilog 13, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with pytest and the klayout module, Magic and netgen (for signoff's LVS and extraction), and make. `signoff` is the project's sign-off: it runs every bench at each corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
+The project needs the sign-off command `signoff`, ngspice 45 with its XSPICE code models and Icarus bridge (ivlng.so), Icarus Verilog 13, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with pytest, numpy and the klayout module, Magic and netgen (for signoff's LVS and extraction), OpenROAD-flow-scripts under $FLOW_HOME with Yosys and OpenROAD (for the sequencer's flow), and make. The datasheet's plots need matplotlib, which doc/plots.py installs. `signoff` is the project's sign-off: it runs every bench at each corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 
 ## Use
 
@@ -83,12 +85,16 @@ make calibrate     # the whole DAC at typical: trim codes, calibration time, DNL
 make test          # the product-code tests, then signoff run on each configuration in signoff/
 make layout        # draws the core into build/abord_core.gds and layout/abord_core.png
 make extracted     # extracts the core and merges its parallel fingers for the whole-DAC benches
+make spread        # not in CI: whole-DAC mismatch runs against the model's spread at the same points
+make temperature   # not in CI: codes found at one end of the temperature range applied at the other
+make plots         # not in CI: the datasheet's curves in doc/, each from a run it names
 ```
 
 `make test` is the test command that CI runs. `signoff sim signoff/abord.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet (operation, pins, electrical characteristics, timing, the static-error model, layout and open rows).
 - doc/design_review.rst: the review of the plan and what covers each finding.
 - doc/design_notes.rst: design failures met on the way, with cause and fix.
 - layout/abord_core.png: the drawn core, written by the layout script.
