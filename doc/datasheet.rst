@@ -97,10 +97,9 @@ code 0 or 31 and stays high until the next reset or range change; the codes are 
 Temperature
 ~~~~~~~~~~~
 
-The codes are found at the temperature of the calibration. Results of the static-error model for a
-die calibrated at one end of the temperature range and run at the other are given under
-Static-error model. RST_N must be pulsed again after a temperature change larger than the figure
-given there.
+The codes are found at the temperature of the calibration, and the trim step changes with
+temperature, so RST_N must be pulsed again after the temperature has moved by more than 20 K from
+that of the last calibration (Static-error model, Temperature).
 
 Pins
 ----
@@ -128,7 +127,8 @@ Pins
      - asynchronous assertion, synchronised release, active low; must stay low for at least 10 us
        after VDD, IREF and CLK are valid, with CLK running and RANGE driven, because the
        registered range follows RANGE through its synchroniser during reset and selects the bias
-       range (it is unknown until three rising edges of CLKD have passed)
+       range (it is unknown until three rising edges of CLKD have passed); must be pulsed again
+       after the temperature has moved by more than 20 K from that of the last calibration
    * - RANGE
      - input
      - high selects 2 uA per LSB, low selects 0.5 uA; every change restarts calibration
@@ -141,6 +141,127 @@ Pins
    * - CALFAIL
      - output
      - high when a search ended at trim code 0 or 31
+
+Electrical characteristics
+--------------------------
+
+Figures from the sign-off run of commit 92ec3df (`.ci/run` on a clean clone). The core abord_core is
+simulated from its extracted layout (capacitance only, parallel fingers merged); the bias, the lower
+bits and the comparator from their schematics; the sequencer as Icarus logic. Where a cell holds two
+figures, the first is the 2 uA range and the second the 0.5 uA range. Corners: tt (1.2 V, 27 C),
+ss_cold (ss, 1.08 V, -40 C, wcs) and ff_hot (ff, 1.32 V, 125 C, bcs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - bench
+   * - DNL at 15/16, 31/32, 63/64 and 127/128 after calibration
+     - 0.5 LSB
+     - 0.094, 0.124 LSB
+     - 0.267, 0.110 LSB
+     - 0.137, 0.181 LSB
+     - calibrate
+   * - 127/128 step of the die without mismatch
+     -
+     - -0.094, -0.022 LSB
+     - -0.267, -0.110 LSB
+     - -0.137, -0.181 LSB
+     - calibrate
+   * - calibration time from reset release
+     - 140 us
+     - 72.3, 62.3 us
+     - 68.3, 56.3 us
+     - 73.3, 69.3 us
+     - calibrate
+   * - trim codes, bits 4 to 7
+     - 1 to 30
+     - 15 15 15 14, 13 13 12 11
+     - 14 14 14 13, 11 11 11 10
+     - 16 16 15 13, 15 15 14 12
+     - calibrate
+   * - mean LSB against IREF/5 or IREF/20
+     - 5 %
+     - 0.60, 0.96 %
+     - 0.24, 0.64 %
+     - 0.59, 4.30 %
+     - calibrate
+   * - summing-mirror gain error at the 128-LSB comparison, 20 samples, both ranges
+     - 0.25 LSB
+     -
+     - -0.117 to +0.101 LSB
+     -
+     - mirror
+   * - untrimmed MSB shortfall, 20 samples, both ranges
+     - 0.2 to 6.0 LSB
+     -
+     - 0.97 to 4.39 LSB
+     -
+     - shortfall
+   * - full-scale step to 0.5 LSB, level taken 0.4 us after the step
+     - 20 ns (2 uA), 40 ns (0.5 uA, stretch)
+     - 6.7, 15.1 ns
+     - 11.9, 16.1 ns
+     - 6.7, 14.6 ns
+     - step
+   * - full-scale step to 0.5 LSB of the level held for 7 us
+     - 20 ns (2 uA)
+     -
+     - 29.7, 17.7 ns: missed in the 2 uA range
+     -
+     - step_hold, outside CI
+   * - supply power at code 255, 2 uA range
+     - 1.4 mW
+     - 0.910 mW, and about 0.005 mW of logic estimated by the flow
+     -
+     -
+     - power
+   * - start-up of the bias lines and the input node
+     - 10 us
+     - 5.5, 3.3 us
+     - 4.5, 3.9 us
+     - 7.2, 3.6 us
+     - startup
+   * - phase margin of the regulation loops
+     - 45 deg
+     - 63.8, 69.0 deg
+     - 62.6, 69.4 deg
+     - 65.9, 71.0 deg
+     - loop
+   * - model yield at 1.08 V, 2000 dies
+     - 99 %
+     -
+     - 100, 96.5 %: missed in the 0.5 uA range
+     - 99.45, 81.6 %: missed in the 0.5 uA range
+     - model
+   * - model against transistors, 127/128 step
+     - 0.2 LSB
+     - 0.006, 0.007 LSB
+     -
+     -
+     - agree
+
+The step bench takes its final level 0.4 us after the step, while the bias lines still recover with
+a time constant of about 0.8 us. Held for 7 us, the output at ss_cold in the 2 uA range carries
+0.41 LSB from 100 to 300 ns, 0.19 LSB at 1 us and 0.05 LSB at 2 us, and enters 0.5 LSB of its final
+level after 29.7 ns; in the 0.5 uA range it carries 0.06 LSB at 1 us and settles in 17.7 ns
+(step_hold deck, run once outside CI on the design of commit 92ec3df). Row settle_2u is therefore
+met as the step bench measures it but not against the held level, and that stands open.
+
+.. image:: step.png
+   :width: 80 %
+
+The whole DAC calibrating at tt in the 2 uA range, with the error node against the input node at
+each decision, the comparator, the reset, CLKD and the trim codes (calibrate bench at tt, run once
+outside CI by doc/plots.py on the circuit of commit 92ec3df with the sequencer's output delay at
+0.1 ns; codes and DNL as in the sign-off run):
+
+.. image:: calibration.png
+   :width: 90 %
 
 Static-error model
 ------------------
@@ -178,8 +299,9 @@ the shortfalls.
      - static deck, and six mismatch decks of the searches of bits 4 and 7 (bits 5 and 6 taken
        between them)
    * - comparator offset
-     - mean and sigma over six fixed-seed copies at the highest and lowest input node of the
-       corner, one draw a die, referred to current through the swing
+     - the offset of the comparator without mismatch, and the sigma over 16 fixed-seed copies,
+       at the highest and lowest input node of the corner, one draw a die, referred to current
+       through the swing
      - comparator deck, a threshold search of 8 halvings from 102.4 mV
    * - error node at the decision
      - the swing per LSB of error current at the rising edge of CLK, and the error at which the
@@ -194,3 +316,307 @@ the shortfalls.
 Terms not carried: the mismatch of the trim elements and of the half-step element (0.2 LSB
 and 0.1 LSB elements of 49 um2 and 98 um2 of gate), the comparator's noise, and the settling of the
 mirror after each wait, which the error-node deck includes for the die without mismatch only.
+
+Results
+~~~~~~~
+
+2000 dies with a fixed seed at 1.08 V, from the sign-off run (block decks on the extracted core and
+on the schematics of the other blocks). A die counts as good when its worst absolute DNL and worst absolute INL
+are both at most 0.5 LSB and no search ended at code 0 or 31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold, 2 uA
+     - ss_cold, 0.5 uA
+     - ff_hot, 2 uA
+     - ff_hot, 0.5 uA
+   * - yield (at least 99 %)
+     - 100 %
+     - 96.5 %: missed
+     - 99.45 %
+     - 81.6 %: missed
+   * - dies ending a search at code 0 or 31
+     - 0 %
+     - 3.5 %
+     - 0 %
+     - 18.1 %
+   * - worst absolute DNL, median and 99th percentile
+     - 0.153, 0.330 LSB
+     - 0.179, 0.565 LSB
+     - 0.168, 0.452 LSB
+     - 0.226, 2.07 LSB
+   * - worst absolute INL, median and 99th percentile
+     - 0.174, 0.266 LSB
+     - 0.156, 0.515 LSB
+     - 0.222, 0.345 LSB
+     - 0.176, 1.49 LSB
+   * - sigma of the 127/128 step
+     - 0.093 LSB
+     - 0.167 LSB
+     - 0.129 LSB
+     - 0.424 LSB
+   * - 127/128 step of the die without mismatch
+     - -0.022 LSB
+     - -0.101 LSB
+     - -0.085 LSB
+     - -0.184 LSB
+   * - unit sigma(I)/I (80 units)
+     - 1.06 %
+     - 1.81 %
+     - 0.71 %
+     - 1.13 %
+   * - mirror gain sigma at bits 4 and 7 (6 runs)
+     - 0.21 %, 0.042 %
+     - 0.13 %, 0.032 %
+     - 0.12 %, 0.082 %
+     - 0.071 %, 0.051 %
+   * - comparator offset sigma (16 copies)
+     - 11 to 14 mV
+     - 11 to 14 mV
+     - 11 to 13 mV
+     - 11 to 15 mV
+   * - error-node swing at the decision, bits 4 to 7
+     - 402, 416, 349, 249 mV/LSB
+     - 87, 96, 99, 89 mV/LSB
+     - 294, 323, 309, 191 mV/LSB
+     - 51, 66, 80, 72 mV/LSB
+
+The 0.5 uA range misses the row because of the comparator's offset. Its sigma divided by the
+error node's swing is 0.12 to 0.29 LSB at each decision, and since one die's offset moves every
+MSB's threshold alike and each MSB's reference holds the MSBs below it, bit 7's trim code moves by
+eight times that share, spreads across the whole range, and some searches end at code 0 or 31. The curves below are at ss_cold in
+the 2 uA range.
+
+.. image:: linearity.png
+   :width: 80 %
+
+Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The agree bench compares the model's 127/128 step for the die without mismatch with a whole-DAC
+transistor run that it makes itself, at tt (sign-off run): 0.006 LSB in the 2 uA range (model -0.087 LSB, transistors -0.094 LSB) and
+0.007 LSB in the 0.5 uA range (-0.015 LSB and -0.022 LSB), against a limit of 0.2 LSB, with the same trim codes in both.
+
+The model's spread is held against whole-DAC mismatch runs of 8 fixed-seed samples (`make spread`,
+run once outside CI on the circuit of commit 92ec3df with the model of the same commit; the
+transistor runs had the sequencer's modelled output delay at 0.1 ns, as before the flow set it to
+1.98 ns, which moves the reset's edges by 1.9 ns in a clock of 1 us). The model runs at
+the same corner and supply as the transistors: ss_cold at 1.08 V in the 2 uA range and ff_hot at
+1.32 V in the 0.5 uA range. A transistor sigma above 1.51 times the model's has a chance of less
+than 2.5 % with 8 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold, 2 uA: transistors
+     - model
+     - ff_hot, 0.5 uA: transistors
+     - model
+   * - 15/16 step, mean and sigma
+     - +0.024, 0.052 LSB
+     - -0.001, 0.073 LSB
+     - -0.093, 0.324 LSB
+     - -0.063, 0.314 LSB
+   * - 127/128 step, mean and sigma
+     - -0.202, 0.148 LSB
+     - -0.117, 0.093 LSB
+     - -0.056, 0.157 LSB
+     - +0.016, 0.447 LSB
+   * - bit 4 code, mean and sigma
+     - 14.1, 0.35
+     - 13.8, 0.45
+     - 15.1, 1.8
+     - 15.2, 1.7
+   * - bit 5 code
+     - 14.3, 0.46
+     - 13.6, 0.78
+     - 15.3, 2.9
+     - 15.0, 2.9
+   * - bit 6 code
+     - 13.8, 1.3
+     - 13.2, 1.5
+     - 14.1, 5.5
+     - 14.4, 5.5
+   * - bit 7 code
+     - 13.0, 4.0
+     - 12.2, 2.9
+     - 12.6, 11.6
+     - 13.5, 9.3
+   * - searches ending at code 0 or 31
+     - 0 of 8
+     - 0 %
+     - 3 of 8
+     - 4.9 %
+
+Eleven of the twelve distributions lie within what 8 samples allow. The twelfth, the 127/128 step at
+ss_cold in the 2 uA range, spreads 1.59 times wider on transistors than in the model. The terms the
+model leaves out are estimated at 0.014 LSB (the trim elements) and 0.003 LSB (the half-step), too
+small to account for it, and the missing term is not found yet, so the model's 100 % at that point
+stands with that reservation (signoff/pending). The model's 127/128 step of the die without
+mismatch at ss_cold in the 2 uA range is -0.022 LSB against -0.267 LSB on transistors: the model
+ends bit 7 at code 14 where the transistors end at 13, because it puts bit 7's balance 0.03 to
+0.06 LSB higher, and one trim step is 0.21 LSB there. The transistors' 127/128 step also carries
+about -0.12 LSB from the calibrate bench's averaging window, in which VBN still recovers from the
+code change (design notes, systematic part of the 127/128 step).
+
+On transistors the error node at each search's last decision shows the comparator's offset. At
+ff_hot in the 0.5 uA range the die without mismatch flips with the error node 0.1 to 9.9 mV below
+the input node, while the samples flip between 24 mV below it and 16 mV above it, and the three
+samples with a search at code 0 or 31 have offsets of about +19, -25 and +16 mV against a swing of
+about 14 mV a trim step (make spread, decisions read from the raw files).
+
+Temperature
+~~~~~~~~~~~
+
+The temperature bench (`make temperature`, run once outside CI) calibrates the die without mismatch
+at tt at -40 C and runs it at 125 C, and the reverse, with block decks at both temperatures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 2 uA range
+     - 0.5 uA range
+   * - codes found at -40 C and at 125 C
+     - 14, 14, 13, 12 and 16, 16, 16, 16
+     - 12, 12, 11, 10 and 14, 14, 13, 12
+   * - worst major step at 125 C with the codes of -40 C
+     - 0.579 LSB
+     - 0.879 LSB
+   * - worst major step at -40 C with the codes of 125 C
+     - 0.566 LSB
+     - 0.957 LSB
+   * - worst shift of a major step
+     - 0.0038 LSB/K
+     - 0.0059 LSB/K
+
+The error budget of the 127/128 step leaves 0.13 LSB of the 0.5 LSB limit, which the shift uses up
+after 34 K in the 2 uA range and 22 K in the 0.5 uA range. RST_N must therefore be pulsed again
+after the temperature has moved by more than 20 K from that of the last calibration. The codes
+move mostly because the trim step changes with temperature (0.206 LSB at -40 C and 0.187 LSB at
+125 C in the 2 uA range, static deck): the trim elements (1.3 um by 37.5 um) and the units (1.6 um
+by 7.5 um) change their ratio, while each MSB's shortfall at code 0 stays put (2.88 and 2.89 LSB
+for bit 4).
+
+Sequencer
+---------
+
+The sequencer (rtl/abord_seq.sv) runs on the rising edge of CLKD. Its self-checking testbench in
+Icarus (benches/logic/seq_bench.sv) drives it from a calibration model of the DAC, in which each MSB
+has a given shortfall in trim steps and the comparator answers on the rising edge of CLK from the
+cell and code that the sequencer has on the subtraction rail. It checks the latched codes, CALFAIL
+at codes 0 and 31, the steering of every cell in each state, the D register, the reset and the
+dump join, and the clocks from reset release and from a RANGE edge to READY, with CLKD 30, 80 and
+150 ns behind CLK. The reset test (benches/logic/seq_reset.sv) holds RST_N low from power-up with CLK
+running and finds every output known at 10 us.
+
+The stock OpenROAD flow takes the sequencer to a routed block at the platform's slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) corners, with CLKD at 1 MHz and derates of 5 % (flow/run.sh). The SDC
+gives D and CMP the input windows of the port table and of the comparator's decision, bounds the
+asynchronous RST_N and RANGE by 10 ns, and holds each output, the reset gate included, to 25 ns
+from the CLKD edge that causes it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - cells after routing (without fillers)
+     - 269: 40 flip-flops, 148 logic cells, 68 repair buffers, 13 clock buffers
+   * - area after placement
+     - 4,111 um2 (34 % of the core area)
+   * - worst setup slack
+     - 9.64 ns (the 10 ns bound on RST_N)
+   * - worst hold slack
+     - 0.119 ns (fast corner, RANGE synchroniser)
+   * - routing violations, unconstrained endpoints
+     - 0, 0
+   * - clock-to-output from CLKD
+     - at most 1.98 ns (slow corner), at least 0.19 ns (fast corner), into 10 fF
+   * - logic power at 1 MHz
+     - 4.6 uW, the flow's estimate with its default activity (every input but the clock
+       toggling 0.1 times a clock), so on the high side
+
+The clock-to-output delay at the slow corner (1.98 ns) is the
+sequencer's output delay in the whole-DAC decks (spice/abord_seq.spice).
+
+Layout
+------
+
+The core (abord_core: the four MSB cells with their trim arrays and half-steps, the summing mirror,
+its amplifiers and switches) is drawn by layout/abord_core.py as one common-centroid unit array with
+dummies on every edge, 392.7 um by 553.4 um (217,336 um2). The bias, the lower bits and the comparator
+are simulated from their schematics, and the sequencer is the flow's routed block above. The kit's KLayout DRC finds no error in the core, Magic and
+netgen match it to its schematic, and the DAC's benches simulate its capacitance-only extraction
+with parallel fingers merged (signoff/abord_core.toml).
+
+.. image:: ../layout/abord_core.png
+   :width: 60 %
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - source
+   * - CLK
+     - 1 MHz, 50 % duty
+     - port table
+   * - CLKD delay behind CLK
+     - 30 to 150 ns at every corner (51.6 to 81 ns measured)
+     - clkd bench, schematic of abord_comp
+   * - D[7:0] valid
+     - from each rising edge of CLK to 200 ns after it; registered on the next rising edge of CLKD
+     - port table, flow SDC
+   * - RST_N low after VDD, IREF and CLK are valid
+     - at least 10 us, CLK running
+     - port table, reset test
+   * - reset release or RANGE edge to READY
+     - 2 or 3 clocks of synchroniser, 4 + 2 + 1 + 1 clocks of waits, c + 1 clocks a search;
+       at most 137 clocks (134 and 135 with every code at 30)
+     - logic bench
+   * - READY low after a RANGE change
+     - within 4 clocks (3 clocks in the logic bench)
+     - logic bench
+   * - sequencer's outputs after the rising edge of CLKD
+     - within 25 ns (1.98 ns at the slow corner in the flow)
+     - flow bench
+
+Calibration time at each corner is in the electrical characteristics.
+
+Open rows
+---------
+
+These rows and items are not met or not built, and stand in the pending list of the sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row or item
+     - state
+   * - model yield in the 0.5 uA range (at least 99 %)
+     - 96.5 % at ss_cold and 81.6 % at ff_hot, both at 1.08 V, set by the comparator's offset
+       referred to current (Static-error model, Results)
+   * - the model's spread of the 127/128 step at ss_cold in the 2 uA range
+     - 1.59 times narrower than the transistors', against 1.51 that 8 samples allow; the term is
+       not found
+   * - full-scale step judged at the held level, 2 uA range (20 ns)
+     - 29.7 ns at ss_cold against the level held for 7 us; the step bench takes its level 0.4 us
+       after the step and prints 11.9 ns, so row settle_2u holds a figure that is not met
+   * - calibration time from a RANGE edge on transistors
+     - not built; the logic bench counts 135 clocks with every code at 30
+   * - planted fault on the mirror's compensation tied to ground
+     - not caught at ss_cold in the 0.5 uA range, where the faulted loop bench loses its
+       operating point
+   * - 'timestep too small' at the comparator's edges
+     - every run of the sign-off finishes, but small changes bring stops back; the model's
+       comparator and error-node decks run again with a smaller largest step
+   * - crossings ss_bcs_cold and ff_wcs_hot
+     - a timestep stop at ss_bcs_cold, and no unity-gain crossing of the mirror's loops at code 255
+       at ff_wcs_hot in the 0.5 uA range

@@ -489,7 +489,9 @@ Static-error model's block decks
 - The offsets' mean over six copies is uncertain by 4 mV (sigma 10 mV over the square root of six),
   and one set of copies gave +12.5 mV where another gave +0.8 mV, which moved every model die's
   bit 7 by several codes. The systematic part is now the offset of the comparator without
-  mismatch, and the copies give the sigma about their own mean.
+  mismatch, and the copies give the sigma about their own mean. Two sets of six copies at ff_hot
+  in the 0.5 uA range also gave sigmas of 16 to 17 mV and 7 to 12 mV, and with the smaller the
+  whole-DAC mismatch runs spread wider in codes than the model; the deck now has 16 copies.
 - The error-node deck first gave bit 4 at ff_hot in the 0.5 uA range at 1.08 V a decision
   threshold 2.7 LSB below its static balance: its error node sat 45 to 52 mV above the input node
   at the decision for three codes around the balance. The whole DAC at the same point latched
@@ -499,8 +501,10 @@ Static-error model's block decks
   node, and the input node then drifted by 4 mV a microsecond 7 us later. With six clocks before
   bit 4's decisions the threshold was +0.20 LSB and one decision was out of line (-43 mV at code 15,
   -15 mV at code 16); with twelve it is +0.065 LSB, and the error node reads +4.7, -4.5 and
-  -14.9 mV at codes 14, 15 and 16. The comparator is held off for the first ten clocks, which
-  saves its events.
+  -14.9 mV at codes 14, 15 and 16, where the whole DAC read +5.3 and -4.1 mV at codes 14 and 15.
+  The comparator is held off throughout the deck, because the error node is read at the rising
+  edge of CLK, before a firing could move it; that took the deck from 252 s to 163 s.
+
 Sequencer bench and flow
 ------------------------
 - The logic bench first compared the clocks from reset release to READY with the totals of the

@@ -241,7 +241,7 @@ calibrate bench run over fixed-seed mismatch samples and its waveforms read.
      - The chain keeps no reset, so that the bias follows RANGE during reset and has settled in
        the right range at release. The port table states that CLK must run while RST_N is low,
        with RANGE driven.
-     - logic bench, reset test with CLK running from power-up, row logic_reset (RUN_CI)
+     - logic bench, reset test with CLK running from power-up, row logic_reset in the CI run of commit 92ec3df
    * - 25
      - The reset output is CLKD gated by READY, a gate on the clock net, so the flow's timing
        leaves an output driven from the clock unconstrained.
@@ -250,7 +250,7 @@ calibrate bench run over fixed-seed mismatch samples and its waveforms read.
        from the edge that causes each change, and the flow script prints the count of
        unconstrained endpoints.
      - flow bench, rows flow_routed, flow_setup, flow_hold and the project's row
-       flow_constrained (RUN_CI)
+       flow_constrained in the CI run of commit 92ec3df
    * - 26
      - The step bench takes its final level 0.4 us after the step, while the bias lines still
        recover with a time constant of about 0.8 us; against the level at 7 us the full-scale
@@ -260,7 +260,7 @@ calibrate bench run over fixed-seed mismatch samples and its waveforms read.
        and settling is to be judged against the held level.
      - step_hold deck (doc/step.png), pending row settle_final_level
    * - 27
-     - The comparator's offset was priced at 0.002 LSB a millivolt; the error node swings 66 to
+     - The comparator's offset was priced at 0.002 LSB a millivolt; the error node swings 51 to
        80 mV/LSB at the decision at ff_hot in the 0.5 uA range, and one die's offset moves each
        MSB's threshold alike, so bit 7's code spreads over the trim range and some searches end
        at code 0.
@@ -268,5 +268,5 @@ calibrate bench run over fixed-seed mismatch samples and its waveforms read.
      - Open. The static-error model carries the term, measured at every corner: the comparator's
        offset over fixed-seed copies at the input node's voltages, divided by the error node's
        swing per LSB at the decision.
-     - model bench (comparator_sigma_lsb_bit4, comparator_sigma_lsb_bit7, yield_pct), the
+     - model bench (comparator_sigma_lsb_bit4, comparator_sigma_lsb_bit7, yield_pct) in the CI run of commit 92ec3df, the
        whole-DAC mismatch runs (make spread), pending row model_yield

@@ -114,8 +114,8 @@ def model_bench():
         unit_job = pool.submit(blocks.unit_figures, corner, static["msb"][4]["in_node_v"], UNIT_SEED)
         swing, units = swing_job.result(), unit_job.result()
         # the spread about the copies' own mean, and the offset of the comparator without mismatch
-        # as every die's systematic part, since six copies leave their mean uncertain by a sigma
-        # over the square root of six
+        # as every die's systematic part, since the copies' mean is uncertain by their sigma over
+        # the square root of their count
         measured = blocks.comp_summary(ends, [job.result() for job in comp_jobs])
         for entry, offset in zip(measured, nominal_comp_job.result()):
             entry["copies_mean_mv"], entry["mean_mv"] = entry["mean_mv"], offset
@@ -269,8 +269,8 @@ def temperature_bench():
         name = f"at_{ends[running]}c_with_{ends[calibrated]}c_codes".replace("-", "minus")
         figures[f"dnl_major_{name}_lsb"] = float(np.max(np.abs(stale)))
         figures[f"dnl_major_shift_{name}_lsb"] = float(np.max(np.abs(stale - fresh)))
-        print(f"codes found at {ends[calibrated]} C {list(steps[(calibrated, calibrated)][0])}, at {ends[running]} C "
-              f"{list(steps[(running, running)][0])}; major steps at {ends[running]} C with the stale codes "
+        print(f"codes found at {ends[calibrated]} C {[int(c) for c in steps[(calibrated, calibrated)][0]]}, at {ends[running]} C "
+              f"{[int(c) for c in steps[(running, running)][0]]}; major steps at {ends[running]} C with the stale codes "
               + ", ".join(f"{value:+.3f}" for value in stale) + " LSB, with its own "
               + ", ".join(f"{value:+.3f}" for value in fresh), file=sys.stderr)
     shift = max(figures[key] for key in figures if "shift" in key)

@@ -40,7 +40,7 @@ IREF ─► abord_bias ─► VBN, VBC, VREFD        (range from the sequencer) 
 | IOUT | analog output | sinks code times LSB from 500 ohm to VDD in parallel with 2 pF |
 | IREF | analog input | 10 uA sourced into the pin; the LSB is IREF/5 or IREF/20 |
 | CLK | input | 1 MHz, 50 % duty; calibration and data clock; must run while RST_N is low |
-| RST_N | input | asynchronous assertion, synchronised release, active low; must stay low for at least 10 us after VDD, IREF and CLK are valid, with CLK running and RANGE driven throughout, because the sequencer's registered range follows RANGE through its synchroniser during reset and selects the bias range (it is unknown until three rising edges of CLKD have passed); its release starts calibration |
+| RST_N | input | asynchronous assertion, synchronised release, active low; must stay low for at least 10 us after VDD, IREF and CLK are valid, with CLK running and RANGE driven throughout, because the sequencer's registered range follows RANGE through its synchroniser during reset and selects the bias range (it is unknown until three rising edges of CLKD have passed); its release starts calibration, and it must be pulsed again after the temperature has moved by more than 20 K from that of the last calibration (ABORD datasheet, Temperature) |
 | RANGE | input | high selects 2 uA per LSB, low selects 0.5 uA; every change restarts calibration |
 | D[7:0] | input | code, sampled while READY is high; stable from each rising edge of CLK to 200 ns after it |
 | READY | output | high once calibration has finished; IOUT follows D only then. READY falls within 4 clocks of a change of RANGE, so a host must wait for READY to fall and then to rise again |
@@ -48,7 +48,7 @@ IREF ─► abord_bias ─► VBN, VBC, VREFD        (range from the sequencer) 
 
 ## Results
 
-The core (abord_core) is simulated from its extracted layout: capacitance-only extraction by Magic, with its parallel fingers merged into one instance each (layout/merge_fingers.py). The bias, the lower bits and the comparator are hand-written netlists with junction areas; the sequencer runs as Icarus logic through d_cosim. Every figure below was printed by `signoff run signoff/abord.toml` in the CI run of commit 0653197 (`.ci/run` on a clean clone, empty HOME; the circuit is that of commit afbfe43), in ngspice 45 with the kit's PSP models. signoff labels these rows 'on the schematic', because the other blocks still are; the loop bench alone builds the mirror from its schematic parts with estimated wire loads. The limits are the specification's. Rows that are not met, not measured or not built yet are listed with their reasons in signoff/pending.
+The core (abord_core) is simulated from its extracted layout: capacitance-only extraction by Magic, with its parallel fingers merged into one instance each (layout/merge_fingers.py). The bias, the lower bits and the comparator are hand-written netlists with junction areas; the sequencer runs as Icarus logic through d_cosim. Every figure below was printed by `signoff run signoff/abord.toml` in the CI run of commit 92ec3df (`.ci/run` on a clean clone, empty HOME; the analog circuit is that of commit afbfe43, with the sequencer's modelled output delay at the flow's 1.98 ns), in ngspice 45 with the kit's PSP models. signoff labels these rows 'on the schematic', because the other blocks still are; the loop bench alone builds the mirror from its schematic parts with estimated wire loads. The limits are the specification's. Rows that are not met, not measured or not built yet are listed with their reasons in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -63,14 +63,19 @@ The core (abord_core) is simulated from its extracted layout: capacitance-only e
 | supply power at code 255, 2 uA range | 1.4 mW | 0.910 mW | | | power |
 | start-up of the bias lines and the input node | 10 us | 5.5 us, 3.3 us | 4.5 us, 3.9 us | 7.2 us, 3.6 us | startup |
 | regulation loops' phase margin | 45 deg | 63.8 deg, 69.0 deg | 62.6 deg, 69.4 deg | 65.9 deg, 71.0 deg | loop |
+| static-error model, dies of 2000 with INL and DNL within 0.5 LSB, 1.08 V | 99 % | | 100 %, 96.5 % (missed) | 99.45 %, 81.6 % (missed) | model |
+| model against transistors, 127/128 step | 0.2 LSB | 0.006 LSB, 0.007 LSB | | | agree |
+| sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
+| stock flow: routing violations, unconstrained endpoints | 0, 0 | 0, 0 | | | flow |
+| stock flow: worst setup and hold slack, slow and fast corners, 5 % derate | 0 ns | 9.64 ns, 0.119 ns | | | flow |
 
-Where a cell holds two figures, the first is the 2 uA range and the second the 0.5 uA range. Every row that the transistors hold is met at all three corners in both ranges. The 127/128 step of the die without mismatch is still negative at most points; its parts are known but it is not centred (doc/design_notes.rst, systematic part of the 127/128 step). The mean LSB at ff_hot in the 0.5 uA range sits 4.3 % above IREF/20 because the reference diode's cascode is in triode there (same section).
+Where a cell holds two figures, the first is the 2 uA range and the second the 0.5 uA range. Every row that the transistors hold is met at all three corners in both ranges as the benches measure them, but the step bench takes its final level 0.4 us after the step, and against the level held for 7 us the step at ss_cold in the 2 uA range settles in 29.7 ns (signoff/pending, settle_final_level). The static-error model misses its row in the 0.5 uA range, where the comparator's offset, 11 to 15 mV of sigma against an error-node swing of 51 to 99 mV/LSB at the decision, moves each die's trim codes; the datasheet gives the model's terms, its agreement with the transistors and its spread against whole-DAC mismatch runs. The 127/128 step of the die without mismatch is still negative at most points; its parts are known but it is not centred (design notes, systematic part of the 127/128 step). The mean LSB at ff_hot in the 0.5 uA range sits 4.3 % above IREF/20 because the reference diode's cascode is in triode there (same section).
 
 signoff/abord_core.toml holds the core alone: the kit's KLayout DRC finds no error, Magic and netgen match the layout to the schematic, and the mirror gain on the extracted core with every finger as its own device is within the limit over 20 samples at ss_cold in both ranges (-0.128 to +0.098 LSB; the table's figure is from the merged netlist). The drawn core is 392.7 um by 553.4 um (217,336 um2, layout/abord_core.png); the mirror's main devices are fingers of 50 um with well tie columns between them.
 
-Every whole-DAC run of CI finishes at the specification's three corners, but small changes of the circuit can still bring back 'timestep too small' stops at the comparator's edges (signoff/pending, comparator_edge_stops; doc/crossings.rst for the crossings). A calibrate run takes 565 to 605 accepted time points a clock (the bench prints points_a_clock; the target of 300 is not reached) and 8 to 11 minutes on one thread. The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation.
+Every whole-DAC run of CI finishes at the specification's three corners, but small changes of the circuit can still bring back 'timestep too small' stops at the comparator's edges (signoff/pending, comparator_edge_stops; doc/crossings.rst for the crossings). A calibrate run takes 565 to 605 accepted time points a clock (the bench prints points_a_clock; the target of 300 is not reached) and 8 to 11 minutes on one thread. The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation; the flow estimates its power at about 5 uW.
 
-The whole of `.ci/run` (`make test`) took 22.6 minutes on 8 cores in that run (150 minutes of CPU time, so roughly 75 minutes on 2 cores, an estimate that was not run), and ended SIGNOFF OPEN for abord (13 of 20 rows met; one planted fault, mirror_comp_to_ground, not caught and listed in signoff/pending) and SIGNOFF PASS for abord_core.
+The whole of `.ci/run` (`make test`) took 73.3 minutes on 8 cores in the run of commit 92ec3df (423 minutes of CPU time; on 2 cores it would take well over 120 minutes, an estimate that was not run, so CI's cost must come down). That run ended SIGNOFF FAIL for abord on the faults check alone: the planted model fault lsb_reference_two_units could not be counted because model_yield already fails in the 0.5 uA range; it is now listed in signoff/pending, which makes that verdict SIGNOFF OPEN. make stopped there, so abord_core.toml was not run in that run; it is unchanged since it ended SIGNOFF PASS in the CI run of commit 0653197.
 
 ## Tools
 
@@ -94,7 +99,7 @@ make plots         # not in CI: the datasheet's curves in doc/, each from a run 
 
 ## Documents
 
-- doc/datasheet.rst: the datasheet (operation, pins, electrical characteristics, timing, the static-error model, layout and open rows).
+- [ABORD datasheet](doc/datasheet.rst): the reference manual (operation, pins, electrical characteristics, timing, the static-error model, layout and open rows).
 - doc/design_review.rst: the review of the plan and what covers each finding.
 - doc/design_notes.rst: design failures met on the way, with cause and fix.
 - layout/abord_core.png: the drawn core, written by the layout script.
