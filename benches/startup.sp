@@ -33,23 +33,39 @@ rload vdd iout_m 500
 cload vdd iout_m 2p
 
 .save v(vbn) v(vbc) v(vrefd) v(in) v(vdd)
-.tran 5n 40u
+.tran 5n 20u
 
-* settled means within 1 percent of the level at 35 to 40 us, measured from the start of the ramp
+* the final level is the average from 16 to 20 us; the level from 12 to 16 us is printed beside it
+* (drift_pct, the largest difference of the four lines), to show that the lines had settled there;
+* settled means within 1 percent of the final level, measured from the start of the ramp
 .control
 run
-meas tran vbn_end avg v(vbn) from=35u to=40u
-meas tran vbc_end avg v(vbc) from=35u to=40u
-meas tran vrefd_end avg v(vrefd) from=35u to=40u
-meas tran in_end avg v(in) from=35u to=40u
+meas tran vbn_end avg v(vbn) from=16u to=20u
+meas tran vbc_end avg v(vbc) from=16u to=20u
+meas tran vrefd_end avg v(vrefd) from=16u to=20u
+meas tran in_end avg v(in) from=16u to=20u
+meas tran vbn_early avg v(vbn) from=12u to=16u
+meas tran vbc_early avg v(vbc) from=12u to=16u
+meas tran vrefd_early avg v(vrefd) from=12u to=16u
+meas tran in_early avg v(in) from=12u to=16u
+let drift_pct = 100*abs(vbn_early/vbn_end - 1)
+if 100*abs(vbc_early/vbc_end - 1) > drift_pct
+  let drift_pct = 100*abs(vbc_early/vbc_end - 1)
+end
+if 100*abs(vrefd_early/vrefd_end - 1) > drift_pct
+  let drift_pct = 100*abs(vrefd_early/vrefd_end - 1)
+end
+if 100*abs(in_early/in_end - 1) > drift_pct
+  let drift_pct = 100*abs(in_early/in_end - 1)
+end
 let vbn_error = abs(v(vbn)/vbn_end - 1)
 let vbc_error = abs(v(vbc)/vbc_end - 1)
 let vrefd_error = abs(v(vrefd)/vrefd_end - 1)
 let in_error = abs(v(in)/in_end - 1)
-meas tran t_vbn when vbn_error=0.01 cross=last from=0 to=35u
-meas tran t_vbc when vbc_error=0.01 cross=last from=0 to=35u
-meas tran t_vrefd when vrefd_error=0.01 cross=last from=0 to=35u
-meas tran t_in when in_error=0.01 cross=last from=0 to=35u
+meas tran t_vbn when vbn_error=0.01 cross=last from=0 to=16u
+meas tran t_vbc when vbc_error=0.01 cross=last from=0 to=16u
+meas tran t_vrefd when vrefd_error=0.01 cross=last from=0 to=16u
+meas tran t_in when in_error=0.01 cross=last from=0 to=16u
 let vbn_us = t_vbn*1e6
 let vbc_us = t_vbc*1e6
 let vrefd_us = t_vrefd*1e6
@@ -64,5 +80,5 @@ end
 if in_us > settle_us
   let settle_us = in_us
 end
-print vbn_us vbc_us vrefd_us in_us settle_us
+print vbn_us vbc_us vrefd_us in_us settle_us drift_pct
 .endc
