@@ -19,7 +19,7 @@ rrst rsts rst_n 1k
 vrange ranges 0 pwl(0 0 1u {lsb_ua > 1 ? vdd : 0})
 rrange ranges range 1k
 
-* test host: after READY it presents codes 0 15 16 31 32 63 64 127 128 255, one a clock,
+* test host: after READY it presents codes 0 15 16 31 32 63 64 127 128 255 for two clocks each,
 * changing D on the falling edge of CLK so that D is stable around every rising edge
 ahin [%vd(clks 0) %vd(ready 0)] [host_clk host_ready] host_in
 .model host_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
@@ -55,10 +55,12 @@ ccalfail calfail 0 20f
 .save v(xdac.trim4_0) v(xdac.trim4_1) v(xdac.trim4_2) v(xdac.trim4_3) v(xdac.trim4_4) v(xdac.trim5_0) v(xdac.trim5_1) v(xdac.trim5_2) v(xdac.trim5_3) v(xdac.trim5_4) v(xdac.trim6_0) v(xdac.trim6_1) v(xdac.trim6_2) v(xdac.trim6_3) v(xdac.trim6_4) v(xdac.trim7_0) v(xdac.trim7_1) v(xdac.trim7_2) v(xdac.trim7_3) v(xdac.trim7_4)
 bhalf half 0 v=v(vdd)/2
 vlsb lsbn 0 {lsb_ua}
-.tran 50n 160u
+.tran 50n 175u
 
-* the run stops once the host has held its last code for two clocks
-* each code is averaged from 0.3 us after the rising edge that samples it to 50 ns before the next
+* each code is averaged over the low half of CLK in both clocks of its hold, from 0.15 us after
+* the falling edge (past CLKD's fall) to 50 ns before the rising edge. the bias lines still
+* recover from the code change in the first clock, so the level is taken from the second window
+* and the first only shows how far it still moves. the run stops a clock after the last window
 .control
 set filetype=binary
 * ngspice cuts the transient's truncation tolerance trtol from 7 to 1 in any deck with XSPICE
@@ -95,35 +97,65 @@ meas tran v_trim7_1 find v(xdac.trim7_1) at=$&t_hold
 meas tran v_trim7_2 find v(xdac.trim7_2) at=$&t_hold
 meas tran v_trim7_3 find v(xdac.trim7_3) at=$&t_hold
 meas tran v_trim7_4 find v(xdac.trim7_4) at=$&t_hold
-let from = t_first + 0.8u
+let from = t_first + 1.15u
 let to = t_first + 1.45u
-meas tran iout_0 avg i(vmeas) from=$&from to=$&to
-let from = t_first + 1.8u
+meas tran iout_early_0 avg i(vmeas) from=$&from to=$&to
+let from = t_first + 2.15u
 let to = t_first + 2.45u
-meas tran iout_15 avg i(vmeas) from=$&from to=$&to
-let from = t_first + 2.8u
+meas tran iout_0 avg i(vmeas) from=$&from to=$&to
+let from = t_first + 3.15u
 let to = t_first + 3.45u
-meas tran iout_16 avg i(vmeas) from=$&from to=$&to
-let from = t_first + 3.8u
+meas tran iout_early_15 avg i(vmeas) from=$&from to=$&to
+let from = t_first + 4.15u
 let to = t_first + 4.45u
-meas tran iout_31 avg i(vmeas) from=$&from to=$&to
-let from = t_first + 4.8u
+meas tran iout_15 avg i(vmeas) from=$&from to=$&to
+let from = t_first + 5.15u
 let to = t_first + 5.45u
-meas tran iout_32 avg i(vmeas) from=$&from to=$&to
-let from = t_first + 5.8u
+meas tran iout_early_16 avg i(vmeas) from=$&from to=$&to
+let from = t_first + 6.15u
 let to = t_first + 6.45u
-meas tran iout_63 avg i(vmeas) from=$&from to=$&to
-let from = t_first + 6.8u
+meas tran iout_16 avg i(vmeas) from=$&from to=$&to
+let from = t_first + 7.15u
 let to = t_first + 7.45u
-meas tran iout_64 avg i(vmeas) from=$&from to=$&to
-let from = t_first + 7.8u
+meas tran iout_early_31 avg i(vmeas) from=$&from to=$&to
+let from = t_first + 8.15u
 let to = t_first + 8.45u
-meas tran iout_127 avg i(vmeas) from=$&from to=$&to
-let from = t_first + 8.8u
+meas tran iout_31 avg i(vmeas) from=$&from to=$&to
+let from = t_first + 9.15u
 let to = t_first + 9.45u
-meas tran iout_128 avg i(vmeas) from=$&from to=$&to
-let from = t_first + 9.8u
+meas tran iout_early_32 avg i(vmeas) from=$&from to=$&to
+let from = t_first + 10.15u
 let to = t_first + 10.45u
+meas tran iout_32 avg i(vmeas) from=$&from to=$&to
+let from = t_first + 11.15u
+let to = t_first + 11.45u
+meas tran iout_early_63 avg i(vmeas) from=$&from to=$&to
+let from = t_first + 12.15u
+let to = t_first + 12.45u
+meas tran iout_63 avg i(vmeas) from=$&from to=$&to
+let from = t_first + 13.15u
+let to = t_first + 13.45u
+meas tran iout_early_64 avg i(vmeas) from=$&from to=$&to
+let from = t_first + 14.15u
+let to = t_first + 14.45u
+meas tran iout_64 avg i(vmeas) from=$&from to=$&to
+let from = t_first + 15.15u
+let to = t_first + 15.45u
+meas tran iout_early_127 avg i(vmeas) from=$&from to=$&to
+let from = t_first + 16.15u
+let to = t_first + 16.45u
+meas tran iout_127 avg i(vmeas) from=$&from to=$&to
+let from = t_first + 17.15u
+let to = t_first + 17.45u
+meas tran iout_early_128 avg i(vmeas) from=$&from to=$&to
+let from = t_first + 18.15u
+let to = t_first + 18.45u
+meas tran iout_128 avg i(vmeas) from=$&from to=$&to
+let from = t_first + 19.15u
+let to = t_first + 19.45u
+meas tran iout_early_255 avg i(vmeas) from=$&from to=$&to
+let from = t_first + 20.15u
+let to = t_first + 20.45u
 meas tran iout_255 avg i(vmeas) from=$&from to=$&to
 let lsb_nominal_ua = v(lsbn)[0]
 print lsb_nominal_ua

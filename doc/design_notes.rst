@@ -412,6 +412,36 @@ regeneration from an input near zero, which the start-up bench holds at every cl
 candidate), and then show that every deck above finishes with SPARSE. KLU is not a fix on its own,
 and it breaks .noise, which the comparator bench uses.
 
+A stop as CLKD fell in conversion
+---------------------------------
+With the whole-DAC deck at the default truncation tolerance, the calibrate run at ff_hot in the
+2 uA range (CI run of bc60a63) stopped with 'timestep too small' at 90.0482 us, 48 ns after a
+falling edge of CLK, as CLKD fell. The kick capacitor from the detector's second stage back to the
+RC node closes a positive loop through two inverters with no delay in it, which looked like the
+cause. A trial put a 20 kohm rppd resistor in series with the kick capacitor (a pole of about
+0.4 ns, the 45 mV of hysteresis unchanged). With it the crossing's clkd run at ss_bcs_cold, which
+stops at 53.0544 us without it, finished (CLKD delay 51.1 ns against 50.7 ns), and so did the
+calibrate run at ff_hot in the 2 uA range, but the run at ff_hot in the 0.5 uA range, which
+finishes without it, stopped at 27.5452 us, 45 ns after a rising edge of CLK as CLKD rose, with
+Newton's method failing at the comparator's clock buffer. The resistor is therefore not kept, and
+the stop stays in comparator_edge_stops: it moves with each change and is not understood.
+
+Levels read before they had settled
+-----------------------------------
+The calibrate bench averaged each presented code 0.24 to 0.89 us after it changed, while the bias
+lines were still recovering from the change. Each code is now held for two clocks and read in two
+windows at the same phase of the clock, one clock apart; DNL and the mean LSB come from the later
+window, and window_drift_lsb prints the largest difference (row settled_windows, at most 0.02 LSB).
+At tt it is 0.0365 LSB in the 2 uA range and 0.0208 LSB in the 0.5 uA range, at code 255, so the
+row is open until the bias line is made stiffer. The 127/128 step moved from -0.095 to -0.087 LSB
+(2 uA range) and from -0.025 to -0.018 LSB (0.5 uA range). The hold adds 10 us to each run.
+
+The same bench prints the error node's change per trim step at the decisions around each flip
+(swing_step_mv_4 to _7), from the raw file, taken 1 ns before the rising edge of CLK. It is the mean
+of the last two falls, before the flip and at it, because one step further out the node can sit
+above 120 mV, where it compresses. At tt it is 70 to 81 mV in the 2 uA range and 18 to 21 mV in the
+0.5 uA range; at ff_hot in the 2 uA range 39 to 61 mV (in the trial run with the kick resistor).
+
 Run time of the whole-DAC bench
 -------------------------------
 With a time step of 1 ns the calibrate run took over 20 minutes for less than a third of its
