@@ -63,11 +63,6 @@ vlsb lsbn 0 {lsb_ua}
 * and the first only shows how far it still moves. the run stops a clock after the last window
 .control
 set filetype=binary
-* ngspice cuts the transient's truncation tolerance trtol from 7 to 1 in any deck with XSPICE
-* devices (here the host and the sequencer's d_cosim); this puts it back to the default, which
-* halves the time points a clock and leaves every printed figure the same to five digits
-* (tt, 2 uA range: 622 against 347 points a clock, 1126 against 810 s; design notes, run time)
-set xtrtol=7
 stop when v(done) > 0.5
 run
 meas tran t_release when v(rst_n)=v(half) rise=1

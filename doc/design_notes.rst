@@ -471,15 +471,18 @@ the fast internal nodes and not the pins. The target of 300 a clock at the same 
 reached; it needs fewer analog events a clock, for example the comparator's reset moved onto the
 rising edge of CLKD, which is a change of the comparator's clocking that has not been made.
 
-ngspice also cut the transient's truncation tolerance trtol from 7 to 1 in every run of the
-calibrate deck, as it does in any deck with XSPICE devices (its log says so: 'Reducing trtol to 1
-for xspice A devices'). The deck now sets it back to the default (set xtrtol=7). On the tt deck
-in the 2 uA range of the CI run of 92ec3df, rerun alone with four runs in parallel, that took the
-run from 622 to 347 points a clock and from 1126 to 810 s; the trim codes, READY's time (within
-0.1 ns) and every held output current agreed to six digits (the 127/128 step moved by 0.0001 LSB).
-The matrix load, that is the evaluation of the devices, takes 86 % of the time, at about 3.6 ms an
-iteration. KLU in place of SPARSE saved another 5 % on the same deck and is not used, because it
-moves the comparator-edge stops (runs that stop at the comparator's edges).
+ngspice cuts the transient's truncation tolerance trtol from 7 to 1 in any deck with XSPICE devices
+(its log says 'Reducing trtol to 1 for xspice A devices'), so the calibrate deck runs at trtol=1.
+A trial set it back to 7 (set xtrtol=7). On the tt deck in the 2 uA range, rerun alone with four
+runs in parallel, that took the run from 622 to 347 points a clock and from 1126 to 810 s, and the
+trim codes, READY's time (within 0.1 ns) and every held output current agreed to six digits. The
+matrix load, that is the evaluation of the devices, takes 86 % of the time, at about 3.6 ms an
+iteration, and KLU in place of SPARSE saved another 5 %. But at trtol=7 every ff_hot run stopped
+with 'timestep too small' 48 ns after a falling edge of CLK, as CLKD fell in conversion: at
+90.0482 us in the 2 uA range in the CI run of bc60a63, and at 97.0482 us (0.5 uA range) and
+98.0482 us (2 uA range) in the CI run of 8791deb with the two-window bench, where at trtol=1 all six
+runs of the CI run of 92ec3df finished. The deck is back at trtol=1, and the stop is listed under
+comparator_edge_stops.
 
 The start-up bench ran 40 us for a settling time of at most 7.2 us. It now runs 20 us, takes the
 final level from 16 to 20 us and prints the largest difference of the four lines from their level

@@ -73,9 +73,11 @@ Where a cell holds two figures, the first is the 2 uA range and the second the 0
 
 signoff/abord_core.toml holds the core alone: the kit's KLayout DRC finds no error, Magic and netgen match the layout to the schematic, and the mirror gain on the extracted core with every finger as its own device is within the limit over 20 samples at ss_cold in both ranges (-0.128 to +0.098 LSB; the table's figure is from the merged netlist). The drawn core is 392.7 um by 553.4 um (217,336 um2, layout/abord_core.png); the mirror's main devices are fingers of 50 um with well tie columns between them.
 
-Every whole-DAC run of CI finishes at the specification's three corners, but small changes of the circuit can still bring back 'timestep too small' stops at the comparator's edges (signoff/pending, comparator_edge_stops; doc/crossings.rst for the crossings). A calibrate run takes 565 to 605 accepted time points a clock (the bench prints points_a_clock; the target of 300 is not reached) and 8 to 11 minutes on one thread. The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation; the flow estimates its power at about 5 uW.
+In the CI run of 92ec3df every whole-DAC run finished at the specification's three corners, but small changes of the circuit or of the time steps bring back 'timestep too small' stops at the comparator's edges and as CLKD switches (signoff/pending, comparator_edge_stops; doc/crossings.rst for the crossings). A calibrate run takes 565 to 622 accepted time points a clock (the bench prints points_a_clock; the target of 300 is not reached) and about 19 minutes on one thread with four runs in parallel (tt, 2 uA range, 1126 s), most of it in the evaluation of the devices. The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation; the flow estimates its power at about 5 uW.
 
-The whole of `.ci/run` (`make test`) took 73.3 minutes on 8 cores in the run of commit 92ec3df (423 minutes of CPU time; on 2 cores it would take well over 120 minutes, an estimate that was not run, so CI's cost must come down). That run ended SIGNOFF FAIL for abord on the faults check alone: the planted model fault lsb_reference_two_units could not be counted because model_yield already fails in the 0.5 uA range; it is now listed in signoff/pending, which makes that verdict SIGNOFF OPEN. make stopped there, so abord_core.toml was not run in that run; it is unchanged since it ended SIGNOFF PASS in the CI run of commit 0653197.
+The whole of `.ci/run` (`make test`) took 73.3 minutes on 8 cores in the run of commit 92ec3df (423 minutes of CPU time; on 2 cores it would take well over 120 minutes, an estimate that was not run, so CI's cost must come down). That run ended SIGNOFF FAIL for abord on the faults check alone: the planted model fault lsb_reference_two_units could not be counted because model_yield already fails in the 0.5 uA range; it is now listed in signoff/pending. make stopped there, so abord_core.toml was not run in that run; it is unchanged since it ended SIGNOFF PASS in the CI run of commit 0653197.
+
+Two later CI runs did not end green. The run of commit bc60a63 (the calibrate deck at ngspice's default truncation tolerance, the start-up bench at 20 us) took 67.3 minutes with other simulations sharing the machine and ended SIGNOFF FAIL, because the calibrate run at ff_hot in the 2 uA range stopped with 'timestep too small' as CLKD fell in conversion. The run of commit 8791deb (the two-window calibrate bench) was stopped by hand after both ff_hot calibrate runs had stopped in the same way. The calibrate deck is back at the truncation tolerance that ngspice sets for it (design notes, run time of the whole-DAC bench), and CI has not been rerun since; the 40-minute target for CI on 8 cores is not met.
 
 ## Tools
 
