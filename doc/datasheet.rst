@@ -9,8 +9,10 @@ parallel with 2 pF, from a single supply of 1.08 to 1.32 V and from -40 to 125 C
 The four MSB sources are drawn about 3 LSB short and trim themselves at start-up. Each is compared
 with a reference rebuilt from the bits below it (a reference unit of 1 LSB plus bits 0 to 3 and
 every MSB already trimmed), which a regulated-cascode PMOS summing mirror copies onto an error
-node. The MSB under test draws its current from that node, and a StrongARM comparator takes the
-sign of the error that integrates there after each reset. A 5-bit trim source of 0.2 LSB steps in
+node. The MSB under test draws its current from that node, and a comparator takes the sign of the
+error that integrates there after each reset: a three-stage preamplifier, whose offset is stored
+on its coupling capacitors while the reset ties the error node to the input node, ahead of a
+StrongARM latch. A 5-bit trim source of 0.2 LSB steps in
 each MSB cell adds current until the comparator flips, and the code is latched. The four LSB
 sources are untrimmed and sized for matching. The block diagram and the file of each block are in
 the README.
@@ -53,8 +55,10 @@ Each clock of a search runs as follows.
    * - rising edge of CLK
      - the comparator fires on the error node against the input node; its SR latch holds the sign
    * - rising edge of CLKD (CLK delayed by 30 to 150 ns)
-     - the sequencer samples CMP and steps the trim code, and the reset switch ties the error node
-       to the input node
+     - the sequencer samples CMP and steps the trim code, the reset switch ties the error node
+       to the input node, and the comparator's preamplifier starts to store its offset
+   * - falling edge of CLK
+     - the offset storage opens, while the error node is still tied to the input node
    * - falling edge of CLKD
      - the reset opens, and the net error current integrates on the error node until the next
        rising edge of CLK
@@ -299,15 +303,16 @@ the shortfalls.
      - static deck, and six mismatch decks of the searches of bits 4 and 7 (bits 5 and 6 taken
        between them)
    * - comparator offset
-     - the offset of the comparator without mismatch, and the sigma over 16 fixed-seed copies,
+     - the offset of the comparator without mismatch, and the sigma over 4 fixed-seed copies,
        at the highest and lowest input node of the corner, one draw a die, referred to current
        through the swing
-     - comparator deck, a threshold search of 8 halvings from 102.4 mV
+     - comparator deck: the error node tied to the input node by the copy's own CLKD while the
+       offset is stored, a threshold search of 8 halvings from 6.4 mV (0.05 mV last step)
    * - error node at the decision
      - the swing per LSB of error current at the rising edge of CLK, and the error at which the
        error node crosses the input node there, for each MSB
-     - error-node deck: the core, the bias, the lower bits and the comparator clocked at 1 MHz with
-       the reset driven by CLKD, three codes around each MSB's balance
+     - error-node deck: the core, the bias, the lower bits and the comparator enabled and clocked
+       at 1 MHz with the reset driven by CLKD, three codes around each MSB's balance
    * - search
      - from code 0 one step a clock while the error current exceeds the threshold plus the offset
        over the swing, latched at the first flip, 31 if none; CALFAIL at 0 and 31
@@ -569,8 +574,9 @@ Timing
      - 1 MHz, 50 % duty
      - port table
    * - CLKD delay behind CLK
-     - 30 to 150 ns at every corner (51.6 to 81 ns measured)
-     - clkd bench, schematic of abord_comp
+     - 30 to 150 ns at every corner; 51.6 to 76.0 ns rising and 54.2 to 84.0 ns falling over 20
+       fixed-seed samples at ss_cold and at ff_hot
+     - comparator bench (signoff sim, --samples 20, outside CI), schematic of abord_comp
    * - D[7:0] valid
      - from each rising edge of CLK to 200 ns after it; registered on the next rising edge of CLKD
      - port table, flow SDC

@@ -442,6 +442,78 @@ of the last two falls, before the flip and at it, because one step further out t
 above 120 mV, where it compresses. At tt it is 70 to 81 mV in the 2 uA range and 18 to 21 mV in the
 0.5 uA range; at ff_hot in the 2 uA range 39 to 61 mV (in the trial run with the kick resistor).
 
+Comparator offset in the trim code
+----------------------------------
+Found at review: the StrongARM comparator's input pair (0.2 um2 of gate a side) gave offsets from
+-19 to +35 mV over 20 fixed-seed samples, while one trim step moves the error node at the decision
+by only 5 to 15 mV in the 0.5 uA range at ff_hot, so each die's offset moved its trim codes. Two of
+eight whole-DAC mismatch samples at ff_hot in the 0.5 uA range ended bit 7 at code 0 and one at 31,
+and the model's yield there was 81.6 %.
+
+Choice: offset storage in a preamplifier ahead of the latch. The reset ties the error node to the
+input node from the rise of CLKD to its fall, so both inputs are equal there every clock, a true
+zero. Three resistor-loaded stages (2 um by 1 um pairs, 570 kohm loads, about 2 uA a stage at tt)
+are AC-coupled through MIM capacitors (0.3 pF at the input, 0.1 pF between stages); while CLK and
+CLKD are both high each stage's inputs are tied to its own outputs, and the capacitors keep what
+the stages differ by. Storage opens as CLK falls, 54 to 84 ns before CLKD falls and the reset
+opens, so the switches' charge lands while the error node is still tied to the input node. The
+StrongARM then compares the third stage's outputs, with a 1 um2 pair whose offset the preamplifier
+divides by its gain. The other ways were weighed: a pair that alone held 1.2 mV would need some
+hundreds of um2 of gate, and its kickback onto the error node grows with it; less capacitance on
+the error node cannot come from the cascode and dump-join devices that set it. The input sees only
+the 0.3 pF coupling capacitor in series with the first stage's gate, so the input node's level
+reaches no transistor's bias; the bench holds the comparator at 0.44 V and 1.07 V at every corner,
+the ends of the input node's range over calibration at all three corners.
+
+Results (comparator bench, 20 fixed-seed samples, schematic of the comparator):
+
+- ss_cold: offsets of at most 0.052 mV, decision 3.1 to 4.7 ns at 1 mV, kickback at most
+  0.001 fC, noise estimate 127 to 169 uV, 4.0 to 4.7 uA a copy, CLKD 73 to 76 ns rising and 81 to
+  84 ns falling. One of the 20 runs (sample 9) stopped with 'timestep too small' at 13.5028 us, at
+  the StrongARM's decision (comparator_edge_stops), so the row comparator_offset is open.
+- tt: offsets of at most 0.052 mV, decision 2.1 to 2.8 ns, kickback at most 0.008 fC, noise
+  estimate 186 to 202 uV, preamplifier gain 280 to 438 at 1 MHz, 7.9 to 8.7 uA a copy (1.0 to
+  1.2 uA disabled), CLKD 60 to 62 ns rising and 68 to 70 ns falling; all 20 runs finished.
+- ff_hot: offsets of at most 0.142 mV, decision 1.5 to 1.9 ns, kickback at most 0.04 fC, noise
+  estimate 247 to 256 uV, 16.6 to 17.8 uA a copy, CLKD 52 to 53 ns rising and 54 to 56 ns falling;
+  all 20 runs finished.
+
+The offsets lie at the search's resolution (0.05 mV). The noise, about 0.25 mV, is some 35 times
+below the smallest swing per trim step. In the whole DAC (calibrate bench, tt and ff_hot, 0.5 uA
+range, no mismatch, with this preamplifier and the CLKD detector before the change below) bit 7's
+search flipped with the error node 12.07 mV and 0.07 mV below the input node, and every other
+search flipped within one trim step of zero.
+
+Over mismatch, the whole DAC at ff_hot (1.32 V) in the 0.5 uA range, 8 fixed-seed samples with
+this preamplifier and the filtered CLKD detector (signoff sim calibrate --samples 8, the first point
+of make spread, extracted core, outside CI): every sample finished and calibrated with no CALFAIL;
+every search flipped with the error node 0.1 to 16.2 mV below the input node, and one code before
+the flip it sat 0.2 to 14.5 mV above it, so no decision fell on the wrong side of zero. The 15/16
+step spread with a sigma of 0.060 LSB (0.28 LSB at review) and the largest major step was 0.232 LSB.
+Bit 7's code still spreads wider than the model allows (signoff/pending, model_spread_ff_hot_bit7).
+
+The model's comparator deck was rebuilt in the same way (the error node tied to the input node by
+the copy's own CLKD, the test difference in series with INP from 0.1 us after CLK falls). Run first
+at ngspice's default truncation tolerance with a 20 ns step, one copy read -1.61 mV at one input
+node and +1.62 mV at the other; at trtol=1 and 5 ns, as the bench runs, its four copies read within
+0.06 mV (model bench, ff_hot, 0.5 uA range, 1.08 V). The model's yield there went from 81.6 % to
+100 %, with no die at code 0 or 31.
+
+Stops in the CLKD detector's kick loop
+--------------------------------------
+With the preamplifier in place the comparator bench stopped at ss_cold in 2 of 20 samples (17 and
+20), each about 68 ns after a rising edge of CLK, as CLKD rose. Copies of the two stopping runs
+without the detector's kick capacitor both finished. The capacitive kick closes a loop of gain
+above one through two inverters, and every stop recorded in it moved with each change of its size
+or of a resistor in series. The kick is removed. Its purpose, holding the detector against supply
+bounce as it switches, now comes from a filter of about 3 ns (20 kohm rppd, 0.15 pF MIM) between
+the second and third stages: bounce can only make the second stage chatter for about a nanosecond
+while the ramp is within a few mV of the first threshold, the filter holds that below the third
+stage's threshold, and the filtered edge is some 25 times steeper than the ramp. With the filter,
+the same 20 samples at ss_cold stopped once in the bench of 18 us (sample 1, 17.5031 us) and once in
+the bench shortened to 14 us (sample 9, 13.5028 us), both 3 ns after a rising edge of CLK at the
+StrongARM's decision, and none at CLKD.
+
 Run time of the whole-DAC bench
 -------------------------------
 With a time step of 1 ns the calibrate run took over 20 minutes for less than a third of its

@@ -265,8 +265,68 @@ calibrate bench run over fixed-seed mismatch samples and its waveforms read.
        MSB's threshold alike, so bit 7's code spreads over the trim range and some searches end
        at code 0.
      - serious
-     - Open. The static-error model carries the term, measured at every corner: the comparator's
+     - The static-error model carries the term, measured at every corner: the comparator's
        offset over fixed-seed copies at the input node's voltages, divided by the error node's
-       swing per LSB at the decision.
-     - model bench (comparator_sigma_lsb_bit4, comparator_sigma_lsb_bit7, yield_pct) in the CI run of commit 92ec3df, the
-       whole-DAC mismatch runs (make spread), pending row model_yield
+       swing per LSB at the decision. The comparator now stores its offset (#28).
+     - model bench (comparator_sigma_lsb_bit4, comparator_sigma_lsb_bit7, yield_pct), the
+       whole-DAC mismatch runs (make spread)
+
+Review of the calibration over mismatch
+---------------------------------------
+
+The drawn core was reviewed again from its netlists, benches and design notes, with CI rerun on a
+clean clone, the step bench rerun with code 255 held for 7 us, and the whole-DAC calibrate bench
+run over six fixed-seed mismatch samples at ff_hot in the 0.5 uA range with each decision read on
+the error node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The comparator's offset reaches the trim code: over 20 samples its offset ran from -19 to
+       +35 mV, while one trim step moves the error node at the decision by 5 to 15 mV at ff_hot
+       in the 0.5 uA range; one mismatch die latched bit 7 at code 0 (CALFAIL) and the 15/16 step
+       spread with a sigma of about 0.28 LSB.
+     - serious
+     - A three-stage preamplifier ahead of the StrongARM stores its offset on its coupling
+       capacitors while the reset ties the error node to the input node (design notes, comparator
+       offset in the trim code).
+     - comparator bench over 20 samples at each corner, row comparator_offset (open while a run
+       at ss_cold stops, comparator_edge_stops); calibrate bench, row swing_step; model bench;
+       whole-DAC mismatch run at ff_hot in the 0.5 uA range (README)
+   * - 29
+     - The step bench judges settling against the mean 400 to 480 ns after the step, while the
+       output still moves; against the level at 7 us the step at ss_cold in the 2 uA range takes
+       29.7 ns to 0.5 LSB, and the bench leaves out the pad wiring on IOUT.
+     - serious
+     - Open: the step bench against the held level with the pad wiring, and the stiffer bias
+       line that it guards, are not in this design.
+     - pending rows settle_final_level and bias_tail_row
+   * - 30
+     - The same tail sits in the calibrate bench's DNL windows (-0.12 LSB of the -0.267 LSB at
+       127/128, ss_cold, 2 uA range), and each change of steering kicks the bias line, which the
+       reference diode alone (10 uA into about 100 pF) pulls back.
+     - serious
+     - In part: the calibrate bench reads each code in two windows one clock apart and prints
+       their difference. The bias cell with a reference at the array's drain voltage and a
+       low-impedance VBN is not in this design.
+     - row settled_windows (pending), pending rows lsb_accuracy_two_pct and centred_127
+   * - 31
+     - The comparator bench has no row, so CI never ran it.
+     - moderate
+     - Row comparator_offset, 20 samples at each of the three corners, the input node at 0.44 V
+       and 1.07 V.
+     - the row in CI
+   * - 32
+     - The mirror's gain error over 20 samples at ff_hot in the 2 uA range runs from -0.305 to
+       +0.067 LSB, wider than at ss_cold, where the specification holds the row.
+     - moderate
+     - The model takes the mirror's gain and its sigma from six fixed-seed mismatch decks at the
+       corner and range of each of its runs.
+     - model bench at ss_cold and ff_hot in both ranges

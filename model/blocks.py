@@ -363,7 +363,11 @@ def relative_sigma(values):
 
 
 # comparator offset: copies of abord_comp, each with its own threshold search
-SEARCH_START_MV = 102.4
+# The comparator stores its offset while CLK and its own CLKD are high, with the error node tied to
+# the input node by the reset, as the sequencer drives it in calibration. The test difference is
+# therefore put in series with INP only after the storage has opened, from 0.1 to 0.62 us after each
+# fall of CLK, and the threshold is read just before the last firing.
+SEARCH_START_MV = 6.4
 HALVINGS = 8
 
 
@@ -375,35 +379,43 @@ def comp_body(corner, common_modes, copies):
         start = 1.7 + firing
         steps.append(f"{start}u 0 {start + 0.001}u {step:.6g} {start + 0.1}u {step:.6g} {start + 0.101}u 0")
         step /= 2
-    end_us = 1.7 + HALVINGS + 0.2
-    lines = [f"vdd vdd 0 {vdd}", ".include " + os.path.join(ROOT, "benches", "clock_1mhz.inc"),
-             "xclk clksrc 0 abord_clock_1mhz", "rclk clksrc clk 1k", f"ven en 0 {vdd}",
-             "vreset reset 0 pulse(1 0 0.1u 1n 1n 0.6u 1u)",
-             ".model swreset sw vt=0.5 vh=0.1 ron=10k roff=1t",
+    read_us = 1.45 + HALVINGS
+    end_us = read_us + 0.1
+    # at ngspice's default truncation tolerance and a 20 ns step the steps over the firings
+    # misplaced the decisions (a mismatch copy read -1.61 mV at one input node and +1.62 mV at the
+    # other, where the comparator bench reads within 0.06 mV); the deck runs as that bench does
+    lines = [".option trtol=1", f"vdd vdd 0 {vdd}", ".include " + os.path.join(ROOT, "benches", "clock_1mhz.inc"),
+             "xclk clksrc 0 abord_clock_1mhz", "rclk clksrc clk 1k", "cclk clk 0 50f",
+             f"ven en 0 {vdd}",
+             "vwin win 0 pulse(0 1 0.1u 0.2u 0.02u 0.32u 1u)",
              "vstep step 0 pwl(" + " ".join(steps) + ")"]
     for group, common in enumerate(common_modes):
         lines.append(f"vcm{group} cm{group} 0 {common:.4f}")
         for copy in range(copies):
             name = f"{group}_{copy}"
             lines += [
-                f"sreset{name} cm{group} inp{name} reset 0 swreset",
-                f"rdc{name} cm{group} inp{name} 1g",
-                f"cerr{name} inp{name} 0 0.5p",
-                f"binn{name} innsrc{name} 0 v = {common:.4f} + v(acc{name})",
-                f"rinn{name} innsrc{name} inn{name} 1k",
+                f"rinn{name} cm{group} inn{name} 1k",
                 f"cinn{name} inn{name} 0 100p",
+                f"cerr{name} err{name} 0 0.5p",
+                f"rdc{name} err{name} inn{name} 1g",
+                # the reset: 10 kohm while the copy's own CLKD is high, about 2 ns behind it
+                f"brst{name} rstsrc{name} 0 v = v(clkd{name}) / {vdd}",
+                f"rrst{name} rstsrc{name} rst{name} 1k",
+                f"crst{name} rst{name} 0 2p",
+                f"breset{name} err{name} inn{name} i = (v(err{name}) - v(inn{name})) * 1e-4 * v(rst{name})",
+                f"bsig{name} inp{name} err{name} v = -v(win) * v(acc{name})",
                 f"bsearch{name} 0 acc{name} i = 10u * v(step) * (v(cmp{name}) > {vdd / 2} ? 1 : -1)",
                 f"cacc{name} acc{name} 0 1p",
                 f"racc{name} acc{name} 0 1t",
                 f"x{name} vdd 0 inp{name} inn{name} clk en cmp{name} clkd{name} abord_comp",
                 f"cclkd{name} clkd{name} 0 20f",
             ]
-    lines.append(f".tran {{largest_step}} {end_us}u")
+    lines.append(f".tran {{largest_step}} {end_us:.2f}u")
     for group in range(len(common_modes)):
         for copy in range(copies):
             name = f"{group}_{copy}"
-            # the threshold: inp less inn once the search has converged
-            lines.append(f".meas tran offset{name} find par('v(inp{name}) - v(inn{name})') at={end_us - 0.15}u")
+            # the threshold: inp less inn once the search has converged, before the last firing
+            lines.append(f".meas tran offset{name} find par('v(inp{name}) - v(inn{name})') at={read_us:.2f}u")
     return "\n".join(lines) + "\n"
 
 
@@ -413,7 +425,7 @@ def comp_copy(corner, common_modes, seed=None, copy=0):
     header = corner.mismatch_header(seed + copy) if seed else None
     name = f"comp_seed{seed + copy}" if seed else "comp_nominal"
     values = run_deck(corner, name, comp_body(corner, common_modes, 1), header=header,
-                      steps=("20n", "10n", "7n", "5n", "3n"))
+                      steps=("5n", "3n", "7n", "2n", "10n"))
     offsets = [need(values, f"offset{group}_0") * 1e3 for group in range(len(common_modes))]
     limit = 2 * SEARCH_START_MV * 0.98
     if any(abs(offset) > limit for offset in offsets):
@@ -475,11 +487,12 @@ def swing_body(corner, centre):
             points.append(f"{time:.4f}u {before} {time + 0.001:.4f}u {after}")
         return "pwl(" + " ".join(points) + ")"
 
-    # The comparator loads the error node but is held off: the error node is read at each rising
-    # edge of CLK, before a firing could move it, and the reset clears its kickback within 80 ns.
-    # The comparator's own threshold is the offset deck's.
+    # The comparator is enabled and clocked as in calibration, so that the error node carries its
+    # input as it does then: its offset storage closes with CLKD and opens as CLK falls. The error
+    # node is read at each rising edge of CLK, before a firing could move it. The comparator's own
+    # threshold is the offset deck's.
     lines = [bias_lines(corner), ".include " + os.path.join(ROOT, "benches", "clock_1mhz.inc"),
-             "xclk clksrc 0 abord_clock_1mhz", "rclk clksrc clk 1k", "ven en 0 0",
+             "xclk clksrc 0 abord_clock_1mhz", "rclk clksrc clk 1k", f"ven en 0 {vdd}",
              "* REF and bits 0 to 3 on the addition rail",
              "xlsb vdd 0 vbn vbc load in 0 0 0 0 abord_lsb"]
     for msb in MSBS:

@@ -23,7 +23,9 @@ DIE_SEED = 20261
 UNIT_SEED = 11
 MIRROR_SEEDS = (21, 22, 23, 24, 25, 26)
 COMP_SEED = 31
-COMP_COPIES = 16
+# the stored-offset comparator gives offsets of some 0.03 mV against 5 mV or more of error-node swing
+# per trim step, so four copies bound its term; the comparator bench holds 20 samples at each corner
+COMP_COPIES = 4
 WORKERS = 2
 
 

@@ -1,6 +1,6 @@
 # ABORD
 
-ABORD is an 8-bit binary-weighted current-steering DAC, built as a hard block on IHP SG13G2 with the kit's sg13_lv MOS only. It sinks its output current from a load of 500 ohm to VDD in parallel with 2 pF, from 1.08 to 1.32 V and -40 to 125 C, in two pin-selected ranges of 2 uA and 0.5 uA per LSB. Its four MSB sources calibrate themselves at start-up against a reference rebuilt from the bits below them: the reference and every settled lower bit are folded by a regulated-cascode PMOS summing mirror onto an error node, the MSB under test draws its current from that node, and a StrongARM comparator takes the sign of the error that integrates on the node after each reset. A 5-bit trim source of 0.2 LSB steps adds current to the cell until the comparator flips.
+ABORD is an 8-bit binary-weighted current-steering DAC, built as a hard block on IHP SG13G2 with the kit's sg13_lv MOS only. It sinks its output current from a load of 500 ohm to VDD in parallel with 2 pF, from 1.08 to 1.32 V and -40 to 125 C, in two pin-selected ranges of 2 uA and 0.5 uA per LSB. Its four MSB sources calibrate themselves at start-up against a reference rebuilt from the bits below them: the reference and every settled lower bit are folded by a regulated-cascode PMOS summing mirror onto an error node, the MSB under test draws its current from that node, and a comparator takes the sign of the error that integrates on the node after each reset; its preamplifier stores its own offset while the reset ties the error node to the input node. A 5-bit trim source of 0.2 LSB steps adds current to the cell until the comparator flips.
 
 ## Block diagram
 
@@ -15,7 +15,8 @@ IREF ─► abord_bias ─► VBN, VBC, VREFD        (range from the sequencer) 
                                                       └─ SUB ──► error node (subtraction rail)
    summing mirror (abord_core): regulated-cascode PMOS, input node ─► error node,
                                 reset switch and dump-join switch from error node to input node
-   comparator (abord_comp): StrongARM, error node against input node ─► CMP; CLK ─► CLKD delay
+   comparator (abord_comp): preamplifier with offset storage and StrongARM latch,
+                            error node against input node ─► CMP; CLK ─► CLKD delay
    sequencer (rtl/abord_seq.sv, clocked by CLKD): RANGE, RST_N, D[7:0], CMP ─► steering,
                                 trim codes, range select, READY, CALFAIL
 ```
@@ -25,7 +26,7 @@ IREF ─► abord_bias ─► VBN, VBC, VREFD        (range from the sequencer) 
 | abord_bias | spice/abord_bias.spice | cascoded NMOS reference diode of 5 or 20 units fed by IREF, VBC and VREFD generation |
 | abord_lsb | spice/abord_lsb.spice | REF and bits 0 to 3 (1, 2, 4, 8 units) with their switches and drivers |
 | abord_core | spice/abord_core.spice | MSB cells of 13, 29, 61 and 125 units with trim arrays and half-steps, and the summing mirror (spice/abord_mirror.spice) |
-| abord_comp | spice/abord_comp.spice | StrongARM comparator with SR latch, and the CLK to CLKD delay |
+| abord_comp | spice/abord_comp.spice | three-stage preamplifier with offset storage, StrongARM latch and SR latch, and the CLK to CLKD delay |
 | abord_seq | rtl/abord_seq.sv, spice/abord_seq.spice | calibration sequencer, run in ngspice through d_cosim and Icarus |
 | abord | spice/abord.spice | the top level that joins the blocks |
 | layout | layout/abord_core.py | the drawn core (abord_core): common-centroid unit array, interleaved mirror halves, amplifiers and switches; layout/merge_fingers.py merges the extracted netlist's parallel fingers for simulation |
