@@ -79,26 +79,6 @@ racc_high acc_high 0 1t
 xhigh vdd 0 inp_high inn_high clk en cmp_high clkd_high abord_comp
 cclkd_high clkd_high 0 20f
 
-* noise copies on a supply of their own, one holding and one storing its offset
-* The holding copy has clk low, so its stage inputs float. 1 Gohm from each input to its own
-* output gives them the stored operating point, and is open at the frequencies integrated below.
-vddn vddn 0 {vdd}
-renn vddn enn 1k
-vclkh clkh 0 0
-vnh inph 0 {cm_high} ac 1
-vnhref innh 0 {cm_high}
-xnh vddn 0 inph innh clkh enn cmph clkdh abord_comp
-rnh1a xnh.g1a xnh.d1a 1g
-rnh1b xnh.g1b xnh.d1b 1g
-rnh2a xnh.g2a xnh.d2a 1g
-rnh2b xnh.g2b xnh.d2b 1g
-rnh3a xnh.g3a xnh.d3a 1g
-rnh3b xnh.g3b xnh.d3b 1g
-vclks clks 0 {vdd}
-vns inps 0 {cm_high} ac 1
-vnsref inns 0 {cm_high}
-xns vddn 0 inps inns clks enn cmps clkds abord_comp
-
 .control
 save vdd clk en cmp_low cmp_high clkd_low clkd_high inp_low inn_low inp_high inn_high i(vkick_low) i(vkick_high) i(vdd)
 tran 5n 14u
@@ -180,30 +160,10 @@ meas tran idle_both avg i(vdd) from=12u to=12.5u
 let supply_ua = -supply_both * 0.5e6
 let idle_ua = -idle_both * 0.5e6
 
-* Noise is an estimate from .noise, because ngspice has no periodic noise analysis. The first
-* stage's inputs keep the noise that they held when the storage opened, which is the whole noise of
-* that node while the storage is closed. While the copy holds, the preamplifier's output noise
-* counts from 300 kHz, below which the storage removes it, and is referred to the input by the gain
-* at 1 MHz.
-save all
-op
-ac lin 1 1meg 1meg
-let gain_hold = mag(v(xnh.d3a) - v(xnh.d3b))
-noise v(xnh.d3a, xnh.d3b) vnh dec 20 300k 1g
-noise v(xns.g1a, xns.g1b) vns dec 20 1k 10g
-setplot tran1
-let noise_hold_est_dotnoise_uv = noise2.onoise_total / ac1.gain_hold * 1e6
-let noise_stored_est_dotnoise_uv = noise4.onoise_total * 1e6
-let noise_est_dotnoise_uv = sqrt(noise_hold_est_dotnoise_uv^2 + noise_stored_est_dotnoise_uv^2)
-* the preamplifier's gain at 1 MHz from INP to the latch's inputs, with the storage open
-let preamp_gain = ac1.gain_hold
-
 print t_dec_low_ns t_dec_high_ns decision_errors
 print offset_mv offset_low_mv offset_high_mv
 print kick_fc kick_low_fc kick_high_fc kick_peak_fc
 print clkd_delay_ns clkd_fall_ns
 print supply_ua idle_ua
-print noise_est_dotnoise_uv noise_hold_est_dotnoise_uv noise_stored_est_dotnoise_uv
-print preamp_gain
 .endc
 .end

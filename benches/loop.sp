@@ -42,10 +42,16 @@ cwe err 0 40f
 cwv vbn 0 300f
 cwc vbc 0 300f
 
-* comparator on the error and input nodes, clock low as while the error integrates
-* it stays enabled at every point, because disabled and unclocked its tail node floats, and at
-* ss_cold in the 0.5 uA range the full dump's operating point then went to NaN
-vclk clk 0 0
+* comparator on the error and input nodes, enabled, with the clock high as in the reset half of
+* each clock: CLKD is high, the latch is reset and the preamplifier stores its offset, so every node
+* of it has a dc path. With the clock low its storage is open and its stage inputs hold only the
+* charge on their capacitors; the operating point then failed at tt in the 2 uA range and at
+* ss_cold in the 0.5 uA range (CI run of 1f3f2fe), and with 1 Gohm from each stage input to its
+* output at ss_cold in the 2 uA range. Held storing, the preamplifier puts its 0.3 pF input
+* capacitor on the error node, against about 4 pF of the node itself.
+* Disabled and unclocked, the StrongARM's tail node floats, and at ss_cold in the 0.5 uA range the
+* full dump's operating point then went to NaN, so it stays enabled at every point.
+vclk clk 0 {vdd}
 xcomp vdd 0 err in clk hi cmp clkd abord_comp
 
 * mirror from its parts, with ammeters at the cascode drains

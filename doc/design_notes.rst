@@ -377,6 +377,21 @@ each amplifier and its cascode gate inside the mirror, so its row is judged with
 loads and not with the extracted core's capacitance (4.2 pF on the input node against the 650 fF
 estimated, most of it the gate area that Magic also counts).
 
+Loop bench with the stored-offset comparator
+--------------------------------------------
+With the preamplifier in the comparator the loop bench, which holds the comparator enabled with its
+clock low, lost its operating point at tt in the 2 uA range and at ss_cold in the 0.5 uA range
+(gmin stepping, source stepping and the transient operating point all failed; CI run of 1f3f2fe),
+because with the storage open each stage's inputs hold only the charge on their coupling
+capacitors. With 1 Gohm from each stage's input to its output those two points were found and the
+point at ss_cold in the 2 uA range was lost. The bench now holds the clock high, the state of the
+reset half of each clock, in which CLKD is high, the latch is reset and every stage of the
+preamplifier is tied to its own output. All six points then give 62.6 to 71.0 degrees, and the
+planted fault mirror_comp_to_ground, whose run at ss_cold in the 0.5 uA range had lost its
+operating point before, gives -73.4 to -36.6 degrees at all six (signoff sim loop, outside CI). In
+this state the preamplifier puts its 0.3 pF input capacitor on the error node, against about 4 pF
+of the node itself.
+
 Runs that stop at the comparator's edges
 ----------------------------------------
 The inverter-chain CLKD delay did not end the 'timestep too small' stops. At the committed design
@@ -465,12 +480,19 @@ the 0.3 pF coupling capacitor in series with the first stage's gate, so the inpu
 reaches no transistor's bias; the bench holds the comparator at 0.44 V and 1.07 V at every corner,
 the ends of the input node's range over calibration at all three corners.
 
-Results (comparator bench, 20 fixed-seed samples, schematic of the comparator):
+Results (comparator bench, 20 fixed-seed samples, schematic of the comparator; the noise estimates
+and gains came from two noise copies that then sat in every sample's deck). The noise copies sat
+idle through each transient and doubled its cost, so they now have a deck of their own
+(comp_noise.sp, row comparator_noise, at most 400 uV so that three sigma stay within the offset
+limit): 158, 194 and 251 uV at ss_cold, tt and ff_hot, gain 476, 325 and 154. A sample of the
+comparator bench then took about 35 s of CPU time against about 77 s, with the same offsets.
 
 - ss_cold: offsets of at most 0.052 mV, decision 3.1 to 4.7 ns at 1 mV, kickback at most
   0.001 fC, noise estimate 127 to 169 uV, 4.0 to 4.7 uA a copy, CLKD 73 to 76 ns rising and 81 to
-  84 ns falling. One of the 20 runs (sample 9) stopped with 'timestep too small' at 13.5028 us, at
-  the StrongARM's decision (comparator_edge_stops), so the row comparator_offset is open.
+  84 ns falling. In the bench as first built, with the noise copies in the same deck, one of the 20
+  runs (sample 9) stopped with 'timestep too small' at 13.5028 us, at the StrongARM's decision
+  (comparator_edge_stops); with the noise copies in a deck of their own (comp_noise.sp) all 20
+  finished with the same offsets.
 - tt: offsets of at most 0.052 mV, decision 2.1 to 2.8 ns, kickback at most 0.008 fC, noise
   estimate 186 to 202 uV, preamplifier gain 280 to 438 at 1 MHz, 7.9 to 8.7 uA a copy (1.0 to
   1.2 uA disabled), CLKD 60 to 62 ns rising and 68 to 70 ns falling; all 20 runs finished.
@@ -625,6 +647,13 @@ Static-error model's block decks
   -14.9 mV at codes 14, 15 and 16, where the whole DAC read +5.3 and -4.1 mV at codes 14 and 15.
   The comparator is held off throughout the deck, because the error node is read at the rising
   edge of CLK, before a firing could move it; that took the deck from 252 s to 163 s.
+- With the stored-offset comparator a comparator held off keeps its storage closed, which ties its
+  0.3 pF input capacitor through the first stage to a low-impedance node and adds it to the error
+  node (about 4 pF from the swing of 50 mV/LSB over 420 ns at ff_hot in the 0.5 uA range). The deck
+  now runs the comparator enabled and clocked, as in calibration. At ss_cold that deck stopped with
+  'timestep too small' with largest steps of 50, 20 and 10 ns in both ranges, each 54 to 73 ns after
+  an edge of CLK, where CLKD switches and the core's reset and the comparator's storage with it,
+  and finished at 7 ns (model bench, ss_cold, 1.08 V, outside CI); at ff_hot it finished at 50 ns.
 
 Sequencer bench and flow
 ------------------------
