@@ -149,7 +149,8 @@ Pins
 Electrical characteristics
 --------------------------
 
-Figures from the sign-off run of commit 92ec3df (`.ci/run` on a clean clone). The core abord_core is
+Figures from the sign-off run of commit 5c62a6b's tree (`.ci/run` on a clean clone; README, Results).
+The core abord_core is
 simulated from its extracted layout (capacitance only, parallel fingers merged); the bias, the lower
 bits and the comparator from their schematics; the sequencer as Icarus logic. Where a cell holds two
 figures, the first is the 2 uA range and the second the 0.5 uA range. Corners: tt (1.2 V, 27 C),
@@ -166,15 +167,15 @@ ss_cold (ss, 1.08 V, -40 C, wcs) and ff_hot (ff, 1.32 V, 125 C, bcs).
      - bench
    * - DNL at 15/16, 31/32, 63/64 and 127/128 after calibration
      - 0.5 LSB
-     - 0.094, 0.124 LSB
-     - 0.267, 0.110 LSB
-     - 0.137, 0.181 LSB
+     - 0.087, 0.122 LSB
+     - 0.193, 0.100 LSB
+     - 0.134, 0.179 LSB
      - calibrate
    * - 127/128 step of the die without mismatch
      -
-     - -0.094, -0.022 LSB
-     - -0.267, -0.110 LSB
-     - -0.137, -0.181 LSB
+     - -0.087, -0.016 LSB
+     - -0.193, -0.100 LSB
+     - -0.134, -0.179 LSB
      - calibrate
    * - calibration time from reset release
      - 140 us
@@ -190,10 +191,34 @@ ss_cold (ss, 1.08 V, -40 C, wcs) and ff_hot (ff, 1.32 V, 125 C, bcs).
      - calibrate
    * - mean LSB against IREF/5 or IREF/20
      - 5 %
-     - 0.60, 0.96 %
-     - 0.24, 0.64 %
-     - 0.59, 4.30 %
+     - 0.58, 0.95 %
+     - 0.20, 0.63 %
+     - 0.58, 4.30 %
      - calibrate
+   * - later window less earlier at a held code (project row)
+     - 0.02 LSB
+     - 0.036, 0.021 LSB: missed
+     - 0.101, 0.029 LSB: missed
+     - 0.023, 0.0075 LSB: missed in the 2 uA range
+     - calibrate
+   * - error node's change per trim step at the decisions (project row)
+     - at least 4.8 mV
+     - 69.5, 18.3 mV
+     - 70.5, 22.8 mV
+     - 39.1, 8.8 mV
+     - calibrate
+   * - comparator offset, 20 samples, input node at 0.44 and 1.07 V (project row)
+     - 1.2 mV
+     - 0.052 mV
+     - 0.052 mV
+     - 0.142 mV
+     - comp
+   * - comparator noise, estimated from .noise (project row); preamplifier gain at 1 MHz
+     - 400 uV
+     - 194 uV; 325
+     - 158 uV; 476
+     - 251 uV; 154
+     - comp_noise
    * - summing-mirror gain error at the 128-LSB comparison, 20 samples, both ranges
      - 0.25 LSB
      -
@@ -220,7 +245,7 @@ ss_cold (ss, 1.08 V, -40 C, wcs) and ff_hot (ff, 1.32 V, 125 C, bcs).
      - step_hold, outside CI
    * - supply power at code 255, 2 uA range
      - 1.4 mW
-     - 0.910 mW, and about 0.005 mW of logic estimated by the flow
+     - 0.911 mW, and about 0.005 mW of logic estimated by the flow
      -
      -
      - power
@@ -239,12 +264,12 @@ ss_cold (ss, 1.08 V, -40 C, wcs) and ff_hot (ff, 1.32 V, 125 C, bcs).
    * - model yield at 1.08 V, 2000 dies
      - 99 %
      -
-     - 100, 96.5 %: missed in the 0.5 uA range
-     - 99.45, 81.6 %: missed in the 0.5 uA range
+     - 100, 100 %
+     - 99.9, 100 %
      - model
    * - model against transistors, 127/128 step
      - 0.2 LSB
-     - 0.006, 0.007 LSB
+     - 0.0008, 0.0008 LSB
      -
      -
      - agree
@@ -261,8 +286,9 @@ met as the step bench measures it but not against the held level, and that stand
 
 The whole DAC calibrating at tt in the 2 uA range, with the error node against the input node at
 each decision, the comparator, the reset, CLKD and the trim codes (calibrate bench at tt, run once
-outside CI by doc/plots.py on the circuit of commit 92ec3df with the sequencer's output delay at
-0.1 ns; codes and DNL as in the sign-off run):
+outside CI by doc/plots.py on the circuit of commit 92ec3df, with the StrongARM comparator and the
+sequencer's output delay at 0.1 ns; its codes are those of the sign-off run above, whose 127/128 step
+is -0.087 LSB against -0.094 LSB in that run; not redrawn for the stored-offset comparator):
 
 .. image:: calibration.png
    :width: 90 %
@@ -339,34 +365,34 @@ are both at most 0.5 LSB and no search ended at code 0 or 31.
      - ff_hot, 0.5 uA
    * - yield (at least 99 %)
      - 100 %
-     - 96.5 %: missed
-     - 99.45 %
-     - 81.6 %: missed
+     - 100 %
+     - 99.9 %
+     - 100 %
    * - dies ending a search at code 0 or 31
      - 0 %
-     - 3.5 %
      - 0 %
-     - 18.1 %
+     - 0 %
+     - 0 %
    * - worst absolute DNL, median and 99th percentile
-     - 0.153, 0.330 LSB
-     - 0.179, 0.565 LSB
-     - 0.168, 0.452 LSB
-     - 0.226, 2.07 LSB
+     - 0.150, 0.299 LSB
+     - 0.133, 0.229 LSB
+     - 0.160, 0.417 LSB
+     - 0.130, 0.282 LSB
    * - worst absolute INL, median and 99th percentile
-     - 0.174, 0.266 LSB
-     - 0.156, 0.515 LSB
-     - 0.222, 0.345 LSB
-     - 0.176, 1.49 LSB
+     - 0.172, 0.253 LSB
+     - 0.129, 0.211 LSB
+     - 0.219, 0.330 LSB
+     - 0.110, 0.188 LSB
    * - sigma of the 127/128 step
-     - 0.093 LSB
-     - 0.167 LSB
-     - 0.129 LSB
-     - 0.424 LSB
+     - 0.081 LSB
+     - 0.088 LSB
+     - 0.116 LSB
+     - 0.087 LSB
    * - 127/128 step of the die without mismatch
      - -0.022 LSB
      - -0.101 LSB
      - -0.085 LSB
-     - -0.184 LSB
+     - +0.010 LSB
    * - unit sigma(I)/I (80 units)
      - 1.06 %
      - 1.81 %
@@ -377,22 +403,23 @@ are both at most 0.5 LSB and no search ended at code 0 or 31.
      - 0.13 %, 0.032 %
      - 0.12 %, 0.082 %
      - 0.071 %, 0.051 %
-   * - comparator offset sigma (16 copies)
-     - 11 to 14 mV
-     - 11 to 14 mV
-     - 11 to 13 mV
-     - 11 to 15 mV
+   * - comparator offset and its sigma (4 copies)
+     - +0.05 mV, below the search's 0.05 mV step
+     - +0.05 mV, below the search's 0.05 mV step
+     - -0.05 mV, 0.06 mV
+     - -0.05 mV, 0.06 mV
    * - error-node swing at the decision, bits 4 to 7
-     - 402, 416, 349, 249 mV/LSB
-     - 87, 96, 99, 89 mV/LSB
-     - 294, 323, 309, 191 mV/LSB
-     - 51, 66, 80, 72 mV/LSB
+     - 399, 411, 346, 247 mV/LSB
+     - 86, 95, 99, 88 mV/LSB
+     - 292, 321, 307, 190 mV/LSB
+     - 50, 66, 79, 72 mV/LSB
 
-The 0.5 uA range misses the row because of the comparator's offset. Its sigma divided by the
-error node's swing is 0.12 to 0.29 LSB at each decision, and since one die's offset moves every
-MSB's threshold alike and each MSB's reference holds the MSBs below it, bit 7's trim code moves by
-eight times that share, spreads across the whole range, and some searches end at code 0 or 31. The curves below are at ss_cold in
-the 2 uA range.
+With the StrongARM comparator alone (sign-off run of commit 92ec3df) the 0.5 uA range missed the
+row, at 96.5 % (ss_cold) and 81.6 % (ff_hot): the comparator's offset had a sigma of 11 to 15 mV,
+0.12 to 0.29 LSB at each decision, and since one die's offset moves every MSB's threshold alike,
+bit 7's code spread across the whole trim range. The stored-offset comparator takes that term to
+0.001 LSB or less. The curve below (linearity.png) is from the run of commit 92ec3df at ss_cold in
+the 2 uA range and has not been redrawn.
 
 .. image:: linearity.png
    :width: 80 %
@@ -404,13 +431,14 @@ The agree bench compares the model's 127/128 step for the die without mismatch w
 transistor run that it makes itself, at tt (sign-off run): 0.006 LSB in the 2 uA range (model -0.087 LSB, transistors -0.094 LSB) and
 0.007 LSB in the 0.5 uA range (-0.015 LSB and -0.022 LSB), against a limit of 0.2 LSB, with the same trim codes in both.
 
-The model's spread is held against whole-DAC mismatch runs of 8 fixed-seed samples (`make spread`,
-run once outside CI on the circuit of commit 92ec3df with the model of the same commit; the
-transistor runs had the sequencer's modelled output delay at 0.1 ns, as before the flow set it to
-1.98 ns, which moves the reset's edges by 1.9 ns in a clock of 1 us). The model runs at
-the same corner and supply as the transistors: ss_cold at 1.08 V in the 2 uA range and ff_hot at
+The model's spread is held against whole-DAC mismatch runs of 8 fixed-seed samples. The model runs
+at the same corner and supply as the transistors: ss_cold at 1.08 V in the 2 uA range and ff_hot at
 1.32 V in the 0.5 uA range. A transistor sigma above 1.51 times the model's has a chance of less
-than 2.5 % with 8 samples.
+than 2.5 % with 8 samples. The ss_cold columns are from `make spread` run once outside CI on the
+circuit of commit 92ec3df, with the StrongARM comparator and the sequencer's modelled output delay
+at 0.1 ns; that point has not been rerun since. The ff_hot columns are from the same target's runs
+of that point on the circuit of commit 1f3f2fe, with the stored-offset comparator (signoff sim
+calibrate --samples 8 and the model bench at 1.32 V, outside CI).
 
 .. list-table::
    :header-rows: 1
@@ -423,60 +451,66 @@ than 2.5 % with 8 samples.
    * - 15/16 step, mean and sigma
      - +0.024, 0.052 LSB
      - -0.001, 0.073 LSB
-     - -0.093, 0.324 LSB
-     - -0.063, 0.314 LSB
+     - -0.092, 0.060 LSB
+     - -0.083, 0.052 LSB
    * - 127/128 step, mean and sigma
      - -0.202, 0.148 LSB
      - -0.117, 0.093 LSB
-     - -0.056, 0.157 LSB
-     - +0.016, 0.447 LSB
+     - -0.076, 0.111 LSB
+     - -0.081, 0.086 LSB
    * - bit 4 code, mean and sigma
      - 14.1, 0.35
      - 13.8, 0.45
-     - 15.1, 1.8
-     - 15.2, 1.7
+     - 15.1, 0.35
+     - 15.0, 0.35
    * - bit 5 code
      - 14.3, 0.46
      - 13.6, 0.78
-     - 15.3, 2.9
-     - 15.0, 2.9
+     - 15.3, 0.89
+     - 14.8, 0.64
    * - bit 6 code
      - 13.8, 1.3
      - 13.2, 1.5
-     - 14.1, 5.5
-     - 14.4, 5.5
+     - 14.3, 1.4
+     - 14.0, 1.2
    * - bit 7 code
      - 13.0, 4.0
      - 12.2, 2.9
-     - 12.6, 11.6
-     - 13.5, 9.3
+     - 12.6, 4.8
+     - 12.3, 2.3
    * - searches ending at code 0 or 31
      - 0 of 8
      - 0 %
-     - 3 of 8
-     - 4.9 %
+     - 0 of 8
+     - 0 %
 
-Eleven of the twelve distributions lie within what 8 samples allow. The twelfth, the 127/128 step at
-ss_cold in the 2 uA range, spreads 1.59 times wider on transistors than in the model. The terms the
-model leaves out are estimated at 0.014 LSB (the trim elements) and 0.003 LSB (the half-step), too
-small to account for it, and the missing term is not found yet, so the model's 100 % at that point
-stands with that reservation (signoff/pending). The model's 127/128 step of the die without
-mismatch at ss_cold in the 2 uA range is -0.022 LSB against -0.267 LSB on transistors: the model
-ends bit 7 at code 14 where the transistors end at 13, because it puts bit 7's balance 0.03 to
-0.06 LSB higher, and one trim step is 0.21 LSB there. The transistors' 127/128 step also carries
-about -0.12 LSB from the calibrate bench's averaging window, in which VBN still recovers from the
-code change (design notes, systematic part of the 127/128 step).
+Ten of the twelve distributions lie within what 8 samples allow. The 127/128 step at ss_cold in the
+2 uA range spreads 1.59 times wider on transistors than in the model (StrongARM comparator). The
+terms the model leaves out are estimated at 0.014 LSB (the trim elements) and 0.003 LSB (the
+half-step), too small to account for it. Bit 7's code at ff_hot spreads 2.07 times wider on
+transistors than in the model, where one sample ends bit 7 at code 5 and another at 21; a candidate
+is the unit's sigma, which the model takes from single units (1.131 %) where 15-unit sums give
+1.464 %. Neither term is found yet, so the model's yield stands with these reservations
+(signoff/pending). The model's 127/128 step of the die without mismatch at ss_cold in the 2 uA range
+is -0.022 LSB against -0.267 LSB on transistors (circuit of 92ec3df): the model ends bit 7 at code
+14 where the transistors end at 13, because it puts bit 7's balance 0.03 to 0.06 LSB higher, and
+one trim step is 0.21 LSB there. The transistors' 127/128 step also carries about -0.12 LSB from the
+calibrate bench's averaging window, in which VBN still recovers from the code change (design notes,
+systematic part of the 127/128 step).
 
-On transistors the error node at each search's last decision shows the comparator's offset. At
-ff_hot in the 0.5 uA range the die without mismatch flips with the error node 0.1 to 9.9 mV below
-the input node, while the samples flip between 24 mV below it and 16 mV above it, and the three
-samples with a search at code 0 or 31 have offsets of about +19, -25 and +16 mV against a swing of
-about 14 mV a trim step (make spread, decisions read from the raw files).
+On transistors the error node at each search's last decision shows the comparator's offset. With
+the StrongARM alone (circuit of 92ec3df) the samples at ff_hot in the 0.5 uA range flipped between
+24 mV below the input node and 16 mV above it, and three of eight ended a search at code 0 or 31.
+With the stored-offset comparator every sample flips with the error node 0.1 to 16.2 mV below the
+input node, one code after it sat 0.2 to 14.5 mV above it, so each search stops at the first code
+past zero; no sample sets CALFAIL and the largest major step is 0.232 LSB (decisions read from the
+raw files by model/spread.py).
 
 Temperature
 ~~~~~~~~~~~
 
-The temperature bench (`make temperature`, run once outside CI) calibrates the die without mismatch
+The temperature bench (`make temperature`, run once outside CI on the design before the
+stored-offset comparator, and not rerun since) calibrates the die without mismatch
 at tt at -40 C and runs it at 125 C, and the reverse, with block decks at both temperatures.
 
 .. list-table::
@@ -606,23 +640,27 @@ These rows and items are not met or not built, and stand in the pending list of 
 
    * - row or item
      - state
-   * - model yield in the 0.5 uA range (at least 99 %)
-     - 96.5 % at ss_cold and 81.6 % at ff_hot, both at 1.08 V, set by the comparator's offset
-       referred to current (Static-error model, Results)
+   * - later window less earlier at a held code (project row, at most 0.02 LSB)
+     - 0.101 LSB at ss_cold in the 2 uA range, and above 0.02 LSB at four of the six points, from
+       the bias lines' tail after a full-scale step; the stiffer bias line is not in this design
    * - the model's spread of the 127/128 step at ss_cold in the 2 uA range
-     - 1.59 times narrower than the transistors', against 1.51 that 8 samples allow; the term is
-       not found
+     - 1.59 times narrower than the transistors', against 1.51 that 8 samples allow (circuit of
+       92ec3df); the term is not found
+   * - the model's spread of bit 7's code at ff_hot in the 0.5 uA range
+     - 2.07 times narrower than the transistors' (circuit of 1f3f2fe); the term is not found
    * - full-scale step judged at the held level, 2 uA range (20 ns)
-     - 29.7 ns at ss_cold against the level held for 7 us; the step bench takes its level 0.4 us
-       after the step and prints 11.9 ns, so row settle_2u holds a figure that is not met
+     - 29.7 ns at ss_cold against the level held for 7 us (design of 92ec3df); the step bench takes
+       its level 0.4 us after the step and prints 11.9 ns, so row settle_2u holds a figure that is
+       not met
    * - calibration time from a RANGE edge on transistors
      - not built; the logic bench counts 135 clocks with every code at 30
-   * - planted fault on the mirror's compensation tied to ground
-     - not caught at ss_cold in the 0.5 uA range, where the faulted loop bench loses its
-       operating point
    * - 'timestep too small' at the comparator's edges
-     - every run of the sign-off finishes, but small changes bring stops back; the model's
-       comparator and error-node decks run again with a smaller largest step
+     - every run of the sign-off finishes, but small changes bring stops back at the StrongARM's
+       decision and as CLKD switches; the model's comparator and error-node decks run again with
+       another largest step
    * - crossings ss_bcs_cold and ff_wcs_hot
-     - a timestep stop at ss_bcs_cold, and no unity-gain crossing of the mirror's loops at code 255
-       at ff_wcs_hot in the 0.5 uA range
+     - a timestep stop at ss_bcs_cold and no unity-gain crossing of the mirror's loops at code 255
+       at ff_wcs_hot in the 0.5 uA range, both on the design before the stored-offset comparator
+   * - not built: the step bench against the held level with the pad wiring and its tail row,
+       lsb_accuracy tightened to 2 %, the 127/128 step centred within 0.1 LSB
+     - follow the bias cell with a reference at the array's drain voltage and a low-impedance VBN

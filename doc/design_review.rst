@@ -297,9 +297,10 @@ the error node.
      - A three-stage preamplifier ahead of the StrongARM stores its offset on its coupling
        capacitors while the reset ties the error node to the input node (design notes, comparator
        offset in the trim code).
-     - comparator bench over 20 samples at each corner, row comparator_offset (open while a run
-       at ss_cold stops, comparator_edge_stops); calibrate bench, row swing_step; model bench;
-       whole-DAC mismatch run at ff_hot in the 0.5 uA range (README)
+     - comparator bench over 20 samples at each corner, row comparator_offset, and the
+       comp_noise deck, row comparator_noise; calibrate bench, row swing_step; model bench, row
+       model_yield, all in the CI run of 5c62a6b's tree; whole-DAC mismatch run at ff_hot in the
+       0.5 uA range, outside CI (README)
    * - 29
      - The step bench judges settling against the mean 400 to 480 ns after the step, while the
        output still moves; against the level at 7 us the step at ss_cold in the 2 uA range takes
@@ -322,7 +323,7 @@ the error node.
      - moderate
      - Row comparator_offset, 20 samples at each of the three corners, the input node at 0.44 V
        and 1.07 V.
-     - the row in CI
+     - the row in the CI run of 5c62a6b's tree
    * - 32
      - The mirror's gain error over 20 samples at ff_hot in the 2 uA range runs from -0.305 to
        +0.067 LSB, wider than at ss_cold, where the specification holds the row.

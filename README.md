@@ -49,36 +49,40 @@ IREF ─► abord_bias ─► VBN, VBC, VREFD        (range from the sequencer) 
 
 ## Results
 
-The core (abord_core) is simulated from its extracted layout: capacitance-only extraction by Magic, with its parallel fingers merged into one instance each (layout/merge_fingers.py). The bias, the lower bits and the comparator are hand-written netlists with junction areas; the sequencer runs as Icarus logic through d_cosim. Every figure below was printed by `signoff run signoff/abord.toml` in the CI run of commit 92ec3df (`.ci/run` on a clean clone, empty HOME; the analog circuit is that of commit afbfe43, with the sequencer's modelled output delay at the flow's 1.98 ns), in ngspice 45 with the kit's PSP models. signoff labels these rows 'on the schematic', because the other blocks still are; the loop bench alone builds the mirror from its schematic parts with estimated wire loads. The limits are the specification's. Rows that are not met, not measured or not built yet are listed with their reasons in signoff/pending.
+The core (abord_core) is simulated from its extracted layout: capacitance-only extraction by Magic, with its parallel fingers merged into one instance each (layout/merge_fingers.py). The bias, the lower bits and the comparator are hand-written netlists with junction areas; the sequencer runs as Icarus logic through d_cosim. Every figure below was printed by `signoff run signoff/abord.toml` in the CI run of commit 5c62a6b (`.ci/run` on a clean clone, empty HOME, 2026-12-24; the clone carried a corrupted copy of doc/datasheet.rst, which CI does not read, and every other file was as in 5c62a6b), in ngspice 45 with the kit's PSP models. signoff labels these rows 'on the schematic', because the other blocks still are; the loop bench alone builds the mirror from its schematic parts with estimated wire loads. The limits are the specification's. Rows that are not met, not measured or not built yet are listed with their reasons in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| DNL at 15/16, 31/32, 63/64, 127/128 after calibration | 0.5 LSB | 0.094 (2 uA), 0.124 (0.5 uA) | 0.267 (2 uA), 0.110 (0.5 uA) | 0.137 (2 uA), 0.181 (0.5 uA) | calibrate |
+| DNL at 15/16, 31/32, 63/64, 127/128 after calibration | 0.5 LSB | 0.087 (2 uA), 0.122 (0.5 uA) | 0.193, 0.100 | 0.134, 0.179 | calibrate |
 | calibration time from reset release | 140 us | 72.3 us, 62.3 us | 68.3 us, 56.3 us | 73.3 us, 69.3 us | calibrate |
 | trim codes | 1 to 30 | 14 to 15, 11 to 13 | 13 to 14, 10 to 11 | 13 to 16, 12 to 15 | calibrate |
-| mean LSB against IREF/5 or IREF/20 (own row) | 5 % | 0.60 %, 0.96 % | 0.24 %, 0.64 % | 0.59 %, 4.30 % | calibrate |
+| mean LSB against IREF/5 or IREF/20 (own row) | 5 % | 0.58 %, 0.95 % | 0.20 %, 0.63 % | 0.58 %, 4.30 % | calibrate |
+| later window less earlier at a held code (own row, pending) | 0.02 LSB | 0.036, 0.021 (missed) | 0.101, 0.029 (missed) | 0.023 (missed), 0.0075 | calibrate |
+| error node's change per trim step at the decision (own row) | at least 4.8 mV | 69.5 mV, 18.3 mV | 70.5 mV, 22.8 mV | 39.1 mV, 8.8 mV | calibrate |
+| comparator offset, 20 samples a corner, input node at 0.44 and 1.07 V (own row) | 1.2 mV | 0.052 mV | 0.052 mV | 0.142 mV | comp |
+| comparator noise, estimated from .noise (own row) | 400 uV | 194 uV | 158 uV | 251 uV | comp_noise |
 | mirror gain error, 20 samples, both ranges | 0.25 LSB | | -0.117 to +0.101 LSB | | mirror |
 | untrimmed shortfall, 20 samples, both ranges | 0.2 to 6.0 LSB | | 0.97 to 4.39 LSB | | shortfall |
 | full-scale step, 2 uA range | 20 ns | 6.7 ns | 11.9 ns | 6.7 ns | step |
 | full-scale step, 0.5 uA range (stretch) | 40 ns | 15.1 ns | 16.1 ns | 14.6 ns | step |
-| supply power at code 255, 2 uA range | 1.4 mW | 0.910 mW | | | power |
+| supply power at code 255, 2 uA range | 1.4 mW | 0.911 mW | | | power |
 | start-up of the bias lines and the input node | 10 us | 5.5 us, 3.3 us | 4.5 us, 3.9 us | 7.2 us, 3.6 us | startup |
 | regulation loops' phase margin | 45 deg | 63.8 deg, 69.0 deg | 62.6 deg, 69.4 deg | 65.9 deg, 71.0 deg | loop |
-| static-error model, dies of 2000 with INL and DNL within 0.5 LSB, 1.08 V | 99 % | | 100 %, 96.5 % (missed) | 99.45 %, 81.6 % (missed) | model |
-| model against transistors, 127/128 step | 0.2 LSB | 0.006 LSB, 0.007 LSB | | | agree |
+| static-error model, dies of 2000 with INL and DNL within 0.5 LSB, 1.08 V | 99 % | | 100 %, 100 % | 99.9 %, 100 % | model |
+| model against transistors, 127/128 step | 0.2 LSB | 0.0008 LSB, 0.0008 LSB | | | agree |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
 | stock flow: routing violations, unconstrained endpoints | 0, 0 | 0, 0 | | | flow |
 | stock flow: worst setup and hold slack, slow and fast corners, 5 % derate | 0 ns | 9.64 ns, 0.119 ns | | | flow |
 
-Where a cell holds two figures, the first is the 2 uA range and the second the 0.5 uA range. Every row that the transistors hold is met at all three corners in both ranges as the benches measure them, but the step bench takes its final level 0.4 us after the step, and against the level held for 7 us the step at ss_cold in the 2 uA range settles in 29.7 ns (signoff/pending, settle_final_level). The static-error model misses its row in the 0.5 uA range, where the comparator's offset, 11 to 15 mV of sigma against an error-node swing of 51 to 99 mV/LSB at the decision, moves each die's trim codes; the datasheet gives the model's terms, its agreement with the transistors and its spread against whole-DAC mismatch runs. The 127/128 step of the die without mismatch is still negative at most points; its parts are known but it is not centred (design notes, systematic part of the 127/128 step). The mean LSB at ff_hot in the 0.5 uA range sits 4.3 % above IREF/20 because the reference diode's cascode is in triode there (same section).
+Where a cell holds two figures, the first is the 2 uA range and the second the 0.5 uA range. The four planted faults of the specification are caught, and signoff/abord_core.toml (the core alone: the kit's KLayout DRC, Magic and netgen LVS, extraction and the mirror row on the extracted core) ends SIGNOFF PASS in the same run. abord ends SIGNOFF OPEN: every row that the transistors hold is met at all three corners in both ranges as the benches measure them except settled_windows, which the bias lines' slow tail misses. The step bench still takes its final level 0.4 us after the step, and against the level held for 7 us the step at ss_cold in the 2 uA range settles in 29.7 ns (design of 92ec3df, signoff/pending, settle_final_level). The mean LSB at ff_hot in the 0.5 uA range sits 4.3 % above IREF/20 because the reference diode's cascode is in triode there (design notes, systematic part of the 127/128 step). The 127/128 step of the die without mismatch is still negative at most points and not centred.
 
-signoff/abord_core.toml holds the core alone: the kit's KLayout DRC finds no error, Magic and netgen match the layout to the schematic, and the mirror gain on the extracted core with every finger as its own device is within the limit over 20 samples at ss_cold in both ranges (-0.128 to +0.098 LSB; the table's figure is from the merged netlist). The drawn core is 392.7 um by 553.4 um (217,336 um2, layout/abord_core.png); the mirror's main devices are fingers of 50 um with well tie columns between them.
+The comparator now stores its offset in a three-stage preamplifier while the reset ties the error node to the input node (design notes, comparator offset in the trim code). With it the model meets its yield row at all four points, where the StrongARM alone gave 96.5 % and 81.6 % in the 0.5 uA range. Outside CI, the whole DAC at ff_hot (1.32 V) in the 0.5 uA range over 8 fixed-seed mismatch samples (the ff_hot point of `make spread`, on the circuit of commit 1f3f2fe) calibrated every sample with no CALFAIL, every search flipping at the first code past zero on the error node, and a largest major step of 0.232 LSB, where the same point on the circuit of commit 92ec3df had three of eight samples end a search at code 0 or 31; bit 7's code still spreads 2.07 times wider than the model (signoff/pending, model_spread_ff_hot_bit7). The point at ss_cold in the 2 uA range has not been rerun on this comparator.
 
-In the CI run of 92ec3df every whole-DAC run finished at the specification's three corners, but small changes of the circuit or of the time steps bring back 'timestep too small' stops at the comparator's edges and as CLKD switches (signoff/pending, comparator_edge_stops; doc/crossings.rst for the crossings). A calibrate run takes 565 to 622 accepted time points a clock (the bench prints points_a_clock; the target of 300 is not reached) and about 19 minutes on one thread with four runs in parallel (tt, 2 uA range, 1126 s), most of it in the evaluation of the devices. The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation; the flow estimates its power at about 5 uW.
+signoff/abord_core.toml holds the core alone: the mirror gain on the extracted core with every finger as its own device is within the limit over 20 samples at ss_cold in both ranges. The drawn core is 392.7 um by 553.4 um (217,336 um2, layout/abord_core.png); the mirror's main devices are fingers of 50 um with well tie columns between them.
 
-The whole of `.ci/run` (`make test`) took 73.3 minutes on 8 cores in the run of commit 92ec3df (423 minutes of CPU time; on 2 cores it would take well over 120 minutes, an estimate that was not run, so CI's cost must come down). That run ended SIGNOFF FAIL for abord on the faults check alone: the planted model fault lsb_reference_two_units could not be counted because model_yield already fails in the 0.5 uA range; it is now listed in signoff/pending. make stopped there, so abord_core.toml was not run in that run; it is unchanged since it ended SIGNOFF PASS in the CI run of commit 0653197.
+In this CI run every whole-DAC run finished at the specification's three corners, but small changes of the circuit or of the time steps bring back 'timestep too small' stops at the comparator's decision and as CLKD switches (signoff/pending, comparator_edge_stops; doc/crossings.rst for the crossings). A calibrate run takes 583 to 626 accepted time points a clock (the bench prints points_a_clock; the target of 300 is not reached). The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation; the flow estimates its power at about 5 uW.
 
-Two later CI runs did not end green. The run of commit bc60a63 (the calibrate deck at ngspice's default truncation tolerance, the start-up bench at 20 us) took 67.3 minutes with other simulations sharing the machine and ended SIGNOFF FAIL, because the calibrate run at ff_hot in the 2 uA range stopped with 'timestep too small' as CLKD fell in conversion. The run of commit 8791deb (the two-window calibrate bench) was stopped by hand after both ff_hot calibrate runs had stopped in the same way. The calibrate deck is back at the truncation tolerance that ngspice sets for it (design notes, run time of the whole-DAC bench), and CI has not been rerun since; the 40-minute target for CI on 8 cores is not met.
+The whole of `.ci/run` (`make test`) took 46.4 minutes on 8 cores in the run of 5c62a6b's tree, with 297 minutes of CPU time; the checks of abord took 30.4 minutes (spec) and 9.1 minutes (faults). On 2 cores that CPU time alone comes to some 150 minutes, an estimate that was not run, so CI's cost must still come down to meet both the 40-minute target on 8 cores and 120 minutes on 2.
 
 ## Tools
 
