@@ -26,6 +26,8 @@ xcore vdd 0 vbn vbc vrefd iout in err code code code code lo lo lo lo lo lo lo l
 vmeas iout_m iout 0
 rload vdd iout_m 500
 cload vdd iout_m 2p
+* wire load of the output rail to the pad, as in abord
+cwo iout 0 200f
 
 .save v(iout) v(code) v(lsbn) i(vmeas)
 .tran 0.1n 8u 0 1n

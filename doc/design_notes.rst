@@ -536,6 +536,27 @@ the same 20 samples at ss_cold stopped once in the bench of 18 us (sample 1, 17.
 the bench shortened to 14 us (sample 9, 13.5028 us), both 3 ns after a rising edge of CLK at the
 StrongARM's decision, and none at CLKD.
 
+Bias line's tail after a full-scale step
+----------------------------------------
+The step bench took its final level 0.4 us after the step, while the bias lines were still
+recovering. It now holds each level for 5 us (over five time constants of the 0.8 us tail), takes
+the final level as the mean of the last 0.5 us of the hold with the mean 1 us earlier printed beside
+it, carries the top level's 200 fF of pad wiring on IOUT, and prints the tail, the largest deviation
+from the final level from 1 us after the step to the end of the hold (project row step_tail, at most
+0.1 LSB). With the bias cell of this design the 2 uA range at ss_cold settles in 29.5 ns, against
+20 ns, with a tail of 0.191 LSB; the other points settle in 7.3 to 16.8 ns with tails of 0.060 to
+0.077 LSB (signoff sim step, extracted core, outside CI). A largest step of 0.5 ns in place of 2 ns
+moved the settling by 0.16 ns and the tail by 0.0003 LSB.
+
+Cause, from the review: every cell's common node jumps between the dump and the load rail at a
+full-scale step and kicks VBN through the sources' gate capacitance, and VBN is held by the
+reference diode alone, 10 uA into about 100 pF. A trial bias cell (not in this design) puts the
+reference unit's gate on VBN with its drain at IREF, held by an error amplifier whose output feeds a
+bank of diode-connected units carrying 100 uA on VBN, and takes VREFD from a replica of the mirror's
+main device. In the same bench it settled in 7.3 to 14.4 ns at all six points with tails of 0.003 to
+0.022 LSB. It is not landed because its regulation loop has no stability bench yet and the whole-DAC
+runs, the start-up bench and the power bench have not been run on it.
+
 Run time of the whole-DAC bench
 -------------------------------
 With a time step of 1 ns the calibrate run took over 20 minutes for less than a third of its
