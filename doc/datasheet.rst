@@ -149,7 +149,7 @@ Pins
 Electrical characteristics
 --------------------------
 
-Figures from the sign-off run of commit 5c62a6b's tree (`.ci/run` on a clean clone; README, Results).
+Figures from the sign-off run of commit 522a51b (`.ci/run` on a clean clone; README, Results).
 The core abord_core is
 simulated from its extracted layout (capacitance only, parallel fingers merged); the bias, the lower
 bits and the comparator from their schematics; the sequencer as Icarus logic. Where a cell holds two
@@ -231,18 +231,18 @@ ss_cold (ss, 1.08 V, -40 C, wcs) and ff_hot (ff, 1.32 V, 125 C, bcs).
      - 0.97 to 4.39 LSB
      -
      - shortfall
-   * - full-scale step to 0.5 LSB, level taken 0.4 us after the step
+   * - full-scale step to 0.5 LSB of the level held 5 us, pad wiring on IOUT
      - 20 ns (2 uA), 40 ns (0.5 uA, stretch)
-     - 6.7, 15.1 ns
-     - 11.9, 16.1 ns
-     - 6.7, 14.6 ns
+     - 7.4, 15.2 ns
+     - 29.5 ns: missed, 16.8 ns
+     - 7.3, 14.7 ns
      - step
-   * - full-scale step to 0.5 LSB of the level held for 7 us
-     - 20 ns (2 uA)
-     -
-     - 29.7, 17.7 ns: missed in the 2 uA range
-     -
-     - step_hold, outside CI
+   * - tail: largest deviation from the final level from 1 us after the step (project row)
+     - 0.1 LSB
+     - 0.077, 0.071 LSB
+     - 0.191 LSB: missed, 0.060 LSB
+     - 0.077, 0.064 LSB
+     - step
    * - supply power at code 255, 2 uA range
      - 1.4 mW
      - 0.911 mW, and about 0.005 mW of logic estimated by the flow
@@ -274,12 +274,13 @@ ss_cold (ss, 1.08 V, -40 C, wcs) and ff_hot (ff, 1.32 V, 125 C, bcs).
      -
      - agree
 
-The step bench takes its final level 0.4 us after the step, while the bias lines still recover with
-a time constant of about 0.8 us. Held for 7 us, the output at ss_cold in the 2 uA range carries
-0.41 LSB from 100 to 300 ns, 0.19 LSB at 1 us and 0.05 LSB at 2 us, and enters 0.5 LSB of its final
-level after 29.7 ns; in the 0.5 uA range it carries 0.06 LSB at 1 us and settles in 17.7 ns
-(step_hold deck, run once outside CI on the design of commit 92ec3df). Row settle_2u is therefore
-met as the step bench measures it but not against the held level, and that stands open.
+The step bench holds each level for 5 us and judges settling against the mean of the last 0.5 us of
+the hold. At ss_cold in the 2 uA range the bias lines recover from the step with a time constant of
+about 0.8 us, so the output enters 0.5 LSB of its final level only after 29.5 ns and still carries
+0.19 LSB 1 us after the step; rows settle_2u and step_tail stand open there. A trial bias cell with
+a regulated reference and a diode bank on VBN settles in 14.4 ns there with a tail of 0.022 LSB
+(design notes, bias line's tail after a full-scale step). The plot below is the step_hold deck's,
+run once outside CI on the design of commit 92ec3df without the pad wiring (29.7 ns).
 
 .. image:: step.png
    :width: 80 %
@@ -648,10 +649,9 @@ These rows and items are not met or not built, and stand in the pending list of 
        92ec3df); the term is not found
    * - the model's spread of bit 7's code at ff_hot in the 0.5 uA range
      - 2.07 times narrower than the transistors' (circuit of 1f3f2fe); the term is not found
-   * - full-scale step judged at the held level, 2 uA range (20 ns)
-     - 29.7 ns at ss_cold against the level held for 7 us (design of 92ec3df); the step bench takes
-       its level 0.4 us after the step and prints 11.9 ns, so row settle_2u holds a figure that is
-       not met
+   * - full-scale step, 2 uA range (20 ns), and its tail (0.1 LSB)
+     - 29.5 ns and 0.191 LSB at ss_cold against the level held for 5 us; the stiffer bias line
+       that meets both is a trial
    * - calibration time from a RANGE edge on transistors
      - not built; the logic bench counts 135 clocks with every code at 30
    * - 'timestep too small' at the comparator's edges
@@ -661,6 +661,5 @@ These rows and items are not met or not built, and stand in the pending list of 
    * - crossings ss_bcs_cold and ff_wcs_hot
      - a timestep stop at ss_bcs_cold and no unity-gain crossing of the mirror's loops at code 255
        at ff_wcs_hot in the 0.5 uA range, both on the design before the stored-offset comparator
-   * - not built: the step bench against the held level with the pad wiring and its tail row,
-       lsb_accuracy tightened to 2 %, the 127/128 step centred within 0.1 LSB
+   * - not built: lsb_accuracy tightened to 2 %, the 127/128 step centred within 0.1 LSB
      - follow the bias cell with a reference at the array's drain voltage and a low-impedance VBN

@@ -258,7 +258,7 @@ calibrate bench run over fixed-seed mismatch samples and its waveforms read.
      - serious
      - Open. The budget now holds the bias lines to 0.25 LSB from 20 ns and 0.1 LSB from 1 us,
        and settling is to be judged against the held level.
-     - step_hold deck (doc/step.png), pending row settle_final_level
+     - step_hold deck (doc/step.png), step bench, rows settle_2u and step_tail (pending)
    * - 27
      - The comparator's offset was priced at 0.002 LSB a millivolt; the error node swings 51 to
        80 mV/LSB at the decision at ff_hot in the 0.5 uA range, and one die's offset moves each
@@ -299,16 +299,18 @@ the error node.
        offset in the trim code).
      - comparator bench over 20 samples at each corner, row comparator_offset, and the
        comp_noise deck, row comparator_noise; calibrate bench, row swing_step; model bench, row
-       model_yield, all in the CI run of 5c62a6b's tree; whole-DAC mismatch run at ff_hot in the
+       model_yield, all in the CI run of commit 522a51b; whole-DAC mismatch run at ff_hot in the
        0.5 uA range, outside CI (README)
    * - 29
      - The step bench judges settling against the mean 400 to 480 ns after the step, while the
        output still moves; against the level at 7 us the step at ss_cold in the 2 uA range takes
        29.7 ns to 0.5 LSB, and the bench leaves out the pad wiring on IOUT.
      - serious
-     - Open: the step bench against the held level with the pad wiring, and the stiffer bias
-       line that it guards, are not in this design.
-     - pending rows settle_final_level and bias_tail_row
+     - In part: the step bench holds each level 5 us, judges settling against the final level,
+       carries the pad wiring and prints the tail (project row step_tail). The stiffer bias line
+       that meets both rows is a trial, not in this design (design notes, bias line's tail after a
+       full-scale step).
+     - step bench, rows settle_2u and step_tail (pending at ss_cold in the 2 uA range)
    * - 30
      - The same tail sits in the calibrate bench's DNL windows (-0.12 LSB of the -0.267 LSB at
        127/128, ss_cold, 2 uA range), and each change of steering kicks the bias line, which the
@@ -323,7 +325,7 @@ the error node.
      - moderate
      - Row comparator_offset, 20 samples at each of the three corners, the input node at 0.44 V
        and 1.07 V.
-     - the row in the CI run of 5c62a6b's tree
+     - the row in the CI run of commit 522a51b
    * - 32
      - The mirror's gain error over 20 samples at ff_hot in the 2 uA range runs from -0.305 to
        +0.067 LSB, wider than at ss_cold, where the specification holds the row.

@@ -49,7 +49,7 @@ IREF ─► abord_bias ─► VBN, VBC, VREFD        (range from the sequencer) 
 
 ## Results
 
-The core (abord_core) is simulated from its extracted layout: capacitance-only extraction by Magic, with its parallel fingers merged into one instance each (layout/merge_fingers.py). The bias, the lower bits and the comparator are hand-written netlists with junction areas; the sequencer runs as Icarus logic through d_cosim. Every figure below was printed by `signoff run signoff/abord.toml` in the CI run of commit 5c62a6b (`.ci/run` on a clean clone, empty HOME, 2026-12-24; the clone carried a corrupted copy of doc/datasheet.rst, which CI does not read, and every other file was as in 5c62a6b), in ngspice 45 with the kit's PSP models. signoff labels these rows 'on the schematic', because the other blocks still are; the loop bench alone builds the mirror from its schematic parts with estimated wire loads. The limits are the specification's. Rows that are not met, not measured or not built yet are listed with their reasons in signoff/pending.
+The core (abord_core) is simulated from its extracted layout: capacitance-only extraction by Magic, with its parallel fingers merged into one instance each (layout/merge_fingers.py). The bias, the lower bits and the comparator are hand-written netlists with junction areas; the sequencer runs as Icarus logic through d_cosim. Every figure below was printed by `signoff run signoff/abord.toml` in the CI run of commit 522a51b (`.ci/run` on a clean clone, empty HOME, 2026-12-24), in ngspice 45 with the kit's PSP models. signoff labels these rows 'on the schematic', because the other blocks still are; the loop bench alone builds the mirror from its schematic parts with estimated wire loads. The limits are the specification's. Rows that are not met, not measured or not built yet are listed with their reasons in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -63,8 +63,9 @@ The core (abord_core) is simulated from its extracted layout: capacitance-only e
 | comparator noise, estimated from .noise (own row) | 400 uV | 194 uV | 158 uV | 251 uV | comp_noise |
 | mirror gain error, 20 samples, both ranges | 0.25 LSB | | -0.117 to +0.101 LSB | | mirror |
 | untrimmed shortfall, 20 samples, both ranges | 0.2 to 6.0 LSB | | 0.97 to 4.39 LSB | | shortfall |
-| full-scale step, 2 uA range | 20 ns | 6.7 ns | 11.9 ns | 6.7 ns | step |
-| full-scale step, 0.5 uA range (stretch) | 40 ns | 15.1 ns | 16.1 ns | 14.6 ns | step |
+| full-scale step to 0.5 LSB of the level held 5 us, 2 uA range | 20 ns | 7.4 ns | 29.5 ns (missed) | 7.3 ns | step |
+| full-scale step, 0.5 uA range (stretch) | 40 ns | 15.2 ns | 16.8 ns | 14.7 ns | step |
+| tail from 1 us after the step (own row) | 0.1 LSB | 0.077, 0.071 LSB | 0.191 (missed), 0.060 LSB | 0.077, 0.064 LSB | step |
 | supply power at code 255, 2 uA range | 1.4 mW | 0.911 mW | | | power |
 | start-up of the bias lines and the input node | 10 us | 5.5 us, 3.3 us | 4.5 us, 3.9 us | 7.2 us, 3.6 us | startup |
 | regulation loops' phase margin | 45 deg | 63.8 deg, 69.0 deg | 62.6 deg, 69.4 deg | 65.9 deg, 71.0 deg | loop |
@@ -74,7 +75,7 @@ The core (abord_core) is simulated from its extracted layout: capacitance-only e
 | stock flow: routing violations, unconstrained endpoints | 0, 0 | 0, 0 | | | flow |
 | stock flow: worst setup and hold slack, slow and fast corners, 5 % derate | 0 ns | 9.64 ns, 0.119 ns | | | flow |
 
-Where a cell holds two figures, the first is the 2 uA range and the second the 0.5 uA range. The four planted faults of the specification are caught, and signoff/abord_core.toml (the core alone: the kit's KLayout DRC, Magic and netgen LVS, extraction and the mirror row on the extracted core) ends SIGNOFF PASS in the same run. abord ends SIGNOFF OPEN: every row that the transistors hold is met at all three corners in both ranges as the benches measure them except settled_windows, which the bias lines' slow tail misses. The step bench still takes its final level 0.4 us after the step, and against the level held for 7 us the step at ss_cold in the 2 uA range settles in 29.7 ns (design of 92ec3df, signoff/pending, settle_final_level). The mean LSB at ff_hot in the 0.5 uA range sits 4.3 % above IREF/20 because the reference diode's cascode is in triode there (design notes, systematic part of the 127/128 step). The 127/128 step of the die without mismatch is still negative at most points and not centred.
+Where a cell holds two figures, the first is the 2 uA range and the second the 0.5 uA range. The four planted faults of the specification are caught, and signoff/abord_core.toml (the core alone: the kit's KLayout DRC, Magic and netgen LVS, extraction and the mirror row on the extracted core) ends SIGNOFF PASS in the same run. abord ends SIGNOFF OPEN: every row that the transistors hold is met at all three corners in both ranges except three that the bias lines' slow tail after a full-scale step misses at ss_cold in the 2 uA range and elsewhere: settled_windows, settle_2u (29.5 ns against 20 ns, now judged against the level held 5 us with the pad wiring on IOUT) and step_tail (0.191 LSB against 0.1). A trial bias cell that meets the last two is recorded in the design notes (bias line's tail after a full-scale step) and is not in this design. The mean LSB at ff_hot in the 0.5 uA range sits 4.3 % above IREF/20 because the reference diode's cascode is in triode there (design notes, systematic part of the 127/128 step). The 127/128 step of the die without mismatch is still negative at most points and not centred.
 
 The comparator now stores its offset in a three-stage preamplifier while the reset ties the error node to the input node (design notes, comparator offset in the trim code). With it the model meets its yield row at all four points, where the StrongARM alone gave 96.5 % and 81.6 % in the 0.5 uA range. Outside CI, the whole DAC at ff_hot (1.32 V) in the 0.5 uA range over 8 fixed-seed mismatch samples (the ff_hot point of `make spread`, on the circuit of commit 1f3f2fe) calibrated every sample with no CALFAIL, every search flipping at the first code past zero on the error node, and a largest major step of 0.232 LSB, where the same point on the circuit of commit 92ec3df had three of eight samples end a search at code 0 or 31; bit 7's code still spreads 2.07 times wider than the model (signoff/pending, model_spread_ff_hot_bit7). The point at ss_cold in the 2 uA range has not been rerun on this comparator.
 
@@ -82,7 +83,7 @@ signoff/abord_core.toml holds the core alone: the mirror gain on the extracted c
 
 In this CI run every whole-DAC run finished at the specification's three corners, but small changes of the circuit or of the time steps bring back 'timestep too small' stops at the comparator's decision and as CLKD switches (signoff/pending, comparator_edge_stops; doc/crossings.rst for the crossings). A calibrate run takes 583 to 626 accepted time points a clock (the bench prints points_a_clock; the target of 300 is not reached). The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation; the flow estimates its power at about 5 uW.
 
-The whole of `.ci/run` (`make test`) took 46.4 minutes on 8 cores in the run of 5c62a6b's tree, with 297 minutes of CPU time; the checks of abord took 30.4 minutes (spec) and 9.1 minutes (faults). On 2 cores that CPU time alone comes to some 150 minutes, an estimate that was not run, so CI's cost must still come down to meet both the 40-minute target on 8 cores and 120 minutes on 2.
+The whole of `.ci/run` (`make test`) took 45.4 minutes on 8 cores in the run of commit 522a51b, with 293 minutes of CPU time; the checks of abord took 30.4 minutes (spec) and 8.3 minutes (faults). The run of the same circuit before the step bench's change (tree of 5c62a6b) took 46.4 minutes. On 2 cores that CPU time alone comes to some 150 minutes, an estimate that was not run, so CI's cost must still come down to meet both the 40-minute target on 8 cores and 120 minutes on 2. Of the run time of the abord checks' simulations, summed over runs that share the 8 cores, the six calibrate runs take about 69 minutes, the 60 comparator samples 43, the agree bench's two whole-DAC runs 32 and the model bench's four points 31 (run folders' time stamps in the run of 5c62a6b's tree).
 
 ## Tools
 
