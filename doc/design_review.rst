@@ -310,7 +310,8 @@ the error node.
        carries the pad wiring and prints the tail (project row step_tail). The stiffer bias line
        that meets both rows is a trial, not in this design (design notes, bias line's tail after a
        full-scale step).
-     - step bench, rows settle_2u and step_tail (pending at ss_cold in the 2 uA range)
+     - step bench, rows settle_2u and step_tail, in the CI run of commit 522a51b (pending at
+       ss_cold in the 2 uA range)
    * - 30
      - The same tail sits in the calibrate bench's DNL windows (-0.12 LSB of the -0.267 LSB at
        127/128, ss_cold, 2 uA range), and each change of steering kicks the bias line, which the
@@ -319,7 +320,8 @@ the error node.
      - In part: the calibrate bench reads each code in two windows one clock apart and prints
        their difference. The bias cell with a reference at the array's drain voltage and a
        low-impedance VBN is not in this design.
-     - row settled_windows (pending), pending rows lsb_accuracy_two_pct and centred_127
+     - calibrate bench, row settled_windows, in the CI run of commit 522a51b (pending); pending
+       rows lsb_accuracy_two_pct and centred_127
    * - 31
      - The comparator bench has no row, so CI never ran it.
      - moderate

@@ -37,7 +37,8 @@ xfire_p fire fireb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4
 cfire fire VSS 5f ; estimated wire load
 
 * offset storage, while clk and clkd are both high, and throughout while en is low
-* it opens as clk falls, 50 to 80 ns before the dac's reset opens on the fall of clkd, so the
+* it opens as clk falls, 54 to 84 ns before the dac's reset opens on the fall of clkd (comparator bench over
+* the three corners), so the
 * switches' charge lands while the error node is still tied to the input node.
 xazb_na azb ck azb_n VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; stacked pair at twice the inverter width
 xazb_nb azb_n CLKD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; stacked pair at twice the inverter width
