@@ -1,4 +1,4 @@
-.PHONY: rtl test calibrate layout extracted crossings spread temperature plots clean
+.PHONY: rtl test calibrate layout extracted fingers crossings spread temperature plots clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= python3
@@ -22,6 +22,10 @@ layout:
 extracted: layout
 	signoff extract signoff/abord_core.toml abord_core
 	python3 layout/merge_fingers.py build/extracted/abord_core.spice > build/abord_core_merged.spice
+
+# not run by CI: the merged core against the extracted core, nominal and over mismatch
+fingers: extracted
+	signoff sim signoff/abord.toml fingers --corner ss_cold --at lsb_ua=2 --at vdd=1.08 --out build/fingers
 
 # not run by CI: the corners outside the specification, recorded in doc/crossings.rst
 crossings: rtl extracted

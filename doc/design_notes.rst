@@ -314,20 +314,111 @@ therefore carries 4.5 pF (4.2 pF with the 15.6 um fingers), mostly the mirror's 
 the extracted core pessimistic on the mirror's speed.
 
 Magic writes every finger as its own transistor, 1,886 in all with the mirror's 15.6 um fingers and
-1,666 with its 50 um fingers. With that netlist a calibrate
-run at tt in the 2 uA range had not finished after 37 minutes and was stopped. The whole-DAC
-configuration therefore simulates the extracted netlist with its parallel fingers merged into one
-instance each with m (layout/merge_fingers.py, 317 instances, every wiring capacitor kept), and
-signoff matches that netlist to the schematic before it is used. The kit draws the mismatch of an
-instance with m from sqrt(m w l), so a merged group keeps the statistics of its fingers but loses
-their individual draws. A calibrate run then takes 8 to
-11 minutes with three in parallel, and gives the same codes as the schematic at tt in the 2 uA
-range (127/128 step -0.0839 LSB on the extracted core, -0.0845 LSB on the schematic).
+1,666 with its 50 um fingers. With that netlist a calibrate run at tt in the 2 uA range had not
+finished after 37 minutes and was stopped. The whole-DAC configuration therefore simulates the
+extracted netlist with each group of parallel fingers merged into one instance
+(layout/merge_fingers.py, 315 instances, every wiring capacitor kept), and signoff matches that
+netlist to the schematic before it is used. With the groups merged by m (next section), a calibrate
+run took 8 to 11 minutes with three in parallel, and gave the same codes as the schematic at tt in
+the 2 uA range (127/128 step -0.0839 LSB on the extracted core, -0.0845 LSB on the schematic).
 
 The mirror bench first stopped with 'timestep too small' on the extracted core, at a step of its
 MSB controls: they came from behavioural sources whose output jumps as a PWL selector crosses a
 threshold, and extraction puts a few fF between those pins. The controls are now PWL sources with
 1 ns edges.
+
+Merged fingers shared one width draw
+------------------------------------
+layout/merge_fingers.py first merged each group into one instance of one finger's width with m
+equal to the finger count. The kit's mismatch library scales the threshold and mobility draws of an
+instance by 1/sqrt(m w l), so for those draws a merged group kept the statistics of its fingers.
+The width and length draws (sigma 4 nm and 2 nm) are absolute and are taken once an instance, so
+all 125 units of bit 7 carried one width error. At 0.275 % of a unit's current per 4 nm (ss_cold,
+2 uA range) that is about 0.34 LSB on bit 7, fully correlated, where separate fingers give about
+0.03 LSB.
+
+Each group is now one instance of the summed width with ng equal to the summed finger count and no
+m, and with the summed junction areas and perimeters of each of its two diffusion nets. When as is
+given, the kit passes as, ad, ps and pd unchanged to PSP, which divides w and the junction geometry
+by ng for one finger and multiplies that finger's currents and charges by ng (PSP 103.6
+Verilog-A code in the kit, instance parameters), so the sums are the totals of the device. The
+threshold and mobility draws still scale with the gate area of the whole group. The width draw is
+taken on the summed width and becomes negligible. The length draw (sigma 2 nm on 7.5 um) stays
+shared by the group, as on the schematic, which has one instance a cell, and it is about 0.03 LSB
+on bit 7.
+
+The fingers bench (`make fingers`, that is `signoff sim signoff/abord.toml fingers --corner
+ss_cold --at lsb_ua=2 --at vdd=1.08`) compares the extracted core with its merged netlists at
+ss_cold, 1.08 V, -40 C in the 2 uA range. Its decks hold the bias lines at the levels of a run of
+abord_bias without mismatch and the load, input and error rails at 0.6 V, so that only the core's
+devices differ between them. As operating points, the currents of the core merged with ng agree
+with those of the separate fingers within 2.4e-6 % for each MSB cell at trim code 0 and for its
+T0 trim element (bit 7: 250.671 uA and 0.433 uA). Over 30 fixed-seed mismatch runs of each netlist
+(seeds 301 to 330, each seed a run of its own), bit 7's current at trim code 0 spreads as follows,
+with the LSB taken as bit 7's nominal current over its 125 units:
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist of the extracted core
+     - sigma
+     - sigma in LSB
+     - against separate fingers
+   * - separate fingers
+     - 0.0964 %
+     - 0.121
+     - 1
+   * - merged with ng
+     - 0.0964 %
+     - 0.121
+     - 1.00
+   * - merged with m
+     - 0.319 %
+     - 0.398
+     - 3.30
+
+The bench fails when a nominal current of the core merged with ng differs by more than 0.01 %, when
+its sigma lies outside 0.69 to 1.45 times that of the separate fingers (the 95 % bounds for two
+sigmas of 30 samples each), or when the version with m spreads less than twice as wide.
+
+The mirror and shortfall rows were run on both netlists with `signoff sim signoff/abord.toml
+mirror --corner ss_cold` and the same for shortfall (20 fixed-seed samples in each range, extracted
+core, the other blocks from their schematics). Each range is given as the lowest to the highest
+sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - merged with m
+     - merged with ng
+   * - mirror gain error, 0.5 uA range
+     - -0.117 to +0.078 LSB
+     - -0.102 to +0.051 LSB
+   * - mirror gain error, 2 uA range
+     - -0.099 to +0.101 LSB
+     - -0.100 to +0.101 LSB
+   * - untrimmed shortfall, 0.5 uA range
+     - 0.97 to 4.39 LSB
+     - 1.35 to 3.96 LSB
+   * - untrimmed shortfall, 2 uA range
+     - 0.98 to 3.46 LSB
+     - 1.34 to 3.24 LSB
+   * - sigma of bit 7's shortfall, 0.5 and 2 uA ranges
+     - 0.849, 0.665 LSB
+     - 0.703, 0.512 LSB
+
+Both rows stay within their limits (0.25 LSB, and 0.2 to 6.0 LSB).
+
+The kit scales PSP's outer fringe capacitance with 1/ng (cfrw), so a group merged with ng carries
+the gate fringe of one finger only. In a trial at ss_cold, -40 C and 0.6 V of drain, the drain of
+two separate 1.6 um by 7.5 um fingers showed 2.09 fF with near-zero junction areas against 1.77 fF for one instance
+with ng=2, while the junction part was 3.81 fF both ways with the summed areas. From the kit's
+values (0.2 fF per um of width for the nmos and 0.1 fF for the pmos, on each side), the core merged
+with ng lacks about 2.2 pF of gate-to-diffusion fringe between distinct nets against its separate
+fingers, 1.2 pF of it on the input node and 0.23 pF on the error node. The schematic, which uses ng
+as well, has the same property. Operating points do not depend on it, but the step, loop and
+calibrate benches have not been run on this netlist.
 
 Comparator over the input node's range at the corners
 -----------------------------------------------------

@@ -1,11 +1,17 @@
 #!/usr/bin/env python3
-"""Merge the parallel fingers of an extracted netlist into one instance each, with m.
+"""Merge the parallel fingers of an extracted netlist into one multi-finger instance each.
 
-Magic writes every finger of the core as its own transistor, about 1,900 in all, and the
-whole-DAC run then costs five times as long as on the schematic. Fingers that share model,
-gate, bulk, width, length and the pair of diffusion nets are one device to the simulator, so
-they become one instance with m equal to their count and the mean junction area and perimeter
-of a finger. Capacitors and everything else pass through unchanged.
+Magic writes every finger of the core as its own transistor, 1,666 in all, and the whole-DAC run
+then costs five times as long as on the schematic. Fingers that share model, gate, bulk, finger
+width, length and the pair of diffusion nets become one instance of the summed width with ng equal
+to the summed finger count and no m, with the summed junction areas and perimeters of each
+diffusion net. With as given, the kit passes as, ad, ps and pd unchanged to PSP, which takes them
+and w as totals of the device. The kit draws width and length mismatch once an instance, without
+area scaling, so fingers merged with m would all carry one width error. With ng the threshold and
+mobility draws still scale with the gate area of the group, and only the small length draw stays
+shared. The kit also divides the outer fringe capacitance by ng, so a merged group carries less
+gate fringe than its separate fingers (design notes, merged fingers shared one width draw).
+Capacitors and everything else pass through unchanged.
 
 Usage: python3 layout/merge_fingers.py build/extracted/abord_core.spice > OUT
 """
@@ -13,9 +19,28 @@ Usage: python3 layout/merge_fingers.py build/extracted/abord_core.spice > OUT
 import re
 import sys
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
 
 def parameters(words):
     return dict(word.split("=", 1) for word in words if "=" in word)
+
+
+def meter(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise SystemExit(f"merge_fingers: cannot read the value {text!r}")
+    try:
+        return float(match.group(1)) * SCALE[match.group(2)]
+    except ValueError:
+        raise SystemExit(f"merge_fingers: cannot read the value {text!r}")
+
+
+def fingers(values):
+    text = values.get("ng", "1")
+    if not re.fullmatch(r"[1-9][0-9]*", text):
+        raise SystemExit(f"merge_fingers: cannot read the finger count {text!r}")
+    return int(text)
 
 
 def merge(lines):
@@ -32,37 +57,49 @@ def merge(lines):
         if "w" not in values or "l" not in values or values.get("m", "1") != "1":
             out.append(line)
             continue
-        key = (model, gate, bulk, tuple(sorted((drain, source))), values["w"], values["l"],
-               values.get("pre_layout", ""), values.get("ng", "1"))
+
+        count = fingers(values)
+        width = meter(values["w"])
+        finger_width = round(width / count * 1e9, 3)
+        key = (model, gate, bulk, tuple(sorted((drain, source))), finger_width, values["l"],
+               values.get("pre_layout", ""))
         if key not in groups:
-            groups[key] = []
+            groups[key] = {"w": 0.0, "ng": 0, "as": 0.0, "ad": 0.0, "ps": 0.0, "pd": 0.0}
             order.append((key, len(out)))
             out.append(None)
-        groups[key].append(values)
+
+        # the first net of the sorted pair is the merged drain
+        drain_side = (values.get("ad", "0"), values.get("pd", "0"))
+        source_side = (values.get("as", "0"), values.get("ps", "0"))
+        if drain != key[3][0]:
+            drain_side, source_side = source_side, drain_side
+        group = groups[key]
+        group["w"] += width
+        group["ng"] += count
+        group["ad"] += meter(drain_side[0])
+        group["pd"] += meter(drain_side[1])
+        group["as"] += meter(source_side[0])
+        group["ps"] += meter(source_side[1])
 
     for key, slot in order:
-        model, gate, bulk, (first, second), width, length, pre_layout, fingers = key
-        found = groups[key]
-        count = len(found)
-        area = sum(meter(v.get("as", "0")) + meter(v.get("ad", "0")) for v in found) / (2 * count)
-        perimeter = sum(meter(v.get("ps", "0")) + meter(v.get("pd", "0")) for v in found) / (2 * count)
-        name = f"Xm{slot}"
-        text = (f"{name} {first} {gate} {second} {bulk} {model} w={width} l={length} ng={fingers} "
-                f"as={area:.6g} ad={area:.6g} ps={perimeter:.6g} pd={perimeter:.6g} m={count}")
+        model, gate, bulk, (drain, source), _, length, pre_layout = key
+        group = groups[key]
+        source_side = (group["as"], group["ps"])
+        drain_side = (group["ad"], group["pd"])
+
+        # the kit computes its own junctions and drops ad when as is zero, so the net that has
+        # diffusion area is named as the source
+        if source_side[0] == 0 and drain_side[0] > 0:
+            drain, source = source, drain
+            drain_side, source_side = source_side, drain_side
+
+        text = (f"Xm{slot} {drain} {gate} {source} {bulk} {model} w={group['w'] * 1e6:.6g}u l={length} "
+                f"ng={group['ng']} as={source_side[0]:.6g} ad={drain_side[0]:.6g} "
+                f"ps={source_side[1]:.6g} pd={drain_side[1]:.6g}")
         if pre_layout:
             text += f" pre_layout={pre_layout}"
         out[slot] = text + "\n"
     return out
-
-
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-
-
-def meter(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
-    if not match:
-        raise SystemExit(f"merge_fingers: cannot read the value {text!r}")
-    return float(match.group(1)) * SCALE[match.group(2)]
 
 
 def main():
@@ -72,7 +109,8 @@ def main():
         lines = source.readlines()
     if any(line.startswith("+") for line in lines):
         raise SystemExit("merge_fingers: continuation lines are not handled")
-    sys.stdout.write("* generated by layout/merge_fingers.py from the netlist that Magic extracted; do not edit\n")
+    sys.stdout.write("* generated by layout/merge_fingers.py from the netlist that Magic extracted, "
+                     "parallel fingers merged with ng; do not edit\n")
     sys.stdout.writelines(merge(lines))
 
 

@@ -98,6 +98,7 @@ make calibrate     # the whole DAC at typical: trim codes, calibration time, DNL
 make test          # the product-code tests, then signoff run on each configuration in signoff/
 make layout        # draws the core into build/abord_core.gds and layout/abord_core.png
 make extracted     # extracts the core and merges its parallel fingers for the whole-DAC benches
+make fingers       # not in CI: the merged core against its separate fingers, nominal and over mismatch
 make spread        # not in CI: whole-DAC mismatch runs against the model's spread at the same points
 make temperature   # not in CI: codes found at one end of the temperature range applied at the other
 make plots         # not in CI: the datasheet's curves in doc/, each from a run it names
