@@ -25,6 +25,10 @@ ANSWER_AFTER = 0.3e-6
 # sit above 120 mV, where it compresses (bit 4 at tt in the 2 uA range: 39 mV against 71 and 81 mV)
 SWING_STEPS = 2
 SHOWN_DECISIONS = 4
+# the trim step in LSB, taken as one figure for every corner and range; the operating-point decks
+# measure 0.181 to 0.268 LSB over the six points, so the quantization removed below is off by at
+# most 0.5 * 0.068 = 0.034 LSB
+TRIM_STEP_LSB = 0.2
 VECTORS = ("time", "v(vdd)", "v(clk)", "v(rst_n)", "v(ready)", "v(xdac.err)", "v(xdac.in)", "v(xdac.cmp)",
            *(f"v(xdac.trim{msb}_{bit})" for msb in MSBS for bit in range(5)))
 
@@ -194,14 +198,30 @@ def swing(steps, msb):
     return float(np.mean(falls))
 
 
+def place_in_step(steps):
+    """Where the balance lies between the last code before the flip (0) and the flip (1), from the error
+    node at those two decisions."""
+    before, at_flip = steps[-2]["volts"], steps[-1]["volts"]
+    return before / (before - at_flip)
+
+
 def swing_figures(vectors):
     rows = decisions(vectors)
     result, found = {}, {}
     for msb in MSBS:
         found[msb] = search(rows, msb)
         result[f"swing_step_mv_{msb}"] = swing(found[msb], msb) * 1e3
+        result[f"place_in_step_{msb}"] = place_in_step(found[msb])
     result["swing_step_min_mv"] = min(result[f"swing_step_mv_{msb}"] for msb in MSBS)
     return result, found
+
+
+def systematic_127(result):
+    """The 127/128 step less bit 7's place in its trim step. The half-step leaves a die whose balance
+    lies a fraction f past its last short code (0.5 - f) of a step from the reference in conversion,
+    and mismatch spreads f evenly over dies, so what remains is what every die shares."""
+    quantization = (0.5 - result["place_in_step_7"]) * TRIM_STEP_LSB
+    return result["dnl_127_lsb"] - quantization
 
 
 def describe(values, result, found, out):
@@ -227,6 +247,7 @@ def main(argv):
         print(f"calibrate_figures: {error}", file=sys.stderr)
         return 1
     result |= swings
+    result["systematic_127_lsb"] = systematic_127(result)
     describe(values, result, found, sys.stderr)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

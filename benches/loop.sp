@@ -11,7 +11,11 @@ riref vdd iref 10meg
 ciref vdd iref 1p
 vrange ranges 0 {lsb_ua > 1 ? vdd : 0}
 rrange ranges range 1k
-xbias vdd 0 iref range vbn vbc vrefd abord_bias
+* bias from its parts, its regulation loop broken at the amplifier's input by a probe (Tian)
+xbiaslines vdd 0 iref range vbn vbc vrefd abord_bias_lines
+xbiasamp vdd 0 sense vbn abord_bias_amp
+vprobebias sense iref dc 0 ac 0
+iprobebias 0 sense dc 0 ac 0
 
 * cell controls
 * the sequencer's outputs, set per point in the control block below
@@ -95,8 +99,8 @@ set high = "$&supply"
 
 setplot new
 set results = $curplot
-let margins = vector(6)
-let crossings = vector(6)
+let margins = vector(9)
+let crossings = vector(9)
 
 * points: 16 LSB with the reset open, the full dump, code 255
 foreach point 1 2 3
@@ -123,7 +127,20 @@ foreach point 1 2 3
     alter vloadup dc=$high
   end
 
-  foreach loop 1 2
+  foreach loop 1 2 3
+    if $loop = 3
+      alter vprobebias acmag=1
+      ac dec 20 10 10g
+      set voltplot = $curplot
+      alter vprobebias acmag=0
+      alter iprobebias acmag=1
+      ac dec 20 10 10g
+      alter iprobebias acmag=0
+      let i1 = {$voltplot}.i(vprobebias)
+      let v1 = {$voltplot}.v(sense)
+      let i2 = i(vprobebias)
+      let v2 = v(sense)
+    end
     if $loop = 1
       alter vprobein acmag=1
       ac dec 20 10 10g
@@ -136,7 +153,8 @@ foreach point 1 2 3
       let v1 = {$voltplot}.v(cin)
       let i2 = i(vprobein)
       let v2 = v(cin)
-    else
+    end
+    if $loop = 2
       alter vprobeout acmag=1
       ac dec 20 10 10g
       set voltplot = $curplot
@@ -180,6 +198,9 @@ foreach point 1 2 3
       let margin = 180 + phase[hit-1] + share*(phase[hit] - phase[hit-1])
     end
     let slot = 2*($point - 1) + $loop - 1
+    if $loop = 3
+      let slot = 5 + $point
+    end
     set margin = "$&margin"
     set crossing = "$&crossing"
     set slot = "$&slot"
@@ -202,9 +223,19 @@ let ugf_dump_in_mhz = crossings[2]
 let ugf_dump_out_mhz = crossings[3]
 let ugf_code255_in_mhz = crossings[4]
 let ugf_code255_out_mhz = crossings[5]
-let phase_margin_deg = vecmin(margins)
+let pm_bias_lsb16_deg = margins[6]
+let pm_bias_dump_deg = margins[7]
+let pm_bias_code255_deg = margins[8]
+let ugf_bias_lsb16_mhz = crossings[6]
+let ugf_bias_dump_mhz = crossings[7]
+let ugf_bias_code255_mhz = crossings[8]
+let mirror_margins = vector(6)
+let mirror_margins = margins[0,5]
+let phase_margin_deg = vecmin(mirror_margins)
+let bias_margin_deg = min(pm_bias_lsb16_deg, min(pm_bias_dump_deg, pm_bias_code255_deg))
 print pm_lsb16_in_deg pm_lsb16_out_deg pm_dump_in_deg pm_dump_out_deg pm_code255_in_deg pm_code255_out_deg
 print ugf_lsb16_in_mhz ugf_lsb16_out_mhz ugf_dump_in_mhz ugf_dump_out_mhz ugf_code255_in_mhz ugf_code255_out_mhz
-print phase_margin_deg
+print pm_bias_lsb16_deg pm_bias_dump_deg pm_bias_code255_deg ugf_bias_lsb16_mhz ugf_bias_dump_mhz ugf_bias_code255_mhz
+print phase_margin_deg bias_margin_deg
 .endc
 .end

@@ -233,6 +233,28 @@ which leaves no room for a unit and a saturated cascode below it: 0.203 V agains
 trial generator, 0.219 V against 0.342 V without. No change was made; the reference cell needs a
 form that does not take its gate from its cascode's drain.
 
+Centring on the part that every die shares
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the regulated bias cell the bias line's tail left the calibrate bench's windows, and what
+remained of each major step was read on the part that every die shares: the step less the die's
+place in its trim step. The calibrate bench takes that place from the error node at the last two
+decisions of each search (the balance lies a fraction f of a step past the last short code), and
+the half-step leaves a die (0.5 - f) of a trim step from its reference in conversion, which mismatch
+spreads evenly over dies. It prints the 127/128 step less that part as systematic_127_lsb (project
+row centred_127, within 0.1 LSB) and each MSB's place as place_in_step_4 to _7. The bench counts the
+drawn trim step of 0.2 LSB; the trim element's operating points (scratch deck, 1.3 um by 37.5 um
+against a unit, drains at 0.6 V) give 0.181 to 0.268 LSB over the three corners and both ranges, so
+the place read this way is off by at most 0.034 LSB.
+
+With the half-step element at 1.3 um by 75 um every MSB's shared part was negative, from -0.004 to
+-0.085 LSB over the six calibrate runs (signoff sim, extracted core, bias cell as landed), and
+bit 7's from -0.026 LSB (tt, 2 uA range) to -0.085 LSB (ss_cold, 2 uA range), because every cell
+gains less on the load rail than the bits below it (drain voltage, above) and the half-step was 0.52
+to 0.60 of a trim step (same operating-point deck). The half-step element is now 0.9 um wide, which
+makes it 0.37 to 0.40 of a step and adds 0.03 to 0.055 LSB to every MSB in conversion. The die without
+mismatch keeps its codes and its steps; its place in each trim step moves instead.
+
 Finger width of the mirror devices
 ----------------------------------
 The first layout drew the mirror's main devices as fingers of 15.6 um, so that every point of the
@@ -634,19 +656,35 @@ recovering. It now holds each level for 5 us (over five time constants of the 0.
 the final level as the mean of the last 0.5 us of the hold with the mean 1 us earlier printed beside
 it, carries the top level's 200 fF of pad wiring on IOUT, and prints the tail, the largest deviation
 from the final level from 1 us after the step to the end of the hold (project row step_tail, at most
-0.1 LSB). With the bias cell of this design the 2 uA range at ss_cold settles in 29.5 ns, against
+0.1 LSB). With the earlier bias cell, a cascoded reference diode feeding VBN, the 2 uA range at ss_cold settles in 29.5 ns, against
 20 ns, with a tail of 0.191 LSB; the other points settle in 7.3 to 16.8 ns with tails of 0.060 to
 0.077 LSB (signoff sim step, extracted core, outside CI). A largest step of 0.5 ns in place of 2 ns
 moved the settling by 0.16 ns and the tail by 0.0003 LSB.
 
 Cause, from the review: every cell's common node jumps between the dump and the load rail at a
-full-scale step and kicks VBN through the sources' gate capacitance, and VBN is held by the
-reference diode alone, 10 uA into about 100 pF. A trial bias cell (not in this design) puts the
-reference unit's gate on VBN with its drain at IREF, held by an error amplifier whose output feeds a
-bank of diode-connected units carrying 100 uA on VBN, and takes VREFD from a replica of the mirror's
-main device. In the same bench it settled in 7.3 to 14.4 ns at all six points with tails of 0.003 to
-0.022 LSB. It is not landed because its regulation loop has no stability bench yet and the whole-DAC
-runs, the start-up bench and the power bench have not been run on it.
+full-scale step and kicks VBN through the sources' gate capacitance, and VBN was held by the
+reference diode alone, 10 uA into about 100 pF.
+
+Fix: the bias cell no longer makes VBN from a diode. The reference cell (5 or 20 units with their
+cascodes, drawn as the array's) takes its gate from VBN and puts its drain on the IREF pin, so its
+unit sits at the array's drain voltage at every corner and in both ranges. An amplifier (abord_bias_amp)
+holds the pin at 0.59 to 0.76 V by driving ten times its own current into a bank of diode-connected
+units of 100 uA on VBN, which holds the line at 1/gm of 100 uA; about 50 pF of nmos gate on VBN is
+sized with the bank to the kick. The pin integrates the difference between IREF and the reference
+cell on 12 pF of MIM with a 5 kohm zero, which keeps the loop's crossing at 0.28 to 0.41 MHz, below
+the line's pole. The loop bench breaks this loop at the amplifier's input with a Tian probe (the bias
+is built there from abord_bias_lines and abord_bias_amp, which make up abord_bias) and prints its
+margin at the 16-LSB point, the full dump and code 255: 63.2 to 93.4 degrees at the three corners in
+both ranges, project row bias_loop_stability (signoff sim loop, schematic cells). VREFD now sits 0.42
+of a replica main device's Vsg below VDD (a 50 um by 7.5 um pmos diode at 8 or 2 uA, a ratio of two
+rhigh resistors), in place of 2 uA through 75 kohm.
+
+Results with this cell (signoff sim, extracted core, outside CI): the full-scale step at ss_cold in
+the 2 uA range settles in 14.4 ns with a tail of 0.022 LSB; the calibrate bench's later window moves
+from the earlier by 0.0016 to 0.011 LSB at the six points, the mean LSB lies within 0.64 % of
+IREF/5 or IREF/20 (4.30 % at ff_hot in the 0.5 uA range before); supply power at code 255 is
+1.052 mW at tt against 0.911 mW; start-up takes 2.6 to 5.5 us at tt and ss_cold. At the crossing
+ff_wcs_hot in the 0.5 uA range both mirror loops now close with 68.9 degrees or more (doc/crossings.rst).
 
 Run time of the whole-DAC bench
 -------------------------------

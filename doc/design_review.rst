@@ -306,22 +306,23 @@ the error node.
        output still moves; against the level at 7 us the step at ss_cold in the 2 uA range takes
        29.7 ns to 0.5 LSB, and the bench leaves out the pad wiring on IOUT.
      - serious
-     - In part: the step bench holds each level 5 us, judges settling against the final level,
-       carries the pad wiring and prints the tail (project row step_tail). The stiffer bias line
-       that meets both rows is a trial, not in this design (design notes, bias line's tail after a
-       full-scale step).
-     - step bench, rows settle_2u and step_tail, in the CI run of commit 522a51b (pending at
-       ss_cold in the 2 uA range)
+     - The step bench holds each level 5 us, judges settling against the final level, carries
+       the pad wiring and prints the tail (project row step_tail). The bias cell now regulates its
+       reference cell's drain at the IREF pin and holds VBN with a 100 uA diode bank and about
+       50 pF (design notes, bias line's tail after a full-scale step); its loop has its own margin
+       row, bias_loop_stability.
+     - step bench, rows settle_2u and step_tail; loop bench, row bias_loop_stability
    * - 30
      - The same tail sits in the calibrate bench's DNL windows (-0.12 LSB of the -0.267 LSB at
        127/128, ss_cold, 2 uA range), and each change of steering kicks the bias line, which the
        reference diode alone (10 uA into about 100 pF) pulls back.
      - serious
-     - In part: the calibrate bench reads each code in two windows one clock apart and prints
-       their difference. The bias cell with a reference at the array's drain voltage and a
-       low-impedance VBN is not in this design.
-     - calibrate bench, row settled_windows, in the CI run of commit 522a51b (pending); pending
-       rows lsb_accuracy_two_pct and centred_127
+     - The calibrate bench reads each code in two windows one clock apart and prints their
+       difference. The bias cell with its reference at the array's drain voltage and a
+       low-impedance VBN removes the tail, and lsb_accuracy is held to 2 %. The half-step is sized
+       to 0.37 to 0.40 of a trim step so that the part of each major step that every die shares
+       lies within 0.1 LSB of zero (design notes, systematic part of the 127/128 step).
+     - calibrate bench, rows settled_windows, lsb_accuracy and centred_127
    * - 31
      - The comparator bench has no row, so CI never ran it.
      - moderate

@@ -12,7 +12,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 SIZES = {
     'unit_source': (1.6, 7.5), 'unit_cascode': (1.6, 1.0),
     'trim_source': (1.3, 37.5), 'trim_cascode': (0.4, 1.0),
-    'half_source': (1.3, 75.0), 'half_cascode': (0.4, 1.0),
+    'half_source': (0.9, 75.0), 'half_cascode': (0.4, 1.0),
     'switch4': (1.0, 0.13), 'switch5': (2.0, 0.13), 'switch6': (4.0, 0.13), 'switch7': (8.0, 0.13),
     'buffer_p': (0.6, 0.13), 'buffer_n': (0.3, 0.13), 'driver_p': (1.0, 0.13), 'driver_n': (0.3, 0.5),
     'nor_p': (1.2, 0.13), 'nor_n': (0.3, 0.13),

@@ -1,4 +1,10 @@
 .subckt abord_bias VDD VSS IREF RANGE_Q VBN VBC VREFD
+xlines VDD VSS IREF RANGE_Q VBN VBC VREFD abord_bias_lines
+xamp VDD VSS IREF VBN abord_bias_amp
+.ends
+
+* reference cell, bias lines and drain reference; the loop bench joins them to the amplifier through its probe
+.subckt abord_bias_lines VDD VSS IREF RANGE_Q VBN VBC VREFD
 
 * range select drivers
 xrp1 rsb RANGE_Q VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -6,19 +12,34 @@ xrn1 rsb RANGE_Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 xrp2 rs rsb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrn2 rs rsb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* reference diode, 5 units always in
-* same unit as every source: 1.6u x 7.5u, 12 um2 of gate
-xd5 sd5 IREF VSS VSS sg13_lv_nmos w=8u l=7.5u ng=5 as=1.44p ad=1.52p ps=11.2u pd=9.9u
+* reference cell, 5 units always in
+* units and cascodes as in the array, gates on the line itself, so the unit drain sits where the array's does.
+* the drain is the IREF pin, which the amplifier below holds at 0.59 to 0.76 V, above the cascode's saturation at
+* every corner; a unit whose gate came from its cascode's drain put that cascode in triode at ff_hot
+xd5 sd5 VBN VSS VSS sg13_lv_nmos w=8u l=7.5u ng=5 as=1.44p ad=1.52p ps=11.2u pd=9.9u
 xc5 IREF VBC sd5 VSS sg13_lv_nmos w=8u l=1u ng=5 as=1.44p ad=1.52p ps=11.2u pd=9.9u
 * 15 more units in the 0.5 uA range
-* the switch sits above the cascode, where its drop only lifts VBN's node
-xd15 sd15 IREF VSS VSS sg13_lv_nmos w=24u l=7.5u ng=15 as=4.4p ad=4.6p ps=32u pd=30u
+* the switch sits above the cascode, where its drop only lowers the pin
+xd15 sd15 VBN VSS VSS sg13_lv_nmos w=24u l=7.5u ng=15 as=4.4p ad=4.6p ps=32u pd=30u
 xc15 cd15 VBC sd15 VSS sg13_lv_nmos w=24u l=1u ng=15 as=4.4p ad=4.6p ps=32u pd=30u
 xs15 cd15 rsb IREF VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 
-* strap from the pin to the bias line
-* no rc filter here: with the trim arrays VBN carries about 100 pF, and 10 kohm held its start-up past 10 us
-xrf IREF VBN VSS rsil w=2u l=2u
+* loop compensation
+* the pin integrates the difference between IREF and the reference cell, and this capacitor keeps the loop's
+* crossing (0.3 to 0.4 MHz) below the pole of the VBN line; it is mim because every mos gate on the pin leaks
+* out of the reference current (8 nA per 100 um2 of nmos gate at ff_hot)
+* about 5 kohm, a zero that adds phase at ss_cold
+xrz IREF cz VSS rhigh w=0.5u l=2u
+* about 12 pF
+xcx cz VSS cap_cmim w=90u l=90u
+
+* bias line bank
+* diode-connected units hold VBN at 1/gm of 100 uA, against the 10 uA of the reference diode
+* alone, which took 0.8 us to pull the line back after the kick of a full-scale step
+xbank VBN VBN VSS VSS sg13_lv_nmos w=80u l=7.5u ng=50 as=29p ad=29p ps=195u pd=195u
+* 150 more units in the 0.5 uA range keep the bank at 100 uA and the pin at the same level
+xbank3 bk3 VBN VSS VSS sg13_lv_nmos w=240u l=7.5u ng=150 as=87p ad=87p ps=585u pd=585u
+xsbk bk3 rsb VBN VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.7p ad=1.5p ps=17.4u pd=8.8u
 
 * cascode bias
 * four units sink four LSB through a pmos mirror of 1 to 16 into a long diode that sits one overdrive above a unit's vgs
@@ -37,16 +58,33 @@ xbp2 VBC pb1 VDD VDD sg13_lv_pmos w=128u l=4u ng=32 as=24.4p ad=24.4p ps=144.2u 
 * sixteen times the width of the first diode, so that VBC keeps its level at sixteen times the current
 xbd VBC VBC VSS VSS sg13_lv_nmos w=102.4u l=25u ng=64 as=19.2p ad=19.2p ps=128u pd=128u
 
-* mirror drain reference, 2 uA in either range through 75 kohm
-xr1 VDD VREFD VSS rhigh w=0.5u l=27u
-xf1 sf1 VBN VSS VSS sg13_lv_nmos w=1.6u l=7.5u ng=1 as=0.54p ad=0.54p ps=3.9u pd=3.9u
-xg1 VREFD VBC sf1 VSS sg13_lv_nmos w=1.6u l=1u ng=1 as=0.54p ad=0.54p ps=3.9u pd=3.9u
-xf3 sf3 VBN VSS VSS sg13_lv_nmos w=4.8u l=7.5u ng=3 as=0.9p ad=0.9p ps=6.8u pd=6.8u
-xg3 gf3 VBC sf3 VSS sg13_lv_nmos w=4.8u l=1u ng=3 as=0.9p ad=0.9p ps=6.8u pd=6.8u
-xs3 gf3 rsb VREFD VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* mirror drain reference
+* VREFD sits 0.42 of a replica main device's vsg below VDD, so the drop follows the main devices' vsg at the
+* smallest mirror current (code 255) and not a resistor's corner; a fixed 75 kohm drop exceeded that vsg at
+* ff_wcs_hot in the 0.5 uA range and opened both regulation loops
+* four units and cascodes, 8 or 2 uA with the range
+xvs sv VBN VSS VSS sg13_lv_nmos w=6.4u l=7.5u ng=4 as=1.2p ad=1.2p ps=9.4u pd=9.4u
+xvc pv VBC sv VSS sg13_lv_nmos w=6.4u l=1u ng=4 as=1.2p ad=1.2p ps=9.4u pd=9.4u
+* 50 um fingers and 7.5 um as the main devices are drawn, at 1.1 to 1.4 times the density of a half at code 255
+xvr pv pv VDD VDD sg13_lv_pmos w=400u l=7.5u ng=8 as=88p ad=88p ps=484u pd=484u
+* a ratio of two rhigh resistors, about 1 Mohm in all, so that the divider takes a quarter of the sink at most
+xr1 VDD VREFD VSS rhigh w=0.5u l=300u
+xr2 VREFD pv VSS rhigh w=0.5u l=420u
 
 * decoupling
-* the cascode gates of every cell already hold VBC
-xcvbn VSS VBN VSS VSS sg13_lv_nmos w=20u l=10u ng=2 as=3.4p ad=3.4p ps=24u pd=24u
+* about 50 pF on VBN, sized with the bank to the kick of a full-scale step (14 ns to settle at ss_cold in the 2 uA
+* range, 19 ns with the bank alone); the cascode gates of every cell already hold VBC
+xcvbn VSS VBN VSS VSS sg13_lv_nmos w=480u l=10u ng=24 as=82p ad=82p ps=500u pd=500u
 xcvr VDD VREFD VDD VDD sg13_lv_pmos w=10u l=10u ng=1 as=1.7p ad=1.7p ps=12u pd=12u
+.ends
+
+* the pin's regulation amplifier, driving the line
+.subckt abord_bias_amp VDD VSS SENSE VBN
+* 10 uA sets the pin 0.59 V (ff_hot) to 0.76 V (ss_cold); 50 um2 of gate leaks 4 nA at ff_hot
+xa ga SENSE sa VSS sg13_lv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+* degeneration, so that the loop's gain into the line and the capacitor it needs are halved
+xrs sa VSS VSS rhigh w=0.5u l=3.6u
+xl ga ga VDD VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.7p ad=2.7p ps=17u pd=17u
+* ten times the amplifier's current into the bank
+xp VBN ga VDD VDD sg13_lv_pmos w=80u l=1u ng=10 as=15p ad=15p ps=96u pd=96u
 .ends

@@ -102,6 +102,11 @@ xlat_px x y VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 xlat_py y x VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches xlat_px
 xrst_x x fire VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u ; resets x well within the low half
 xrst_y y fire VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u ; matches xrst_x
+cx x VSS 1f ; estimated wire load
+cy y VSS 1f ; matches cx
+cp p VSS 0.5f ; estimated wire load
+cq q VSS 0.5f ; matches cp
+ctail tail VSS 0.5f ; estimated wire load
 
 * latch outputs
 * x and y see only equal inverters, because a load that follows the held state gives the

@@ -55,8 +55,11 @@ xt2 VDD VSS VBN VBC c T2 abord_trim elements=4
 xt3 VDD VSS VBN VBC c T3 abord_trim elements=8
 xt4 VDD VSS VBN VBC c T4 abord_trim elements=16
 
-* half-step, 0.1 LSB onto the subtraction rail during this cell's search only
-xhs hs VBN VSS VSS sg13_lv_nmos w=1.3u l=75u ng=1 as=0.47p ad=0.47p ps=3.3u pd=3.3u
+* half-step onto the subtraction rail during this cell's search only
+* 0.37 to 0.40 of a trim step, not a half: the cells lose 0.01 to 0.08 LSB against the bits below them between
+* the comparison and the load rail (drain voltage, design notes), and the shorter step gives that back to
+* every die; 1.3 um gave 0.52 to 0.60 of a step
+xhs hs VBN VSS VSS sg13_lv_nmos w=0.9u l=75u ng=1 as=0.32p ad=0.32p ps=2.5u pd=2.5u
 xhc hc VBC hs VSS sg13_lv_nmos w=0.4u l=1u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u
 xhon SUB hon hc VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.11p ad=0.11p ps=1.3u pd=1.3u
 xhof VDD hof hc VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.11p ad=0.11p ps=1.3u pd=1.3u

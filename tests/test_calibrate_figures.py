@@ -39,11 +39,12 @@ def log_text(errors=None, trims=(15, 15, 15, 15), lsb=LSB, nominal_ua=2.0, relea
 
 
 def search_vectors(finals=(15, 15, 15, 14), swing_mv=(75, 20, 5, 0.8), far_mv=None, settle=(3, 1, 0, 0),
-                   step_to=None, answers=None):
+                   step_to=None, answers=None, place=0.5):
     """The nodes that a calibrate run saves, for a sequencer that searches each MSB from code 0 up to
     finals[i] on a 1 MHz clock. Before each decision the error node sits swing_mv[i] per trim step
     from the input node, half a step above it at the last code before the flip, and far_mv[i] where
-    given at the third decision before the flip. step_to and answers, as {(msb, code): value},
+    given at the third decision before the flip. The balance lies place of a step past the last code
+    before the flip. step_to and answers, as {(msb, code): value},
     override the code that a step leads to and the comparator's answer at a code."""
     step_to, answers, far_mv = step_to or {}, answers or {}, far_mv or {}
     clocks = []
@@ -64,7 +65,7 @@ def search_vectors(finals=(15, 15, 15, 14), swing_mv=(75, 20, 5, 0.8), far_mv=No
         final = finals[position]
         volts, high = 0.3, True
         if code is not None:
-            volts = (final - 0.5 - code) * swing_mv[position] * 1e-3
+            volts = (final - 1 + place - code) * swing_mv[position] * 1e-3
             if code == final - 3 and msb in far_mv:
                 volts = far_mv[msb] * 1e-3
             high = answers.get((msb, code), code < final)
@@ -183,6 +184,16 @@ def test_swing_per_step_known(tmp_path, capsys):
     for msb, swing in zip((4, 5, 6, 7), (75, 20, 5, 0.8)):
         assert values[f"swing_step_mv_{msb}"] == pytest.approx(swing, rel=1e-6)
     assert values["swing_step_min_mv"] == pytest.approx(0.8, rel=1e-6)
+
+
+@pytest.mark.parametrize("place, shift", [(0.5, 0.0), (0.2, -0.06), (0.9, 0.08)])
+def test_systematic_127_removes_the_place_in_step(tmp_path, capsys, place, shift):
+    # bit 7's balance 0.2 of a step past its last short code leaves it 0.3 of a 0.2 LSB step high
+    status, values = run(tmp_path, log_text({127: -0.1}), capsys, search_vectors(place=place))
+    assert status == 0
+    assert values["place_in_step_7"] == pytest.approx(place, rel=1e-6)
+    assert values["dnl_127_lsb"] == pytest.approx(-0.1, abs=1e-3)
+    assert values["systematic_127_lsb"] - values["dnl_127_lsb"] == pytest.approx(shift, abs=1e-6)
 
 
 def test_decisions_in_the_log_are_no_figures(tmp_path, capsys):
