@@ -16,24 +16,23 @@ vdd vdd 0 {vdd}
 xclk clksrc 0 abord_clock_1mhz
 rclk clksrc clk 1k
 cclk clk 0 50f
-ven ensrc 0 pwl(0 {vdd} 11.6u {vdd} 11.6002u 0 12.6u 0 12.6002u {vdd})
+ven ensrc 0 pwl(0 {vdd} 9.6u {vdd} 9.6002u 0 10.6u 0 10.6002u {vdd})
 ren ensrc en 1k
 cen en 0 20f
 
-* threshold search, one halving step after each firing from the second to the ninth; it spans
-* +-12.75 mV, ten times the offset limit, to 0.05 mV
+* threshold search, one halving step after each firing from the second to the seventh; it spans
+* +-3.15 mV, 2.6 times the offset limit, to 0.05 mV. An offset beyond the span ends the search
+* near its end, above the limit, so the row still fails on it.
 vstep step 0 pwl(0 0
-+ 1.7u 0 1.701u 6.4m 1.8u 6.4m 1.801u 0
-+ 2.7u 0 2.701u 3.2m 2.8u 3.2m 2.801u 0
-+ 3.7u 0 3.701u 1.6m 3.8u 1.6m 3.801u 0
-+ 4.7u 0 4.701u 0.8m 4.8u 0.8m 4.801u 0
-+ 5.7u 0 5.701u 0.4m 5.8u 0.4m 5.801u 0
-+ 6.7u 0 6.701u 0.2m 6.8u 0.2m 6.801u 0
-+ 7.7u 0 7.701u 0.1m 7.8u 0.1m 7.801u 0
-+ 8.7u 0 8.701u 0.05m 8.8u 0.05m 8.801u 0)
++ 1.7u 0 1.701u 1.6m 1.8u 1.6m 1.801u 0
++ 2.7u 0 2.701u 0.8m 2.8u 0.8m 2.801u 0
++ 3.7u 0 3.701u 0.4m 3.8u 0.4m 3.801u 0
++ 4.7u 0 4.701u 0.2m 4.8u 0.2m 4.801u 0
++ 5.7u 0 5.701u 0.1m 5.8u 0.1m 5.801u 0
++ 6.7u 0 6.701u 0.05m 6.8u 0.05m 6.801u 0)
 
-* overdrive about the threshold for the firings at 9.5, 10.5, 11.5, 12.5 and 13.5 us
-vod od 0 pwl(0 0 8.85u 0 8.851u -1m 9.85u -1m 9.851u 1m 10.85u 1m 10.851u -1m 11.85u -1m 11.851u 1m)
+* overdrive about the threshold for the firings at 7.5, 8.5, 9.5, 10.5 and 11.5 us
+vod od 0 pwl(0 0 6.85u 0 6.851u -1m 7.85u -1m 7.851u 1m 8.85u 1m 8.851u -1m 9.85u -1m 9.851u 1m)
 
 * The comparator stores as its zero whatever INP and INN differ by while the reset is closed, so
 * the test signal stands in series with INP only from after the reset opens (ramp from 0.1 to
@@ -81,66 +80,66 @@ cclkd_high clkd_high 0 20f
 
 .control
 save vdd clk en cmp_low cmp_high clkd_low clkd_high inp_low inn_low inp_high inn_high i(vkick_low) i(vkick_high) i(vdd)
-tran 5n 14u
+tran 20n 12u
 define larger(a, b) (a + b + abs(a - b)) / 2
 let half = v(vdd)[0]/2
 
 * decision time, 1 mV either side of the threshold
-meas tran rise_low trig v(clk) val=$&half rise=11 targ v(cmp_low) val=$&half rise=1 td=10.4u
-meas tran fall_low trig v(clk) val=$&half rise=12 targ v(cmp_low) val=$&half fall=1 td=11.4u
-meas tran rise_high trig v(clk) val=$&half rise=11 targ v(cmp_high) val=$&half rise=1 td=10.4u
-meas tran fall_high trig v(clk) val=$&half rise=12 targ v(cmp_high) val=$&half fall=1 td=11.4u
+meas tran rise_low trig v(clk) val=$&half rise=9 targ v(cmp_low) val=$&half rise=1 td=8.4u
+meas tran fall_low trig v(clk) val=$&half rise=10 targ v(cmp_low) val=$&half fall=1 td=9.4u
+meas tran rise_high trig v(clk) val=$&half rise=9 targ v(cmp_high) val=$&half rise=1 td=8.4u
+meas tran fall_high trig v(clk) val=$&half rise=10 targ v(cmp_high) val=$&half fall=1 td=9.4u
 let t_dec_low_ns = larger(rise_low, fall_low) * 1e9
 let t_dec_high_ns = larger(rise_high, fall_high) * 1e9
 
 * every firing must land on the right side, and none while en is low
-meas tran c14l find v(cmp_low) at=9.9u
-meas tran c15l find v(cmp_low) at=10.9u
-meas tran c16l find v(cmp_low) at=11.9u
-meas tran c17l find v(cmp_low) at=12.9u
-meas tran c18l find v(cmp_low) at=13.9u
-meas tran c14h find v(cmp_high) at=9.9u
-meas tran c15h find v(cmp_high) at=10.9u
-meas tran c16h find v(cmp_high) at=11.9u
-meas tran c17h find v(cmp_high) at=12.9u
-meas tran c18h find v(cmp_high) at=13.9u
+meas tran c14l find v(cmp_low) at=7.9u
+meas tran c15l find v(cmp_low) at=8.9u
+meas tran c16l find v(cmp_low) at=9.9u
+meas tran c17l find v(cmp_low) at=10.9u
+meas tran c18l find v(cmp_low) at=11.9u
+meas tran c14h find v(cmp_high) at=7.9u
+meas tran c15h find v(cmp_high) at=8.9u
+meas tran c16h find v(cmp_high) at=9.9u
+meas tran c17h find v(cmp_high) at=10.9u
+meas tran c18h find v(cmp_high) at=11.9u
 let decision_errors = (c14l gt half) + (c15l lt half) + (c16l gt half) + (c17l gt half) + (c18l lt half)
 let decision_errors = decision_errors + (c14h gt half) + (c15h lt half) + (c16h gt half) + (c17h gt half) + (c18h lt half)
 
 * offset, midway between the two overdrives as they stood at the pins
 let diff_low = v(inp_low) - v(inn_low)
 let diff_high = v(inp_high) - v(inn_high)
-meas tran above_low find diff_low at=10.499u
-meas tran below_low find diff_low at=11.499u
-meas tran above_high find diff_high at=10.499u
-meas tran below_high find diff_high at=11.499u
+meas tran above_low find diff_low at=8.499u
+meas tran below_low find diff_low at=9.499u
+meas tran above_high find diff_high at=8.499u
+meas tran below_high find diff_high at=9.499u
 let offset_low_mv = (above_low + below_low) * 500
 let offset_high_mv = (above_high + below_high) * 500
 let offset_mv = larger(abs(offset_low_mv), abs(offset_high_mv))
 
 * kickback, from the clock edge to the rise of the copy's own clkd, when the dac reset closes
-meas tran clkd15_low when v(clkd_low)=$&half rise=11
-meas tran clkd16_low when v(clkd_low)=$&half rise=12
-meas tran clkd15_high when v(clkd_high)=$&half rise=11
-meas tran clkd16_high when v(clkd_high)=$&half rise=12
+meas tran clkd15_low when v(clkd_low)=$&half rise=9
+meas tran clkd16_low when v(clkd_low)=$&half rise=10
+meas tran clkd15_high when v(clkd_high)=$&half rise=9
+meas tran clkd16_high when v(clkd_high)=$&half rise=10
 let charge_low = integ(i(vkick_low))
 let charge_high = integ(i(vkick_high))
-meas tran q15l_start find charge_low at=10.499u
+meas tran q15l_start find charge_low at=8.499u
 meas tran q15l_end find charge_low at=$&clkd15_low
-meas tran q15l_max max charge_low from=10.499u to=$&clkd15_low
-meas tran q15l_min min charge_low from=10.499u to=$&clkd15_low
-meas tran q16l_start find charge_low at=11.499u
+meas tran q15l_max max charge_low from=8.499u to=$&clkd15_low
+meas tran q15l_min min charge_low from=8.499u to=$&clkd15_low
+meas tran q16l_start find charge_low at=9.499u
 meas tran q16l_end find charge_low at=$&clkd16_low
-meas tran q16l_max max charge_low from=11.499u to=$&clkd16_low
-meas tran q16l_min min charge_low from=11.499u to=$&clkd16_low
-meas tran q15h_start find charge_high at=10.499u
+meas tran q16l_max max charge_low from=9.499u to=$&clkd16_low
+meas tran q16l_min min charge_low from=9.499u to=$&clkd16_low
+meas tran q15h_start find charge_high at=8.499u
 meas tran q15h_end find charge_high at=$&clkd15_high
-meas tran q15h_max max charge_high from=10.499u to=$&clkd15_high
-meas tran q15h_min min charge_high from=10.499u to=$&clkd15_high
-meas tran q16h_start find charge_high at=11.499u
+meas tran q15h_max max charge_high from=8.499u to=$&clkd15_high
+meas tran q15h_min min charge_high from=8.499u to=$&clkd15_high
+meas tran q16h_start find charge_high at=9.499u
 meas tran q16h_end find charge_high at=$&clkd16_high
-meas tran q16h_max max charge_high from=11.499u to=$&clkd16_high
-meas tran q16h_min min charge_high from=11.499u to=$&clkd16_high
+meas tran q16h_max max charge_high from=9.499u to=$&clkd16_high
+meas tran q16h_min min charge_high from=9.499u to=$&clkd16_high
 let kick_low_fc = larger(abs(q15l_end - q15l_start), abs(q16l_end - q16l_start)) * 1e15
 let kick_high_fc = larger(abs(q15h_end - q15h_start), abs(q16h_end - q16h_start)) * 1e15
 let kick_fc = larger(kick_low_fc, kick_high_fc)
@@ -149,14 +148,14 @@ let peak_high = larger(larger(q15h_max - q15h_start, q15h_start - q15h_min), lar
 let kick_peak_fc = larger(peak_low, peak_high) * 1e15
 
 * clkd, taken while en is low
-meas tran clkd_rise trig v(clk) val=$&half rise=13 targ v(clkd_low) val=$&half rise=13
-meas tran clkd_fall trig v(clk) val=$&half fall=13 targ v(clkd_low) val=$&half fall=13
+meas tran clkd_rise trig v(clk) val=$&half rise=11 targ v(clkd_low) val=$&half rise=11
+meas tran clkd_fall trig v(clk) val=$&half fall=11 targ v(clkd_low) val=$&half fall=11
 let clkd_delay_ns = clkd_rise * 1e9
 let clkd_fall_ns = clkd_fall * 1e9
 
 * supply current of one copy, enabled and clocked, and disabled with the clock running
-meas tran supply_both avg i(vdd) from=8u to=9u
-meas tran idle_both avg i(vdd) from=12u to=12.5u
+meas tran supply_both avg i(vdd) from=6u to=7u
+meas tran idle_both avg i(vdd) from=10u to=10.5u
 let supply_ua = -supply_both * 0.5e6
 let idle_ua = -idle_both * 0.5e6
 
