@@ -425,7 +425,7 @@ def comp_copy(corner, common_modes, seed=None, copy=0):
     header = corner.mismatch_header(seed + copy) if seed else None
     name = f"comp_seed{seed + copy}" if seed else "comp_nominal"
     values = run_deck(corner, name, comp_body(corner, common_modes, 1), header=header,
-                      steps=("5n", "3n", "7n", "2n", "10n"))
+                      steps=("20n", "5n", "3n", "7n", "2n", "10n"))
     offsets = [need(values, f"offset{group}_0") * 1e3 for group in range(len(common_modes))]
     limit = 2 * SEARCH_START_MV * 0.98
     if any(abs(offset) > limit for offset in offsets):
