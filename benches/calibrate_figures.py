@@ -64,22 +64,25 @@ def logic_level(volts, supply, name):
     raise BadInput(f"{name} sits at {volts:.3f} V, neither low nor high against {supply:.3f} V")
 
 
-def window_drifts(values, lsb):
+def window_drifts(values, lsb, codes=CODES):
     """Each code's move from its first window to its second, in LSB."""
-    return {code: (need(values, f"iout_{code}") - need(values, f"iout_early_{code}")) / lsb for code in CODES}
+    return {code: (need(values, f"iout_{code}") - need(values, f"iout_early_{code}")) / lsb for code in codes}
 
 
-def figures(values):
-    current = {code: need(values, f"iout_{code}") for code in CODES}
+def figures(values, codes=CODES):
+    """The bench's figures from its measures. With fewer codes, only the major steps whose two
+    codes were presented are taken; the LSB always comes from codes 0 and 255."""
+    current = {code: need(values, f"iout_{code}") for code in codes}
     lsb = (current[255] - current[0]) / 255
     if lsb <= 0:
         raise BadInput(f"full scale {current[255]:.4g} A is not above zero scale {current[0]:.4g} A")
 
     result = {}
-    for code in MAJOR:
+    major = [code for code in MAJOR if code in current and code + 1 in current]
+    for code in major:
         result[f"dnl_{code}_lsb"] = (current[code + 1] - current[code]) / lsb - 1
-    result["dnl_major_lsb"] = max(abs(result[f"dnl_{code}_lsb"]) for code in MAJOR)
-    result["window_drift_lsb"] = max(abs(drift) for drift in window_drifts(values, lsb).values())
+    result["dnl_major_lsb"] = max(abs(result[f"dnl_{code}_lsb"]) for code in major)
+    result["window_drift_lsb"] = max(abs(drift) for drift in window_drifts(values, lsb, codes).values())
 
     nominal = need(values, "lsb_nominal_ua") * 1e-6
     if nominal <= 0:

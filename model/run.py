@@ -4,6 +4,7 @@
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -27,6 +28,8 @@ COMP_SEED = 31
 # per trim step, so four copies bound its term; the comparator bench holds 20 samples at each corner
 COMP_COPIES = 4
 WORKERS = 2
+# the codes that the agree bench's whole-DAC run presents: the 127/128 step and the LSB's ends
+AGREE_CODES = (0, 127, 128, 255)
 
 
 def corner_from_environment():
@@ -177,9 +180,34 @@ def model_bench():
         print(f"{name} = {value:.6g}")
 
 
+def host_state(codes):
+    """The test host's state table for these codes, each held two clocks and the last a third
+    before DONE, in the format of benches/host.state."""
+    rows = [(0, 0, 0)] + [(code, 1, 0) for code in codes for _ in range(2)] + [(codes[-1], 1, 0), (codes[-1], 1, 1)]
+    lines = ["* agree bench host, clocked on the falling edge of CLK",
+             "* state, outputs d7 to d0 mark done, input ready, next state"]
+    for index, (code, mark, done) in enumerate(rows):
+        outputs = " ".join(f"{(code >> bit) & 1}s" for bit in range(7, -1, -1)) + f" {mark}s {done}s"
+        waiting = 0 if index == 0 else min(index + 1, len(rows) - 1)
+        lines.append(f"{index} {outputs} 0 -> {waiting}")
+        lines.append(f"  1 -> {min(index + 1, len(rows) - 1)}")
+    return "\n".join(lines) + "\n"
+
+
+def window_measures(codes):
+    """The calibrate bench's two windows of each code, for the codes that the host presents."""
+    lines = []
+    for index, code in enumerate(codes):
+        for clock, name in ((2 * index + 1, f"iout_early_{code}"), (2 * index + 2, f"iout_{code}")):
+            lines += [f"let from = t_first + {clock}.15u", f"let to = t_first + {clock}.45u",
+                      f"meas tran {name} avg i(vmeas) from=$&from to=$&to"]
+    return lines
+
+
 def whole_dac_deck(corner):
     """The calibrate testbench on the cells that signoff gives: the sequencer's netlist and the top
-    level come from the project, every analog block from $SIGNOFF_NETLIST."""
+    level come from the project, every analog block from $SIGNOFF_NETLIST. The host presents only
+    the codes of the 127/128 step and of the LSB, and the run stops once they are read."""
     with open(os.path.join(ROOT, "spice", "abord.spice")) as top:
         top_level = "".join(line for line in top if not line.lower().startswith(".include"))
     with open(os.path.join(ROOT, "benches", "calibrate.sp")) as bench:
@@ -200,8 +228,25 @@ def whole_dac_deck(corner):
         os.remove(link)
     os.symlink(build, link)
     body = body.replace('sim_args=["$ROOT/build/abord_seq.vvp"]', 'sim_args=["abord_seq.vvp"]')
+    state = os.path.join(corner.folder, "agree_host.state")
+    with open(state, "w") as out:
+        out.write(host_state(AGREE_CODES))
+    body = body.replace('state_file="$ROOT/benches/host.state"', 'state_file="agree_host.state"')
     body = body.replace("$ROOT", ROOT)
-    if 'sim_args=["abord_seq.vvp"]' not in body or f".param lsb_ua={corner.lsb_ua:g}" not in body:
+
+    # windows of the agree codes only; no raw file and none of the nodes that only its figures read
+    kept, windows = [], 0
+    for line in body.split("\n"):
+        if re.match(r"let (from|to) = t_first|meas tran iout_", line):
+            if not windows:
+                kept += window_measures(AGREE_CODES)
+            windows += 1
+        elif not line.startswith(".save v(xdac.err)") and line != "write calibrate.raw":
+            kept.append(line)
+    body = "\n".join(kept)
+    if ('sim_args=["abord_seq.vvp"]' not in body or f".param lsb_ua={corner.lsb_ua:g}" not in body
+            or 'state_file="agree_host.state"' not in body or windows != 6 * len(calibrate_figures.CODES)
+            or "write calibrate.raw" in body):
         raise blocks.BlockError("the calibrate testbench no longer has the lines that the agree bench replaces")
     path = os.path.join(corner.folder, "whole_dac.sp")
     with open(path, "w") as out:
@@ -219,7 +264,7 @@ def whole_dac_dnl127(corner):
     if done.returncode != 0 or "timestep too small" in text.lower():
         raise blocks.BlockError(f"the whole-DAC run stopped (exit {done.returncode}), see {log}")
     try:
-        result = calibrate_figures.figures(calibrate_figures.read_measures(text))
+        result = calibrate_figures.figures(calibrate_figures.read_measures(text), AGREE_CODES)
     except calibrate_figures.BadInput as error:
         raise blocks.BlockError(f"the whole-DAC run: {error}")
     if not result["ready_high"] or result["calfail_high"]:

@@ -278,3 +278,13 @@ def test_search_rules():
         calibrate_figures.search(rows([0, 1, 2, 2, 2], [1, 1, 0, 1, 1], times=[0, 1e-6, 3e-6, 4e-6, 5e-6]), 4)
     with pytest.raises(calibrate_figures.BadInput, match="step up by one"):
         calibrate_figures.search(rows([0, 1, 2, 0, 0], [1, 1, 1, 1, 1]), 4)
+
+
+def test_fewer_codes_give_the_same_127_step():
+    values = calibrate_figures.read_measures(log_text(errors={127: -0.31, 15: 0.2}, drift={127: 0.004}))
+    whole = calibrate_figures.figures(values)
+    agree = calibrate_figures.figures(values, (0, 127, 128, 255))
+    assert agree["dnl_127_lsb"] == pytest.approx(whole["dnl_127_lsb"], abs=1e-12)
+    assert agree["dnl_127_lsb"] == pytest.approx(-0.31, abs=1e-3)
+    assert "dnl_15_lsb" not in agree
+    assert agree["window_drift_lsb"] == pytest.approx(0.004, abs=1e-6)

@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import abord_model as model  # noqa: E402
 import blocks  # noqa: E402
+import run  # noqa: E402
 
 
 def ideal(lsb_amps=2e-6, gain=0.0, fine=False, **changes):
@@ -109,3 +110,17 @@ def test_missing_or_garbled_block_figures_fail():
         blocks.need({"unit": None}, "unit")
     with pytest.raises(blocks.BlockError):
         blocks.need({}, "unit")
+
+
+def test_agree_host_table_matches_the_calibrate_host():
+    table = [line for line in run.host_state(run.calibrate_figures.CODES).splitlines() if not line.startswith("*")]
+    with open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "host.state")) as source:
+        committed = [line for line in source.read().splitlines() if not line.startswith("*")]
+    assert table == committed
+
+
+def test_agree_windows_follow_the_presented_codes():
+    lines = run.window_measures((0, 127, 128, 255))
+    assert "let from = t_first + 3.15u" in lines
+    assert lines[lines.index("let from = t_first + 4.15u") + 2].startswith("meas tran iout_127 ")
+    assert lines[-1].startswith("meas tran iout_255 ")
