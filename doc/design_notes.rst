@@ -605,6 +605,41 @@ from 12 to 16 us (drift_pct): 0.009 % at ff_hot and 0.0004 % at tt in the 2 uA r
 same settling times as the 40 us run (7.154 and 5.473 us) and 154 s a run in place of about 8
 minutes (signoff sim, schematic blocks).
 
+Run time of the comparator and model benches
+--------------------------------------------
+The comparator bench searched 8 halvings from 6.4 mV (+-12.75 mV) over 14 us at a largest step of
+5 ns. It now searches 6 halvings from 1.6 mV (+-3.15 mV, 2.6 times the offset limit) to the same
+0.05 mV last step over 12 us at 20 ns. An offset beyond that span ends the search near its end and
+still fails the row. Two samples at each corner (signoff sim comp --samples 2, one run at a time)
+took 177 to 181 s of CPU time before and 100 to 121 s after, with 7,533 to 8,979 accepted points a
+run in place of 10,227 to 11,907. The offsets moved by at most 0.00012 mV, the decision times by
+0.005 ns and the CLKD delays by 0.04 ns. The supply current moved by up to 0.25 % and the disabled
+current by up to 1.5 %, because the coarser step samples their windows more sparsely. The kickback
+stayed below 0.008 fC.
+
+The model's comparator decks start at 20 ns in place of 5 ns. One copy at ss_cold in the 2 uA range
+(seed 31, 1.08 V, both decks run side by side) took 46.6 s in place of 62.7 s, and the nominal copy
+at tt in the 2 uA range (agree bench) 32.8 s in place of 40.6 s. Their offsets moved by at most
+0.00005 mV.
+
+The agree bench's whole-DAC run presents only codes 0, 127, 128 and 255, each for two clocks as in
+the calibrate bench, stops one clock after the last window and writes no raw file, so it ends
+12 clocks earlier. At tt in the 2 uA range it took 27.4 minutes in place of 28.7 with the machine
+about twice as loaded, and about 60,600 accepted points in place of 65,600. The trim codes were the
+same, and the 127/128 step moved from -0.0867 to -0.0901 LSB (dnl127_delta_lsb 0.0026 in place of
+0.0008 LSB), because code 127 now follows code 0 and not code 64, so the bias lines' tail after
+the larger step is still in its window.
+
+The model bench at ss_cold in the 2 uA range (1.08 V) took 17.4 minutes of CPU time, 10 of them in
+its error-node deck. That deck has no XSPICE device, so ngspice keeps trtol at 7, and it stopped with
+'timestep too small' (trouble with node iref) 50 to 70 ns after a rising edge of CLK, as CLKD rose:
+at 2.55 us with a largest step of 50 ns, 12.07 us with 20 ns and 3.07 us with 10 ns. It finished
+at 7 ns in 354 s, after 254 s of stopped runs. With trtol=1 it finished at 50 ns in 506 s, with the
+error node within 0.06 mV of the 7 ns run at every decision. At tt in the 2 uA range, where the
+deck finishes at 50 ns on the first try, trtol=1 took 18,568 accepted points in place of 10,112
+and 493 s in place of 363 s. The deck therefore stays at ngspice's default, and the stops belong
+with comparator_edge_stops.
+
 Mirror gain measured at the wrong drain voltage
 -----------------------------------------------
 The mirror bench first measured each MSB on the load rail with the other MSBs on the addition rail,

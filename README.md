@@ -83,7 +83,7 @@ signoff/abord_core.toml holds the core alone: the mirror gain on the extracted c
 
 In this CI run every whole-DAC run finished at the specification's three corners, but small changes of the circuit or of the time steps bring back 'timestep too small' stops at the comparator's decision and as CLKD switches (signoff/pending, comparator_edge_stops; doc/crossings.rst for the crossings). A calibrate run takes 583 to 626 accepted time points a clock (the bench prints points_a_clock; the target of 300 is not reached). The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation; the flow estimates its power at about 5 uW.
 
-The whole of `.ci/run` (`make test`) took 45.4 minutes on 8 cores in the run of commit 522a51b, with 293 minutes of CPU time; the checks of abord took 30.4 minutes (spec) and 8.3 minutes (faults). The run of the same circuit before the step bench's change (tree of 5c62a6b) took 46.4 minutes. On 2 cores that CPU time alone comes to some 150 minutes, an estimate that was not run, so CI's cost must still come down to meet both the 40-minute target on 8 cores and 120 minutes on 2. Of the run time of the abord checks' simulations, summed over runs that share the 8 cores, the six calibrate runs take about 69 minutes, the 60 comparator samples 43, the agree bench's two whole-DAC runs 32 and the model bench's four points 31 (run folders' time stamps in the run of 5c62a6b's tree).
+The whole of `.ci/run` (`make test`) took 45.4 minutes on 8 cores in the run of commit 522a51b, with 293 minutes of CPU time; the checks of abord took 30.4 minutes (spec) and 8.3 minutes (faults). The run of the same circuit before the step bench's change (tree of 5c62a6b) took 46.4 minutes. On 2 cores that CPU time alone comes to some 150 minutes, an estimate that was not run, so CI's cost must still come down to meet both the 40-minute target on 8 cores and 120 minutes on 2. Of the run time of the abord checks' simulations, summed over runs that share the 8 cores, the six calibrate runs take about 69 minutes, the 60 comparator samples 43, the agree bench's two whole-DAC runs 32 and the model bench's four points 31 (run folders' time stamps in the run of 5c62a6b's tree). Since that run the comparator bench searches a narrower span to the same 0.05 mV step at a 20 ns largest step, the model's comparator decks start at 20 ns, and the agree bench's whole-DAC runs present only codes 0, 127, 128 and 255 (design notes, run time of the comparator and model benches). These changes have not been through CI. Run one bench at a time with `signoff sim` on a shared machine, they took a third to two fifths off the CPU time of a comparator sample (two samples at each corner), a fifth to a quarter off a model comparator deck and 8 % of the accepted points off an agree whole-DAC run (tt, 2 uA range). Scaled onto the times of the CI run, that is an estimate of some 25 minutes of CPU time less, about 42 minutes on 8 cores and 135 on 2, so neither target is met by these changes alone.
 
 ## Tools
 
