@@ -255,6 +255,12 @@ to 0.60 of a trim step (same operating-point deck). The half-step element is now
 makes it 0.37 to 0.40 of a step and adds 0.03 to 0.055 LSB to every MSB in conversion. The die without
 mismatch keeps its codes and its steps; its place in each trim step moves instead.
 
+On the core merged with ng (below, merged fingers shared one width draw) the six calibrate runs (signoff sim, extracted core, this
+design) give a shared part of the 127/128 step from -0.051 LSB (ff_hot, 0.5 uA range) to +0.006 LSB
+(tt, 2 uA range), and of every MSB's major step from -0.051 to +0.036 LSB. The die without mismatch
+has major steps of at most 0.046 to 0.104 LSB, trim codes of 10 to 18, a later window within
+0.0014 to 0.011 LSB of the earlier one and a mean LSB within -0.38 to +0.89 % of IREF/5 or IREF/20.
+
 Finger width of the mirror devices
 ----------------------------------
 The first layout drew the mirror's main devices as fingers of 15.6 um, so that every point of the
@@ -439,8 +445,11 @@ with ng=2, while the junction part was 3.81 fF both ways with the summed areas. 
 values (0.2 fF per um of width for the nmos and 0.1 fF for the pmos, on each side), the core merged
 with ng lacks about 2.2 pF of gate-to-diffusion fringe between distinct nets against its separate
 fingers, 1.2 pF of it on the input node and 0.23 pF on the error node. The schematic, which uses ng
-as well, has the same property. Operating points do not depend on it, but the step, loop and
-calibrate benches have not been run on this netlist.
+as well, has the same property. Operating points do not depend on it. On this netlist the six
+calibrate runs gave the same trim codes as on the core merged with m, and the largest major step and
+the shared part of the 127/128 step within 0.001 LSB of it, and the full-scale step at ss_cold in the 2 uA range settled in 13.6 ns against
+14.4 ns with a tail of 0.022 LSB both ways (signoff sim calibrate and step, bias cell of this
+design). The loop bench builds the mirror from its schematic parts and does not use this netlist.
 
 Comparator over the input node's range at the corners
 -----------------------------------------------------
@@ -768,6 +777,20 @@ error node within 0.06 mV of the 7 ns run at every decision. At tt in the 2 uA r
 deck finishes at 50 ns on the first try, trtol=1 took 18,568 accepted points in place of 10,112
 and 493 s in place of 363 s. The deck therefore stays at ngspice's default, and the stops belong
 with comparator_edge_stops.
+
+CI run that failed after 108 minutes
+------------------------------------
+The CI run of commit f33e9ec (the core merged with ng, the earlier bias cell) ended SIGNOFF FAIL
+on the spec check after 6477 s, with all four planted faults caught. The part of its log on record
+is its end, which does not name the failing row, so the cause is not read. Its faults took 1724 s,
+where the CI run of 522a51b took 498 s for the same four faults, so that host ran about 3.5 times
+slower. A whole-DAC calibrate run took 19 minutes of CPU time in the trial of the calibrate deck at
+trtol=7 (tt, 2 uA range, four runs in parallel) and 25 to 33 minutes in the runs of this design on
+8 busy cores, which leaves little of the calibrate bench's 40-minute time-out and none on a slower
+host; a time-out fails the row. The calibrate and agree benches now time out after 75 minutes and
+the model bench after 45, which still catches a run that has stopped advancing. The cost of a
+whole-DAC run itself, about 600 accepted points a clock, is not cut yet (run time of the
+whole-DAC bench, above).
 
 Mirror gain measured at the wrong drain voltage
 -----------------------------------------------

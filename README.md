@@ -23,7 +23,7 @@ IREF ─► abord_bias ─► VBN, VBC, VREFD        (range from the sequencer) 
 
 | block | file | contents |
 |---|---|---|
-| abord_bias | spice/abord_bias.spice | cascoded NMOS reference diode of 5 or 20 units fed by IREF, VBC and VREFD generation |
+| abord_bias | spice/abord_bias.spice | reference cell of 5 or 20 cascoded units with its drain on IREF, regulated by an amplifier that drives a 100 uA diode bank on VBN; VBC generation, and VREFD from a replica of the mirror's main device |
 | abord_lsb | spice/abord_lsb.spice | REF and bits 0 to 3 (1, 2, 4, 8 units) with their switches and drivers |
 | abord_core | spice/abord_core.spice | MSB cells of 13, 29, 61 and 125 units with trim arrays and half-steps, and the summing mirror (spice/abord_mirror.spice) |
 | abord_comp | spice/abord_comp.spice | three-stage preamplifier with offset storage, StrongARM latch and SR latch, and the CLK to CLKD delay |
