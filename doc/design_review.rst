@@ -336,3 +336,48 @@ the error node.
      - The model takes the mirror's gain and its sigma from six fixed-seed mismatch decks at the
        corner and range of each of its runs.
      - model bench at ss_cold and ff_hot in both ranges
+
+Review of mismatch statistics
+-----------------------------
+
+The model, its block decks and spread runs, and the stored-offset comparator and its benches were
+reviewed from their sources, with CI rerun on a clean clone of a175d01 and the calibrate bench run
+over 8 fixed-seed samples at ss_cold in the 2 uA range on the core merged with m and with ng.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The extracted core's parallel fingers were merged into one instance with m equal to their
+       count, and the kit draws width and length once an instance, so all 125 units of bit 7
+       carried one width error: about 0.34 LSB on bit 7's untrimmed level, fully correlated,
+       against about 0.03 LSB with a draw a finger; bit 7's trim code spread three times wider
+       than with ng over 8 samples.
+     - serious
+     - Each group is one instance of the summed width with ng equal to the finger count and m=1,
+       with summed junction areas (design notes, merged fingers shared one width draw).
+     - fingers bench (make fingers, outside CI): nominal currents within 2.4e-6 % of the separate
+       fingers, bit 7's sigma over 30 seeds equal to theirs; every whole-DAC run since, and make
+       spread on this netlist (README, Results)
+   * - 34
+     - The model's mirror sigma comes from six seeds and its comparator sigma from four copies, so
+       the model's own 127/128 sigma is uncertain by a factor of about 0.6 to 2.5.
+     - moderate
+     - Not done yet: every sigma that the model uses is to come from at least 20 fixed-seed
+       samples, printed with its count.
+     - open
+   * - 35
+     - The centring aimed at the die's place in its trim step, which mismatch spreads evenly over
+       a step, so it centres the die without mismatch and no other.
+     - moderate
+     - The calibrate bench prints the 127/128 step less the die's place in its trim step, read
+       from the error node at the last two decisions of bit 7's search (project row centred_127,
+       within 0.1 LSB); the half-step is sized so that this shared part is centred (design notes,
+       centring on the part that every die shares).
+     - calibrate bench, row centred_127, at the three corners in both ranges
