@@ -35,7 +35,10 @@ Figures
 -------
 
 From the run of ``make crossings`` on the design of commit afbfe43 (mirror fingers of 50 um, VBC
-diode at sixteen times its current), in ngspice 45. Where a cell holds two figures, the first is
+diode at sixteen times its current), in ngspice 45, except the two loop rows, which come from the
+loop bench alone at each crossing on the design of commit 6f99b87 (the regulated bias cell, VREFD
+from a replica of the mirror's main device; ``signoff sim signoff/crossings/abord_crossings.toml
+loop --corner C``). The other rows have not been rerun on that design. Where a cell holds two figures, the first is
 the 2 uA range and the second the 0.5 uA range. The earlier run, at commit 673905f with the 15.6 um
 mirror fingers, is summarised below the failures.
 
@@ -46,10 +49,14 @@ mirror fingers, is summarised below the failures.
      - ff_low_hot
      - ss_bcs_cold
      - ff_wcs_hot
-   * - loop_stability (45 deg)
-     - 68.4 deg, 72.8 deg
-     - 61.8 deg, 67.1 deg
-     - 69.1 deg, 0 deg: missed
+   * - loop_stability (45 deg), rerun on the design of commit 6f99b87
+     - 65.9 deg, 68.9 deg
+     - 60.7 deg, 61.9 deg
+     - 66.4 deg, 68.9 deg
+   * - bias_loop_stability (45 deg, project row), same runs
+     - 68.6 deg, 80.1 deg
+     - 74.3 deg, 85.0 deg
+     - 72.8 deg, 83.7 deg
    * - mirror_gain (0.25 LSB)
      - -0.038, -0.079 LSB
      - +0.000, -0.017 LSB
@@ -74,15 +81,17 @@ mirror fingers, is summarised below the failures.
 Failures
 --------
 
-- At ff_wcs_hot in the 0.5 uA range both regulation loops find no crossing of unity loop gain at
-  code 255, where the mirror carries one unit and the bleed of 16 units (8.5 uA). The resistors'
+- Closed on the design of commit 6f99b87: at ff_wcs_hot in the 0.5 uA range both regulation loops
+  found no crossing of unity loop gain at code 255 on the design of commit afbfe43, where the mirror carries one unit and the bleed of 16 units (8.5 uA). The resistors'
   wcs corner makes VREFD's drop (2 uA through the rhigh resistor) larger while the ff devices
   need the least Vsg, so the main devices need less Vsg than their drain drop, as at ff_hot before
   the mirror went back to 50 um fingers. At ff_hot (resistors bcs) the same point has 72.0 and
   75.1 degrees. A trial with a bleed of 32 units (loop bench at this crossing, schematic mirror,
   not kept) gave 82.9 and 83.7 degrees at code 255, and left the input loop at the 16-LSB point,
-  where no bleed flows, with a unity-gain frequency of only 29 kHz. The lasting fix is a drain
-  reference that tracks the main devices' Vsg rather than a resistor. Listed in signoff/pending.
+  where no bleed flows, with a unity-gain frequency of only 29 kHz. The fix is a drain reference
+  that tracks the main devices' Vsg: VREFD now sits 0.42 of a replica main device's Vsg below VDD
+  (design notes, bias line's tail after a full-scale step), and the same point has 70.5 and 77.5
+  degrees at code 255 (68.9 degrees at the full dump).
 - The start-up run at ss_bcs_cold in the 2 uA range stopped with 'timestep too small' at
   18.5466 us, 46.6 ns after an edge of CLK, as CLKD switches (the earlier run stopped at
   1.50278 us). With the IREF strap ten times wider (a trial, not kept) it stopped at 23.5466 us,

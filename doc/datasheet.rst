@@ -149,9 +149,10 @@ Pins
 Electrical characteristics
 --------------------------
 
-Figures from the sign-off run of commit 522a51b (`.ci/run` on a clean clone; README, Results).
+Figures from the sign-off run of commit 45a8bdb (`.ci/run` on a clean clone; README, Results).
 The core abord_core is
-simulated from its extracted layout (capacitance only, parallel fingers merged); the bias, the lower
+simulated from its extracted layout (capacitance only, each group of parallel fingers merged into
+one instance with ng equal to its finger count); the bias, the lower
 bits and the comparator from their schematics; the sequencer as Icarus logic. Where a cell holds two
 figures, the first is the 2 uA range and the second the 0.5 uA range. Corners: tt (1.2 V, 27 C),
 ss_cold (ss, 1.08 V, -40 C, wcs) and ff_hot (ff, 1.32 V, 125 C, bcs).
@@ -167,45 +168,51 @@ ss_cold (ss, 1.08 V, -40 C, wcs) and ff_hot (ff, 1.32 V, 125 C, bcs).
      - bench
    * - DNL at 15/16, 31/32, 63/64 and 127/128 after calibration
      - 0.5 LSB
-     - 0.087, 0.122 LSB
-     - 0.193, 0.100 LSB
-     - 0.134, 0.179 LSB
+     - 0.083, 0.099 LSB
+     - 0.046, 0.104 LSB
+     - 0.075, 0.097 LSB
      - calibrate
    * - 127/128 step of the die without mismatch
      -
-     - -0.087, -0.016 LSB
-     - -0.193, -0.100 LSB
-     - -0.134, -0.179 LSB
+     - -0.083, -0.020 LSB
+     - +0.046, -0.104 LSB
+     - +0.044, +0.005 LSB
+     - calibrate
+   * - the same less the die's place in its trim step (project row)
+     - 0.1 LSB
+     - +0.006, -0.003 LSB
+     - -0.031, -0.015 LSB
+     - -0.050, -0.051 LSB
      - calibrate
    * - calibration time from reset release
      - 140 us
-     - 72.3, 62.3 us
-     - 68.3, 56.3 us
-     - 73.3, 69.3 us
+     - 72.3, 64.3 us
+     - 69.3, 56.3 us
+     - 82.3, 70.3 us
      - calibrate
    * - trim codes, bits 4 to 7
      - 1 to 30
-     - 15 15 15 14, 13 13 12 11
-     - 14 14 14 13, 11 11 11 10
-     - 16 16 15 13, 15 15 14 12
+     - 15 15 15 14, 13 13 13 12
+     - 14 14 14 14, 11 11 11 10
+     - 17 17 17 18, 15 15 14 13
      - calibrate
-   * - mean LSB against IREF/5 or IREF/20
-     - 5 %
-     - 0.58, 0.95 %
-     - 0.20, 0.63 %
-     - 0.58, 4.30 %
+   * - mean LSB against IREF/5 or IREF/20 (project row)
+     - 2 %
+     - +0.24, +0.34 %
+     - -0.38, +0.02 %
+     - +0.89, +0.64 %
      - calibrate
    * - later window less earlier at a held code (project row)
      - 0.02 LSB
-     - 0.036, 0.021 LSB: missed
-     - 0.101, 0.029 LSB: missed
-     - 0.023, 0.0075 LSB: missed in the 2 uA range
+     - 0.0017, 0.0018 LSB
+     - 0.0110, 0.0016 LSB
+     - 0.0024, 0.0014 LSB
      - calibrate
    * - error node's change per trim step at the decisions (project row)
      - at least 4.8 mV
-     - 69.5, 18.3 mV
-     - 70.5, 22.8 mV
-     - 39.1, 8.8 mV
+     - 75.9, 21.8 mV
+     - 70.4, 27.4 mV
+     - 47.7, 9.3 mV
      - calibrate
    * - comparator offset, 20 samples, input node at 0.44 and 1.07 V (project row)
      - 1.2 mV
@@ -213,83 +220,89 @@ ss_cold (ss, 1.08 V, -40 C, wcs) and ff_hot (ff, 1.32 V, 125 C, bcs).
      - 0.052 mV
      - 0.142 mV
      - comp
-   * - comparator noise, estimated from .noise (project row); preamplifier gain at 1 MHz
+   * - comparator noise, estimated from .noise (project row)
      - 400 uV
-     - 194 uV; 325
-     - 158 uV; 476
-     - 251 uV; 154
+     - 194 uV
+     - 158 uV
+     - 251 uV
      - comp_noise
    * - summing-mirror gain error at the 128-LSB comparison, 20 samples, both ranges
      - 0.25 LSB
      -
-     - -0.117 to +0.101 LSB
+     - -0.137 to +0.116, -0.148 to +0.128 LSB
      -
      - mirror
    * - untrimmed MSB shortfall, 20 samples, both ranges
      - 0.2 to 6.0 LSB
      -
-     - 0.97 to 4.39 LSB
+     - 1.76 to 4.27 LSB
      -
      - shortfall
    * - full-scale step to 0.5 LSB of the level held 5 us, pad wiring on IOUT
      - 20 ns (2 uA), 40 ns (0.5 uA, stretch)
-     - 7.4, 15.2 ns
-     - 29.5 ns: missed, 16.8 ns
-     - 7.3, 14.7 ns
+     - 7.4, 13.8 ns
+     - 13.6, 13.7 ns
+     - 7.3, 13.9 ns
      - step
    * - tail: largest deviation from the final level from 1 us after the step (project row)
      - 0.1 LSB
-     - 0.077, 0.071 LSB
-     - 0.191 LSB: missed, 0.060 LSB
-     - 0.077, 0.064 LSB
+     - 0.011, 0.003 LSB
+     - 0.022, 0.003 LSB
+     - 0.008, 0.005 LSB
      - step
    * - supply power at code 255, 2 uA range
      - 1.4 mW
-     - 0.911 mW, and about 0.005 mW of logic estimated by the flow
+     - 1.052 mW, and about 0.005 mW of logic estimated by the flow
      -
      -
      - power
    * - start-up of the bias lines and the input node
      - 10 us
-     - 5.5, 3.3 us
-     - 4.5, 3.9 us
-     - 7.2, 3.6 us
+     - 2.7, 4.0 us
+     - 2.6, 5.3 us
+     - 2.7, 2.6 us
      - startup
-   * - phase margin of the regulation loops
+   * - phase margin of the mirror's regulation loops
      - 45 deg
-     - 63.8, 69.0 deg
-     - 62.6, 69.4 deg
-     - 65.9, 71.0 deg
+     - 62.1, 63.7 deg
+     - 65.1, 64.5 deg
+     - 63.1, 67.5 deg
+     - loop
+   * - phase margin of the bias cell's regulation loop (project row)
+     - 45 deg
+     - 75.3, 85.6 deg
+     - 85.7, 93.5 deg
+     - 63.3, 75.7 deg
      - loop
    * - model yield at 1.08 V, 2000 dies
      - 99 %
      -
      - 100, 100 %
-     - 99.9, 100 %
+     - 99.95, 100 %
      - model
    * - model against transistors, 127/128 step
      - 0.2 LSB
-     - 0.0008, 0.0008 LSB
+     - 0.191, 0.0017 LSB
      -
      -
      - agree
 
 The step bench holds each level for 5 us and judges settling against the mean of the last 0.5 us of
-the hold. At ss_cold in the 2 uA range the bias lines recover from the step with a time constant of
-about 0.8 us, so the output enters 0.5 LSB of its final level only after 29.5 ns and still carries
-0.19 LSB 1 us after the step; rows settle_2u and step_tail stand open there. A trial bias cell with
-a regulated reference and a diode bank on VBN settles in 14.4 ns there with a tail of 0.022 LSB
-(design notes, bias line's tail after a full-scale step). The plot below is the step_hold deck's,
-run once outside CI on the design of commit 92ec3df without the pad wiring (29.7 ns).
+the hold. The bias cell regulates its reference cell's drain at the IREF pin and holds VBN with a
+100 uA diode bank, so the bias lines no longer recover from a full-scale step with the 0.8 us time
+constant of the earlier reference diode (design notes, bias line's tail after a full-scale step).
+The plot below is the step_hold deck's, run once outside CI by doc/plots.py on the circuit of
+commit 6f99b87 with the core merged with ng: the output enters 0.5 LSB of its final level after
+13.3 ns (2 uA range) and 14.1 ns (0.5 uA range), and deviates by at most 0.022 and 0.003 LSB from
+1 us after the step.
 
 .. image:: step.png
    :width: 80 %
 
 The whole DAC calibrating at tt in the 2 uA range, with the error node against the input node at
 each decision, the comparator, the reset, CLKD and the trim codes (calibrate bench at tt, run once
-outside CI by doc/plots.py on the circuit of commit 92ec3df, with the StrongARM comparator and the
-sequencer's output delay at 0.1 ns; its codes are those of the sign-off run above, whose 127/128 step
-is -0.087 LSB against -0.094 LSB in that run; not redrawn for the stored-offset comparator):
+outside CI on the circuit of commit 6f99b87 with the core merged with ng, drawn by doc/plots.py from
+that run; trim codes 15, 15, 15, 14):
 
 .. image:: calibration.png
    :width: 90 %
@@ -429,17 +442,23 @@ Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The agree bench compares the model's 127/128 step for the die without mismatch with a whole-DAC
-transistor run that it makes itself, at tt (sign-off run): 0.006 LSB in the 2 uA range (model -0.087 LSB, transistors -0.094 LSB) and
-0.007 LSB in the 0.5 uA range (-0.015 LSB and -0.022 LSB), against a limit of 0.2 LSB, with the same trim codes in both.
+transistor run that it makes itself, at tt (sign-off run of 45a8bdb): 0.0017 LSB in the 0.5 uA
+range (model -0.022 LSB, transistors -0.020 LSB, the same trim codes) and 0.191 LSB in the 2 uA
+range (model +0.107 LSB, transistors -0.083 LSB), against a limit of 0.2 LSB. In the 2 uA range the
+die without mismatch balances bit 7 0.95 of a trim step past its last short code on transistors
+(calibrate bench, place_in_step_7), so the model, which puts that balance at least 0.05 of a step
+higher, ends bit 7 at code 15 where the transistors end at 14, and the two steps differ by one trim
+step (0.19 LSB at tt). The row is met by 0.009 LSB only; the model's bit 7 balance is the term to
+find.
 
 The model's spread is held against whole-DAC mismatch runs of 8 fixed-seed samples. The model runs
 at the same corner and supply as the transistors: ss_cold at 1.08 V in the 2 uA range and ff_hot at
 1.32 V in the 0.5 uA range. A transistor sigma above 1.51 times the model's has a chance of less
-than 2.5 % with 8 samples. The ss_cold columns are from `make spread` run once outside CI on the
-circuit of commit 92ec3df, with the StrongARM comparator and the sequencer's modelled output delay
-at 0.1 ns; that point has not been rerun since. The ff_hot columns are from the same target's runs
-of that point on the circuit of commit 1f3f2fe, with the stored-offset comparator (signoff sim
-calibrate --samples 8 and the model bench at 1.32 V, outside CI).
+than 2.5 % with 8 samples. Both points are from `make spread`, run once outside CI on the circuit of
+commit 6f99b87 (the regulated bias cell, the stored-offset comparator, the half-step at 0.9 um) with
+the core merged with ng, so that each finger keeps its own width draw. The model's mirror sigma comes
+from six fixed-seed decks and its comparator sigma from four copies at each point (signoff/pending,
+model_sigma_samples).
 
 .. list-table::
    :header-rows: 1
@@ -450,62 +469,65 @@ calibrate --samples 8 and the model bench at 1.32 V, outside CI).
      - ff_hot, 0.5 uA: transistors
      - model
    * - 15/16 step, mean and sigma
-     - +0.024, 0.052 LSB
-     - -0.001, 0.073 LSB
-     - -0.092, 0.060 LSB
-     - -0.083, 0.052 LSB
+     - +0.050, 0.051 LSB
+     - +0.031, 0.059 LSB
+     - -0.072, 0.044 LSB
+     - -0.063, 0.053 LSB
+   * - 31/32 and 63/64 steps, mean
+     - -0.017, -0.000 LSB
+     -
+     - +0.002, -0.004 LSB
+     -
    * - 127/128 step, mean and sigma
-     - -0.202, 0.148 LSB
-     - -0.117, 0.093 LSB
-     - -0.076, 0.111 LSB
-     - -0.081, 0.086 LSB
+     - -0.036, 0.065 LSB
+     - -0.063, 0.099 LSB
+     - -0.044, 0.072 LSB
+     - -0.052, 0.080 LSB
    * - bit 4 code, mean and sigma
-     - 14.1, 0.35
-     - 13.8, 0.45
-     - 15.1, 0.35
-     - 15.0, 0.35
-   * - bit 5 code
      - 14.3, 0.46
-     - 13.6, 0.78
-     - 15.3, 0.89
-     - 14.8, 0.64
+     - 14.0, 0.34
+     - 15.3, 0.46
+     - 15.1, 0.37
+   * - bit 5 code
+     - 14.0, 0.76
+     - 14.0, 0.65
+     - 15.1, 0.64
+     - 15.0, 0.67
    * - bit 6 code
-     - 13.8, 1.3
-     - 13.2, 1.5
-     - 14.3, 1.4
-     - 14.0, 1.2
+     - 14.1, 0.99
+     - 14.0, 1.23
+     - 14.8, 1.28
+     - 14.5, 1.26
    * - bit 7 code
-     - 13.0, 4.0
-     - 12.2, 2.9
-     - 12.6, 4.8
-     - 12.3, 2.3
+     - 14.3, 2.4
+     - 13.7, 2.4
+     - 14.1, 2.8
+     - 13.2, 2.4
    * - searches ending at code 0 or 31
      - 0 of 8
      - 0 %
      - 0 of 8
      - 0 %
+   * - largest major step of any sample
+     - 0.166 LSB
+     -
+     - 0.130 LSB
+     -
 
-Ten of the twelve distributions lie within what 8 samples allow. The 127/128 step at ss_cold in the
-2 uA range spreads 1.59 times wider on transistors than in the model (StrongARM comparator). The
-terms the model leaves out are estimated at 0.014 LSB (the trim elements) and 0.003 LSB (the
-half-step), too small to account for it. Bit 7's code at ff_hot spreads 2.07 times wider on
-transistors than in the model, where one sample ends bit 7 at code 5 and another at 21; a candidate
-is the unit's sigma, which the model takes from single units (1.131 %) where 15-unit sums give
-1.464 %. Neither term is found yet, so the model's yield stands with these reservations
-(signoff/pending). The model's 127/128 step of the die without mismatch at ss_cold in the 2 uA range
-is -0.022 LSB against -0.267 LSB on transistors (circuit of 92ec3df): the model ends bit 7 at code
-14 where the transistors end at 13, because it puts bit 7's balance 0.03 to 0.06 LSB higher, and
-one trim step is 0.21 LSB there. The transistors' 127/128 step also carries about -0.12 LSB from the
-calibrate bench's averaging window, in which VBN still recovers from the code change (design notes,
-systematic part of the 127/128 step).
+All twelve distributions lie within what 8 samples allow. In the earlier runs, on the core merged
+with m (each group one width draw; design notes, merged fingers shared one width draw), bit 7's code
+at ff_hot spread 2.07 times wider than the model (circuit of 1f3f2fe) and the 127/128 step at
+ss_cold 1.59 times (circuit of 92ec3df, StrongARM comparator). The die without
+mismatch in these runs ends at codes 14, 14, 14, 14 (ss_cold) and 15, 15, 14, 13 (ff_hot), with
+127/128 steps of +0.046 and +0.005 LSB, where the model gives -0.022 and +0.002 LSB.
 
 On transistors the error node at each search's last decision shows the comparator's offset. With
 the StrongARM alone (circuit of 92ec3df) the samples at ff_hot in the 0.5 uA range flipped between
 24 mV below the input node and 16 mV above it, and three of eight ended a search at code 0 or 31.
-With the stored-offset comparator every sample flips with the error node 0.1 to 16.2 mV below the
-input node, one code after it sat 0.2 to 14.5 mV above it, so each search stops at the first code
-past zero; no sample sets CALFAIL and the largest major step is 0.232 LSB (decisions read from the
-raw files by model/spread.py).
+In these runs every sample at ff_hot flips with the error node 0.0 to 18.0 mV below the input node,
+one code after it sat 0.0 to 16.0 mV above it, and at ss_cold 1.2 to 96.5 mV below after 3.1 to
+103.9 mV above, so each search stops at the first code past zero; no sample sets CALFAIL (decisions
+read from the raw files by model/spread.py).
 
 Temperature
 ~~~~~~~~~~~
@@ -641,25 +663,15 @@ These rows and items are not met or not built, and stand in the pending list of 
 
    * - row or item
      - state
-   * - later window less earlier at a held code (project row, at most 0.02 LSB)
-     - 0.101 LSB at ss_cold in the 2 uA range, and above 0.02 LSB at four of the six points, from
-       the bias lines' tail after a full-scale step; the stiffer bias line is not in this design
-   * - the model's spread of the 127/128 step at ss_cold in the 2 uA range
-     - 1.59 times narrower than the transistors', against 1.51 that 8 samples allow (circuit of
-       92ec3df); the term is not found
-   * - the model's spread of bit 7's code at ff_hot in the 0.5 uA range
-     - 2.07 times narrower than the transistors' (circuit of 1f3f2fe); the term is not found
-   * - full-scale step, 2 uA range (20 ns), and its tail (0.1 LSB)
-     - 29.5 ns and 0.191 LSB at ss_cold against the level held for 5 us; the stiffer bias line
-       that meets both is a trial
+   * - the model's sigmas from at least 20 samples each, printed with their counts
+     - not built: the mirror's sigma comes from six fixed-seed decks and the comparator's from four
+       copies at each point
    * - calibration time from a RANGE edge on transistors
      - not built; the logic bench counts 135 clocks with every code at 30
    * - 'timestep too small' at the comparator's edges
      - every run of the sign-off finishes, but small changes bring stops back at the StrongARM's
        decision and as CLKD switches; the model's comparator and error-node decks run again with
        another largest step
-   * - crossings ss_bcs_cold and ff_wcs_hot
-     - a timestep stop at ss_bcs_cold and no unity-gain crossing of the mirror's loops at code 255
-       at ff_wcs_hot in the 0.5 uA range, both on the design before the stored-offset comparator
-   * - not built: lsb_accuracy tightened to 2 %, the 127/128 step centred within 0.1 LSB
-     - follow the bias cell with a reference at the array's drain voltage and a low-impedance VBN
+   * - crossing ss_bcs_cold
+     - a timestep stop in the start-up and clkd benches, on the design before the stored-offset
+       comparator; not rerun since (the loop rows of all three crossings are rerun and met)

@@ -261,6 +261,14 @@ design) give a shared part of the 127/128 step from -0.051 LSB (ff_hot, 0.5 uA r
 has major steps of at most 0.046 to 0.104 LSB, trim codes of 10 to 18, a later window within
 0.0014 to 0.011 LSB of the earlier one and a mean LSB within -0.38 to +0.89 % of IREF/5 or IREF/20.
 
+The smaller half-step moved the die's place in each trim step. At tt in the 2 uA range bit 7 now
+balances 0.95 of a step past its last short code, and the model, which puts that balance at least
+0.05 of a step higher, ends bit 7 at code 15 where the transistors end at 14. The agree bench then
+compares steps one trim step apart: 0.191 LSB against its limit of 0.2 in the CI run of 45a8bdb,
+where it gave 0.0026 LSB with the wider half-step. The row is met, by 0.009 LSB; the model's bit 7
+balance at tt is the term to find, and the agree bench's die without mismatch can land on either
+side of a step edge with any small change of the circuit.
+
 Finger width of the mirror devices
 ----------------------------------
 The first layout drew the mirror's main devices as fingers of 15.6 um, so that every point of the

@@ -311,7 +311,8 @@ the error node.
        reference cell's drain at the IREF pin and holds VBN with a 100 uA diode bank and about
        50 pF (design notes, bias line's tail after a full-scale step); its loop has its own margin
        row, bias_loop_stability.
-     - step bench, rows settle_2u and step_tail; loop bench, row bias_loop_stability
+     - step bench, rows settle_2u and step_tail; loop bench, row bias_loop_stability; in the CI
+       run of commit 45a8bdb (met at all six points)
    * - 30
      - The same tail sits in the calibrate bench's DNL windows (-0.12 LSB of the -0.267 LSB at
        127/128, ss_cold, 2 uA range), and each change of steering kicks the bias line, which the
@@ -322,7 +323,8 @@ the error node.
        low-impedance VBN removes the tail, and lsb_accuracy is held to 2 %. The half-step is sized
        to 0.37 to 0.40 of a trim step so that the part of each major step that every die shares
        lies within 0.1 LSB of zero (design notes, systematic part of the 127/128 step).
-     - calibrate bench, rows settled_windows, lsb_accuracy and centred_127
+     - calibrate bench, rows settled_windows, lsb_accuracy and centred_127, in the CI run of
+       commit 45a8bdb (met at all six points)
    * - 31
      - The comparator bench has no row, so CI never ran it.
      - moderate
@@ -380,4 +382,6 @@ over 8 fixed-seed samples at ss_cold in the 2 uA range on the core merged with m
        from the error node at the last two decisions of bit 7's search (project row centred_127,
        within 0.1 LSB); the half-step is sized so that this shared part is centred (design notes,
        centring on the part that every die shares).
-     - calibrate bench, row centred_127, at the three corners in both ranges
+     - calibrate bench, row centred_127, at the three corners in both ranges (CI run of commit
+       45a8bdb: -0.051 to +0.006 LSB); make spread gives the mean 127/128 step over 8 samples
+       (README, Results)

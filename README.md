@@ -49,41 +49,45 @@ IREF ─► abord_bias ─► VBN, VBC, VREFD        (range from the sequencer) 
 
 ## Results
 
-The core (abord_core) is simulated from its extracted layout: capacitance-only extraction by Magic, with its parallel fingers merged into one instance each (layout/merge_fingers.py). The bias, the lower bits and the comparator are hand-written netlists with junction areas; the sequencer runs as Icarus logic through d_cosim. Every figure below was printed by `signoff run signoff/abord.toml` in the CI run of commit 522a51b (`.ci/run` on a clean clone, empty HOME, 2026-12-24), in ngspice 45 with the kit's PSP models. signoff labels these rows 'on the schematic', because the other blocks still are; the loop bench alone builds the mirror from its schematic parts with estimated wire loads. The limits are the specification's. Rows that are not met, not measured or not built yet are listed with their reasons in signoff/pending.
+The core (abord_core) is simulated from its extracted layout: capacitance-only extraction by Magic, with each group of parallel fingers merged into one instance of the summed width with ng equal to the finger count, so that every finger keeps its own width draw (layout/merge_fingers.py). The bias, the lower bits and the comparator are hand-written netlists with junction areas; the sequencer runs as Icarus logic through d_cosim. Every figure below was printed by `signoff run signoff/abord.toml` in the CI run of commit 45a8bdb (`.ci/run` on a clean clone, empty HOME, 2026-12-24), in ngspice 45 with the kit's PSP models. signoff labels these rows 'on the schematic', because the other blocks still are; the loop bench alone builds the mirror from its schematic parts with estimated wire loads. The limits are the specification's. Rows that are not met, not measured or not built yet are listed with their reasons in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| DNL at 15/16, 31/32, 63/64, 127/128 after calibration | 0.5 LSB | 0.087 (2 uA), 0.122 (0.5 uA) | 0.193, 0.100 | 0.134, 0.179 | calibrate |
-| calibration time from reset release | 140 us | 72.3 us, 62.3 us | 68.3 us, 56.3 us | 73.3 us, 69.3 us | calibrate |
-| trim codes | 1 to 30 | 14 to 15, 11 to 13 | 13 to 14, 10 to 11 | 13 to 16, 12 to 15 | calibrate |
-| mean LSB against IREF/5 or IREF/20 (own row) | 5 % | 0.58 %, 0.95 % | 0.20 %, 0.63 % | 0.58 %, 4.30 % | calibrate |
-| later window less earlier at a held code (own row, pending) | 0.02 LSB | 0.036, 0.021 (missed) | 0.101, 0.029 (missed) | 0.023 (missed), 0.0075 | calibrate |
-| error node's change per trim step at the decision (own row) | at least 4.8 mV | 69.5 mV, 18.3 mV | 70.5 mV, 22.8 mV | 39.1 mV, 8.8 mV | calibrate |
+| DNL at 15/16, 31/32, 63/64, 127/128 after calibration | 0.5 LSB | 0.083 (2 uA), 0.099 (0.5 uA) | 0.046, 0.104 | 0.075, 0.097 | calibrate |
+| 127/128 step less the die's place in its trim step (own row) | 0.1 LSB | +0.006, -0.003 | -0.031, -0.015 | -0.050, -0.051 | calibrate |
+| calibration time from reset release | 140 us | 72.3 us, 64.3 us | 69.3 us, 56.3 us | 82.3 us, 70.3 us | calibrate |
+| trim codes, bits 4 to 7 | 1 to 30 | 15 15 15 14, 13 13 13 12 | 14 14 14 14, 11 11 11 10 | 17 17 17 18, 15 15 14 13 | calibrate |
+| mean LSB against IREF/5 or IREF/20 (own row) | 2 % | +0.24 %, +0.34 % | -0.38 %, +0.02 % | +0.89 %, +0.64 % | calibrate |
+| later window less earlier at a held code (own row) | 0.02 LSB | 0.0017, 0.0018 | 0.0110, 0.0016 | 0.0024, 0.0014 | calibrate |
+| error node's change per trim step at the decision (own row) | at least 4.8 mV | 75.9 mV, 21.8 mV | 70.4 mV, 27.4 mV | 47.7 mV, 9.3 mV | calibrate |
 | comparator offset, 20 samples a corner, input node at 0.44 and 1.07 V (own row) | 1.2 mV | 0.052 mV | 0.052 mV | 0.142 mV | comp |
 | comparator noise, estimated from .noise (own row) | 400 uV | 194 uV | 158 uV | 251 uV | comp_noise |
-| mirror gain error, 20 samples, both ranges | 0.25 LSB | | -0.117 to +0.101 LSB | | mirror |
-| untrimmed shortfall, 20 samples, both ranges | 0.2 to 6.0 LSB | | 0.97 to 4.39 LSB | | shortfall |
-| full-scale step to 0.5 LSB of the level held 5 us, 2 uA range | 20 ns | 7.4 ns | 29.5 ns (missed) | 7.3 ns | step |
-| full-scale step, 0.5 uA range (stretch) | 40 ns | 15.2 ns | 16.8 ns | 14.7 ns | step |
-| tail from 1 us after the step (own row) | 0.1 LSB | 0.077, 0.071 LSB | 0.191 (missed), 0.060 LSB | 0.077, 0.064 LSB | step |
-| supply power at code 255, 2 uA range | 1.4 mW | 0.911 mW | | | power |
-| start-up of the bias lines and the input node | 10 us | 5.5 us, 3.3 us | 4.5 us, 3.9 us | 7.2 us, 3.6 us | startup |
-| regulation loops' phase margin | 45 deg | 63.8 deg, 69.0 deg | 62.6 deg, 69.4 deg | 65.9 deg, 71.0 deg | loop |
-| static-error model, dies of 2000 with INL and DNL within 0.5 LSB, 1.08 V | 99 % | | 100 %, 100 % | 99.9 %, 100 % | model |
-| model against transistors, 127/128 step | 0.2 LSB | 0.0008 LSB, 0.0008 LSB | | | agree |
+| mirror gain error, 20 samples, both ranges | 0.25 LSB | | -0.137 to +0.116 LSB, -0.148 to +0.128 LSB | | mirror |
+| untrimmed shortfall, 20 samples, both ranges | 0.2 to 6.0 LSB | | 1.76 to 4.27 LSB | | shortfall |
+| full-scale step to 0.5 LSB of the level held 5 us, 2 uA range | 20 ns | 7.4 ns | 13.6 ns | 7.3 ns | step |
+| full-scale step, 0.5 uA range (stretch) | 40 ns | 13.8 ns | 13.7 ns | 13.9 ns | step |
+| tail from 1 us after the step (own row) | 0.1 LSB | 0.011, 0.003 LSB | 0.022, 0.003 LSB | 0.008, 0.005 LSB | step |
+| supply power at code 255, 2 uA range | 1.4 mW | 1.052 mW | | | power |
+| start-up of the bias lines and the input node | 10 us | 2.7 us, 4.0 us | 2.6 us, 5.3 us | 2.7 us, 2.6 us | startup |
+| regulation loops' phase margin | 45 deg | 62.1 deg, 63.7 deg | 65.1 deg, 64.5 deg | 63.1 deg, 67.5 deg | loop |
+| bias cell's regulation loop, phase margin (own row) | 45 deg | 75.3 deg, 85.6 deg | 85.7 deg, 93.5 deg | 63.3 deg, 75.7 deg | loop |
+| static-error model, dies of 2000 with INL and DNL within 0.5 LSB, 1.08 V | 99 % | | 100 %, 100 % | 99.95 %, 100 % | model |
+| model against transistors, 127/128 step | 0.2 LSB | 0.191 LSB, 0.0017 LSB | | | agree |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
 | stock flow: routing violations, unconstrained endpoints | 0, 0 | 0, 0 | | | flow |
 | stock flow: worst setup and hold slack, slow and fast corners, 5 % derate | 0 ns | 9.64 ns, 0.119 ns | | | flow |
 
-Where a cell holds two figures, the first is the 2 uA range and the second the 0.5 uA range. The four planted faults of the specification are caught, and signoff/abord_core.toml (the core alone: the kit's KLayout DRC, Magic and netgen LVS, extraction and the mirror row on the extracted core) ends SIGNOFF PASS in the same run. abord ends SIGNOFF OPEN: every row that the transistors hold is met at all three corners in both ranges except three that the bias lines' slow tail after a full-scale step misses at ss_cold in the 2 uA range and elsewhere: settled_windows, settle_2u (29.5 ns against 20 ns, now judged against the level held 5 us with the pad wiring on IOUT) and step_tail (0.191 LSB against 0.1). A trial bias cell that meets the last two is recorded in the design notes (bias line's tail after a full-scale step) and is not in this design. The mean LSB at ff_hot in the 0.5 uA range sits 4.3 % above IREF/20 because the reference diode's cascode is in triode there (design notes, systematic part of the 127/128 step). The 127/128 step of the die without mismatch is still negative at most points and not centred.
+Where a cell holds two figures, the first is the 2 uA range and the second the 0.5 uA range. The four planted faults of the specification are caught, and signoff/abord_core.toml (the core alone: the kit's KLayout DRC, Magic and netgen LVS, extraction and the mirror row on the extracted core) ends SIGNOFF PASS in the same run. abord ends SIGNOFF PASS: every row of the specification and every project row is met at all three corners in both ranges. The items still open in signoff/pending are the project's own (the model's sigmas from at least 20 samples, the calibration time from a RANGE edge on transistors, the timestep stops at the comparator's edges, a crossing not rerun, and CI's run time); none of them is a row that signoff judges. The agree row is met by a narrow margin in the 2 uA range: 0.191 LSB against 0.2, because the die without mismatch balances bit 7 0.95 of a trim step past its last short code and the model ends bit 7 one code higher (ABORD datasheet, model against transistors).
 
-The comparator now stores its offset in a three-stage preamplifier while the reset ties the error node to the input node (design notes, comparator offset in the trim code). With it the model meets its yield row at all four points, where the StrongARM alone gave 96.5 % and 81.6 % in the 0.5 uA range. Outside CI, the whole DAC at ff_hot (1.32 V) in the 0.5 uA range over 8 fixed-seed mismatch samples (the ff_hot point of `make spread`, on the circuit of commit 1f3f2fe) calibrated every sample with no CALFAIL, every search flipping at the first code past zero on the error node, and a largest major step of 0.232 LSB, where the same point on the circuit of commit 92ec3df had three of eight samples end a search at code 0 or 31; bit 7's code still spreads 2.07 times wider than the model (signoff/pending, model_spread_ff_hot_bit7). The point at ss_cold in the 2 uA range has not been rerun on this comparator.
+The bias cell regulates its reference cell's drain at the IREF pin, so the reference unit sits at the array's drain voltage at every corner, and holds VBN with a 100 uA diode bank driven by an amplifier; VREFD is taken from a replica of the mirror's main device (design notes, bias line's tail after a full-scale step). With it the full-scale step settles against the level held 5 us and leaves no tail in the calibrate bench's windows, and the mean LSB lies within 2 % of IREF/5 or IREF/20 at all six points. The half-step is 0.9 um wide, 0.37 to 0.40 of a trim step, so that the part of each major step that every die shares, the step less the die's place in its trim step, lies within 0.1 LSB of zero (design notes, centring on the part that every die shares).
+
+Outside CI, `make spread` ran the whole DAC over 8 fixed-seed mismatch samples at ss_cold (1.08 V) in the 2 uA range and at ff_hot (1.32 V) in the 0.5 uA range, on the circuit of commit 6f99b87 with the core merged with ng, against the model at the same points. No sample set CALFAIL, every search stopped at the first code past zero on the error node, and the largest major step of any sample was 0.166 LSB (ss_cold) and 0.130 LSB (ff_hot). All twelve distributions (the 15/16 and 127/128 steps and the four trim codes at both points) lie within what 8 samples allow of the model's. The mean major steps over the 8 samples were +0.050, -0.017, -0.000 and -0.036 LSB at 15/16, 31/32, 63/64 and 127/128 at ss_cold in the 2 uA range, and -0.072, +0.002, -0.004 and -0.044 LSB at ff_hot in the 0.5 uA range, beside the shared parts of the die without mismatch's 127/128 step of -0.031 and -0.051 LSB in the CI run. The model there still takes its mirror sigma from six seeds and its comparator sigma from four copies (signoff/pending, model_sigma_samples).
 
 signoff/abord_core.toml holds the core alone: the mirror gain on the extracted core with every finger as its own device is within the limit over 20 samples at ss_cold in both ranges. The drawn core is 392.7 um by 553.4 um (217,336 um2, layout/abord_core.png); the mirror's main devices are fingers of 50 um with well tie columns between them.
 
-In this CI run every whole-DAC run finished at the specification's three corners, but small changes of the circuit or of the time steps bring back 'timestep too small' stops at the comparator's decision and as CLKD switches (signoff/pending, comparator_edge_stops; doc/crossings.rst for the crossings). A calibrate run takes 583 to 626 accepted time points a clock (the bench prints points_a_clock; the target of 300 is not reached). The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation; the flow estimates its power at about 5 uW.
+In this CI run every whole-DAC run finished at the specification's three corners, but small changes of the circuit or of the time steps bring back 'timestep too small' stops at the comparator's decision and as CLKD switches (signoff/pending, comparator_edge_stops). A calibrate run takes 589 to 626 accepted time points a clock (the bench prints points_a_clock; the target of 300 is not reached). The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation; the flow estimates its power at about 5 uW.
 
-The whole of `.ci/run` (`make test`) took 45.4 minutes on 8 cores in the run of commit 522a51b, with 293 minutes of CPU time; the checks of abord took 30.4 minutes (spec) and 8.3 minutes (faults). The run of the same circuit before the step bench's change (tree of 5c62a6b) took 46.4 minutes. On 2 cores that CPU time alone comes to some 150 minutes, an estimate that was not run, so CI's cost must still come down to meet both the 40-minute target on 8 cores and 120 minutes on 2. Of the run time of the abord checks' simulations, summed over runs that share the 8 cores, the six calibrate runs take about 69 minutes, the 60 comparator samples 43, the agree bench's two whole-DAC runs 32 and the model bench's four points 31 (run folders' time stamps in the run of 5c62a6b's tree). Since that run the comparator bench searches a narrower span to the same 0.05 mV step at a 20 ns largest step, the model's comparator decks start at 20 ns, and the agree bench's whole-DAC runs present only codes 0, 127, 128 and 255 (design notes, run time of the comparator and model benches). These changes have not been through CI. Run one bench at a time with `signoff sim` on a shared machine, they took a third to two fifths off the CPU time of a comparator sample (two samples at each corner), a fifth to a quarter off a model comparator deck and 8 % of the accepted points off an agree whole-DAC run (tt, 2 uA range). Scaled onto the times of the CI run, that is an estimate of some 25 minutes of CPU time less, about 42 minutes on 8 cores and 135 on 2, so neither target is met by these changes alone.
+The whole of `.ci/run` (`make test`) took 106 minutes (6377 s) on 8 cores in the run of commit 45a8bdb, alone on the machine: the checks of abord took 69.7 minutes (spec) and 20.9 minutes (faults), and those of abord_core about 16 minutes. That is within the 120 minutes that CI allows on 8 cores, but far from the aim of 30 minutes, and on 2 cores it would not finish in 120 minutes (signoff/pending, ci_time). The spec phase is set by the whole-DAC runs: each of the six calibrate runs took 27 to 36 minutes, and the agree bench's two whole-DAC runs, which signoff starts only after the rows before them, began 39 minutes in and took 29 and 31 minutes; the 60 comparator samples followed them. A whole-DAC run costs about 600 accepted points a clock, most of them at the comparator's edges (design notes, run time of the whole-DAC bench).
 
 ## Tools
 
