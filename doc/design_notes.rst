@@ -265,7 +265,7 @@ The smaller half-step moved the die's place in each trim step. At tt in the 2 uA
 balances 0.95 of a step past its last short code, and the model, which puts that balance at least
 0.05 of a step higher, ends bit 7 at code 15 where the transistors end at 14. The agree bench then
 compares steps one trim step apart: 0.191 LSB against its limit of 0.2 in the CI run of 45a8bdb,
-where it gave 0.0026 LSB with the wider half-step. The row is met, by 0.009 LSB; the model's bit 7
+where it gave 0.0026 LSB on the earlier bias cell and half-step. The row is met, by 0.009 LSB; the model's bit 7
 balance at tt is the term to find, and the agree bench's die without mismatch can land on either
 side of a step edge with any small change of the circuit.
 
