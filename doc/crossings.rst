@@ -56,7 +56,7 @@ mirror fingers, is summarised below the failures.
    * - bias_loop_stability (45 deg, project row), same runs
      - 68.6 deg, 80.1 deg
      - 74.3 deg, 85.0 deg
-     - 72.8 deg, 83.7 deg
+     - 72.9 deg, 83.7 deg
    * - mirror_gain (0.25 LSB)
      - -0.038, -0.079 LSB
      - +0.000, -0.017 LSB

@@ -432,8 +432,9 @@ With the StrongARM comparator alone (sign-off run of commit 92ec3df) the 0.5 uA 
 row, at 96.5 % (ss_cold) and 81.6 % (ff_hot): the comparator's offset had a sigma of 11 to 15 mV,
 0.12 to 0.29 LSB at each decision, and since one die's offset moves every MSB's threshold alike,
 bit 7's code spread across the whole trim range. The stored-offset comparator takes that term to
-0.001 LSB or less. The curve below (linearity.png) is from the run of commit 92ec3df at ss_cold in
-the 2 uA range and has not been redrawn.
+0.001 LSB or less. The curve below (linearity.png) is from the model bench at ss_cold, 1.08 V, in
+the 2 uA range, run once outside CI by make spread on the circuit of commit 6f99b87 with the core
+merged with ng (yield 100 %), and drawn by doc/plots.py from that run.
 
 .. image:: linearity.png
    :width: 80 %
@@ -524,10 +525,13 @@ mismatch in these runs ends at codes 14, 14, 14, 14 (ss_cold) and 15, 15, 14, 13
 On transistors the error node at each search's last decision shows the comparator's offset. With
 the StrongARM alone (circuit of 92ec3df) the samples at ff_hot in the 0.5 uA range flipped between
 24 mV below the input node and 16 mV above it, and three of eight ended a search at code 0 or 31.
-In these runs every sample at ff_hot flips with the error node 0.0 to 18.0 mV below the input node,
-one code after it sat 0.0 to 16.0 mV above it, and at ss_cold 1.2 to 96.5 mV below after 3.1 to
-103.9 mV above, so each search stops at the first code past zero; no sample sets CALFAIL (decisions
-read from the raw files by model/spread.py).
+In these runs every search at ff_hot flips with the error node 0.05 to 18.0 mV below the input
+node, and at ss_cold 1.2 to 96.5 mV below; one code before the flip the node sat 0.6 to 16.0 mV
+above it at ff_hot and 3.1 to 103.9 mV above it at ss_cold, except in one search (ff_hot, sample 6,
+bit 6), where it sat 0.04 mV below without a flip, within the comparator's offset at ff_hot (at most
+0.142 mV over 20 samples). So each search stops at the first code past zero, or one code later
+where the node lies within the comparator's offset of zero; no sample sets CALFAIL (decisions read
+from the raw files by model/spread.py).
 
 Temperature
 ~~~~~~~~~~~

@@ -791,11 +791,12 @@ CI run that failed after 108 minutes
 The CI run of commit f33e9ec (the core merged with ng, the earlier bias cell) ended SIGNOFF FAIL
 on the spec check after 6477 s, with all four planted faults caught. The part of its log on record
 is its end, which does not name the failing row, so the cause is not read. Its faults took 1724 s,
-where the CI run of 522a51b took 498 s for the same four faults, so that host ran about 3.5 times
-slower. A whole-DAC calibrate run took 19 minutes of CPU time in the trial of the calibrate deck at
-trtol=7 (tt, 2 uA range, four runs in parallel) and 25 to 33 minutes in the runs of this design on
-8 busy cores, which leaves little of the calibrate bench's 40-minute time-out and none on a slower
-host; a time-out fails the row. The calibrate and agree benches now time out after 75 minutes and
+where the CI run of 522a51b took 498 s for the same four faults and the CI run of 45a8bdb 1252 s
+(with the bias loop added to the loop bench), so that host was slower or shared; which, is not
+known. A whole-DAC calibrate run took 1126 s (19 minutes) at trtol=1 in the trial of the calibrate
+deck's truncation tolerance (tt, 2 uA range, four runs in parallel), and 27 to 36 minutes in the CI
+run of 45a8bdb, which leaves little of the calibrate bench's 40-minute time-out and none on a
+slower host; a time-out fails the row. The calibrate and agree benches now time out after 75 minutes and
 the model bench after 45, which still catches a run that has stopped advancing. The cost of a
 whole-DAC run itself, about 600 accepted points a clock, is not cut yet (run time of the
 whole-DAC bench, above).

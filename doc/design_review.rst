@@ -299,8 +299,8 @@ the error node.
        offset in the trim code).
      - comparator bench over 20 samples at each corner, row comparator_offset, and the
        comp_noise deck, row comparator_noise; calibrate bench, row swing_step; model bench, row
-       model_yield, all in the CI run of commit 522a51b; whole-DAC mismatch run at ff_hot in the
-       0.5 uA range, outside CI (README)
+       model_yield, all in the CI runs of commits 522a51b and 45a8bdb; make spread at ss_cold in the
+       2 uA range and at ff_hot in the 0.5 uA range on the circuit of 6f99b87, outside CI (README)
    * - 29
      - The step bench judges settling against the mean 400 to 480 ns after the step, while the
        output still moves; against the level at 7 us the step at ss_cold in the 2 uA range takes
@@ -330,14 +330,14 @@ the error node.
      - moderate
      - Row comparator_offset, 20 samples at each of the three corners, the input node at 0.44 V
        and 1.07 V.
-     - the row in the CI run of commit 522a51b
+     - the row in the CI runs of commits 522a51b and 45a8bdb
    * - 32
      - The mirror's gain error over 20 samples at ff_hot in the 2 uA range runs from -0.305 to
        +0.067 LSB, wider than at ss_cold, where the specification holds the row.
      - moderate
      - The model takes the mirror's gain and its sigma from six fixed-seed mismatch decks at the
        corner and range of each of its runs.
-     - model bench at ss_cold and ff_hot in both ranges
+     - model bench at ss_cold and ff_hot in both ranges, in the CI run of commit 45a8bdb
 
 Review of mismatch statistics
 -----------------------------

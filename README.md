@@ -79,9 +79,9 @@ The core (abord_core) is simulated from its extracted layout: capacitance-only e
 
 Where a cell holds two figures, the first is the 2 uA range and the second the 0.5 uA range. The four planted faults of the specification are caught, and signoff/abord_core.toml (the core alone: the kit's KLayout DRC, Magic and netgen LVS, extraction and the mirror row on the extracted core) ends SIGNOFF PASS in the same run. abord ends SIGNOFF PASS: every row of the specification and every project row is met at all three corners in both ranges. The items still open in signoff/pending are the project's own (the model's sigmas from at least 20 samples, the calibration time from a RANGE edge on transistors, the timestep stops at the comparator's edges, a crossing not rerun, and CI's run time); none of them is a row that signoff judges. The agree row is met by a narrow margin in the 2 uA range: 0.191 LSB against 0.2, because the die without mismatch balances bit 7 0.95 of a trim step past its last short code and the model ends bit 7 one code higher (ABORD datasheet, model against transistors).
 
-The bias cell regulates its reference cell's drain at the IREF pin, so the reference unit sits at the array's drain voltage at every corner, and holds VBN with a 100 uA diode bank driven by an amplifier; VREFD is taken from a replica of the mirror's main device (design notes, bias line's tail after a full-scale step). With it the full-scale step settles against the level held 5 us and leaves no tail in the calibrate bench's windows, and the mean LSB lies within 2 % of IREF/5 or IREF/20 at all six points. The half-step is 0.9 um wide, 0.37 to 0.40 of a trim step, so that the part of each major step that every die shares, the step less the die's place in its trim step, lies within 0.1 LSB of zero (design notes, centring on the part that every die shares).
+The bias cell regulates its reference cell's drain at the IREF pin, so the reference unit sits at the array's drain voltage at every corner, and holds VBN with a 100 uA diode bank driven by an amplifier; VREFD is taken from a replica of the mirror's main device (design notes, bias line's tail after a full-scale step). With it the full-scale step settles against the level held 5 us with a tail of at most 0.022 LSB, the calibrate bench's later window lies within 0.011 LSB of the earlier one, and the mean LSB lies within 2 % of IREF/5 or IREF/20 at all six points. The half-step is 0.9 um wide, 0.37 to 0.40 of a trim step, so that the part of each major step that every die shares, the step less the die's place in its trim step, lies within 0.1 LSB of zero (design notes, centring on the part that every die shares).
 
-Outside CI, `make spread` ran the whole DAC over 8 fixed-seed mismatch samples at ss_cold (1.08 V) in the 2 uA range and at ff_hot (1.32 V) in the 0.5 uA range, on the circuit of commit 6f99b87 with the core merged with ng, against the model at the same points. No sample set CALFAIL, every search stopped at the first code past zero on the error node, and the largest major step of any sample was 0.166 LSB (ss_cold) and 0.130 LSB (ff_hot). All twelve distributions (the 15/16 and 127/128 steps and the four trim codes at both points) lie within what 8 samples allow of the model's. The mean major steps over the 8 samples were +0.050, -0.017, -0.000 and -0.036 LSB at 15/16, 31/32, 63/64 and 127/128 at ss_cold in the 2 uA range, and -0.072, +0.002, -0.004 and -0.044 LSB at ff_hot in the 0.5 uA range, beside the shared parts of the die without mismatch's 127/128 step of -0.031 and -0.051 LSB in the CI run. The model there still takes its mirror sigma from six seeds and its comparator sigma from four copies (signoff/pending, model_sigma_samples).
+Outside CI, `make spread` ran the whole DAC over 8 fixed-seed mismatch samples at ss_cold (1.08 V) in the 2 uA range and at ff_hot (1.32 V) in the 0.5 uA range, on the circuit of commit 6f99b87 with the core merged with ng, against the model at the same points. No sample set CALFAIL, every search stopped at the first code past zero on the error node except one, which stopped a code later after a decision 0.04 mV below zero, within the comparator's offset (ABORD datasheet, model against transistors), and the largest major step of any sample was 0.166 LSB (ss_cold) and 0.130 LSB (ff_hot). All twelve distributions (the 15/16 and 127/128 steps and the four trim codes at both points) lie within what 8 samples allow of the model's. The mean major steps over the 8 samples were +0.050, -0.017, -0.000 and -0.036 LSB at 15/16, 31/32, 63/64 and 127/128 at ss_cold in the 2 uA range, and -0.072, +0.002, -0.004 and -0.044 LSB at ff_hot in the 0.5 uA range, beside the shared parts of the die without mismatch's 127/128 step of -0.031 and -0.051 LSB in the CI run. The model there still takes its mirror sigma from six seeds and its comparator sigma from four copies (signoff/pending, model_sigma_samples).
 
 signoff/abord_core.toml holds the core alone: the mirror gain on the extracted core with every finger as its own device is within the limit over 20 samples at ss_cold in both ranges. The drawn core is 392.7 um by 553.4 um (217,336 um2, layout/abord_core.png); the mirror's main devices are fingers of 50 um with well tie columns between them.
 
