@@ -326,7 +326,8 @@ the shortfalls.
    * - unit current and its spread
      - each cell of n units carries its measured current with a relative sigma of sigma(I)/I over
        the square root of n
-     - operating point of 40 copies of abord_lsb (80 single units), one fixed seed
+     - operating points of 40 copies of abord_lsb at each of two fixed seeds (160 single units, 80
+       sums of 15), each seed about its own mean
    * - REF, bits 0 to 3, MSBs at code 0
      - measured currents, each at its own drain voltage
      - static deck, each cell alone on a rail held at the input node
@@ -338,35 +339,45 @@ the shortfalls.
        and at the load rail's voltage in conversion
      - static deck, each cell with its rail held at the input node and 0.4 V above it
    * - summing mirror's gain error
-     - measured in each search, with the sigma of six fixed-seed mismatch runs, one draw a die for
-       every comparison
-     - static deck, and six mismatch decks of the searches of bits 4 and 7 (bits 5 and 6 taken
-       between them)
+     - measured in each search, with the sigma of 20 fixed-seed mismatch runs of the mirror alone,
+       one draw a die for every comparison
+     - static deck, and 20 mismatch decks of two operating points each: an ideal input current of
+       16 and 128 units, the output held at the input node, every MSB on the load rail (bits 5 and
+       6 taken between them)
    * - comparator offset
-     - the offset of the comparator without mismatch, and the sigma over 4 fixed-seed copies,
-       at the highest and lowest input node of the corner, one draw a die, referred to current
-       through the swing
-     - comparator deck: the error node tied to the input node by the copy's own CLKD while the
-       offset is stored, a threshold search of 8 halvings from 6.4 mV (0.05 mV last step)
+     - the threshold of the comparator without mismatch at the highest and lowest input node of the
+       corner, and the sigma over 20 fixed-seed copies at the middle of that range, one draw a die,
+       referred to current through the swing
+     - comparator deck: the error node loaded with the mirror's reset and dump-join cells and 2 pF,
+       the reset driven by the copy's own CLKD, a test current ramping the node, the threshold read
+       as the error node less the input node at the decision, 7 halvings to 0.0125 mV
    * - error node at the decision
      - the swing per LSB of error current at the rising edge of CLK, and the error at which the
        error node crosses the input node there, for each MSB
      - error-node deck: the core, the bias, the lower bits and the comparator enabled and clocked
        at 1 MHz with the reset driven by CLKD, three codes around each MSB's balance
+   * - decision noise
+     - a fresh normal draw on every decision of a search: the error node's charge over the window
+       from the reset's opening to the decision, and the comparator's input noise through the swing,
+       in quadrature (estimates from .noise)
+     - noise deck: .noise of the current into the error node held at the input node in each MSB's
+       comparison, from 10 Hz, weighted by the window; the comparator's noise deck
    * - search
      - from code 0 one step a clock while the error current exceeds the threshold plus the offset
-       over the swing, latched at the first flip, 31 if none; CALFAIL at 0 and 31
+       over the swing, with the decision's noise, latched at the first flip, 31 if none; CALFAIL at
+       0 and 31
      - none (the sequencer's rule)
 
 Terms not carried: the mismatch of the trim elements and of the half-step element (0.2 LSB
-and 0.1 LSB elements of 49 um2 and 98 um2 of gate), the comparator's noise, and the settling of the
-mirror after each wait, which the error-node deck includes for the die without mismatch only.
+and 0.1 LSB elements of 49 um2 and 98 um2 of gate), which moves the code that a search stops at more
+than the level that it balances, and the settling of the mirror after each wait, which the
+error-node deck includes for the die without mismatch only.
 
 Results
 ~~~~~~~
 
-2000 dies with a fixed seed at 1.08 V, from the sign-off run (block decks on the extracted core and
-on the schematics of the other blocks). A die counts as good when its worst absolute DNL and worst absolute INL
+2000 dies with a fixed seed at 1.08 V, from the model bench (signoff sim model at the four yield points) (block decks on the extracted
+core and on the schematics of the other blocks). A die counts as good when its worst absolute DNL and worst absolute INL
 are both at most 0.5 LSB and no search ended at code 0 or 31.
 
 .. list-table::
@@ -377,10 +388,10 @@ are both at most 0.5 LSB and no search ended at code 0 or 31.
      - ss_cold, 0.5 uA
      - ff_hot, 2 uA
      - ff_hot, 0.5 uA
-   * - yield (at least 99 %)
+   * - yield (at least 99 %), decision noise included
      - 100 %
      - 100 %
-     - 99.9 %
+     - 100 %
      - 100 %
    * - dies ending a search at code 0 or 31
      - 0 %
@@ -388,45 +399,50 @@ are both at most 0.5 LSB and no search ended at code 0 or 31.
      - 0 %
      - 0 %
    * - worst absolute DNL, median and 99th percentile
-     - 0.150, 0.299 LSB
-     - 0.133, 0.229 LSB
-     - 0.160, 0.417 LSB
-     - 0.130, 0.282 LSB
+     - 0.112, 0.211 LSB
+     - 0.128, 0.251 LSB
+     - 0.128, 0.283 LSB
+     - 0.112, 0.249 LSB
    * - worst absolute INL, median and 99th percentile
-     - 0.172, 0.253 LSB
-     - 0.129, 0.211 LSB
-     - 0.219, 0.330 LSB
-     - 0.110, 0.188 LSB
+     - 0.153, 0.225 LSB
+     - 0.131, 0.223 LSB
+     - 0.200, 0.276 LSB
+     - 0.102, 0.180 LSB
    * - sigma of the 127/128 step
-     - 0.081 LSB
-     - 0.088 LSB
-     - 0.116 LSB
+     - 0.073 LSB
+     - 0.100 LSB
+     - 0.074 LSB
      - 0.087 LSB
    * - 127/128 step of the die without mismatch
      - -0.022 LSB
-     - -0.101 LSB
-     - -0.085 LSB
-     - +0.010 LSB
-   * - unit sigma(I)/I (80 units)
-     - 1.06 %
-     - 1.81 %
+     - -0.107 LSB
+     - -0.086 LSB
+     - -0.004 LSB
+   * - unit sigma(I)/I (160 units)
+     - 1.10 %
+     - 1.89 %
      - 0.71 %
-     - 1.13 %
-   * - mirror gain sigma at bits 4 and 7 (6 runs)
-     - 0.21 %, 0.042 %
-     - 0.13 %, 0.032 %
-     - 0.12 %, 0.082 %
-     - 0.071 %, 0.051 %
-   * - comparator offset and its sigma (4 copies)
-     - +0.05 mV, below the search's 0.05 mV step
-     - +0.05 mV, below the search's 0.05 mV step
-     - -0.05 mV, 0.06 mV
-     - -0.05 mV, 0.06 mV
+     - 1.19 %
+   * - mirror gain sigma at bits 4 and 7 (20 runs)
+     - 0.057 %, 0.031 %
+     - 0.077 %, 0.046 %
+     - 0.037 %, 0.040 %
+     - 0.045 %, 0.045 %
+   * - comparator threshold at bits 4 and 7, and its sigma (20 copies)
+     - -0.132, -0.045 mV; 0.024 mV
+     - -0.114, -0.075 mV; 0.023 mV
+     - -0.061, -0.054 mV; 0.052 mV
+     - -0.057, -0.061 mV; 0.049 mV
+   * - decision noise at bits 4 and 7, in trim steps (estimate from .noise)
+     - 0.017, 0.050
+     - 0.027, 0.085
+     - 0.021, 0.069
+     - 0.045, 0.135
    * - error-node swing at the decision, bits 4 to 7
-     - 399, 411, 346, 247 mV/LSB
-     - 86, 95, 99, 88 mV/LSB
-     - 292, 321, 307, 190 mV/LSB
-     - 50, 66, 79, 72 mV/LSB
+     - 466, 395, 414, 304 mV/LSB
+     - 103, 113, 117, 104 mV/LSB
+     - 240, 291, 335, 242 mV/LSB
+     - 54, 70, 89, 83 mV/LSB
 
 With the StrongARM comparator alone (sign-off run of commit 92ec3df) the 0.5 uA range missed the
 row, at 96.5 % (ss_cold) and 81.6 % (ff_hot): the comparator's offset had a sigma of 11 to 15 mV,

@@ -801,6 +801,108 @@ the model bench after 45, which still catches a run that has stopped advancing. 
 whole-DAC run itself, about 600 accepted points a clock, is not cut yet (run time of the
 whole-DAC bench, above).
 
+Whole-DAC run at the default truncation tolerance, again
+--------------------------------------------------------
+The trial of trtol=7 (set xtrtol=7) was repeated on this design, where the CLKD detector no longer
+has its kick and the bias cell is regulated, because the stops that sent the deck back to trtol=1
+had all been recorded with the kick. Five of the six calibrate runs stopped with 'timestep too
+small' (signoff sim calibrate, extracted core): at 8.5482 and 8.5599 us (tt and ss_cold, 0.5 uA
+range), 21.5545 us (ss_cold, 2 uA range), 27.5438 us (ff_hot, 0.5 uA range) and 31.5491 us (tt,
+2 uA range), each 44 to 60 ns after a rising edge of CLK, as CLKD rises and the sequencer's outputs
+switch. Where they ran, they took 341 to 363 accepted points a clock. The deck stays at trtol=1.
+
+Model sigmas from twenty samples
+--------------------------------
+The model took its mirror sigma from six fixed-seed decks and its comparator sigma from four
+copies. Each sigma now comes from 20 draws or more, and the model bench prints its count.
+
+- Mirror: 20 seeds, each a deck of two operating points with the mirror alone driven: an ideal
+  input current of 16 and 128 units, the output held at the input node, every MSB cell parked on
+  the load rail. The earlier decks took each seed's gain from the six states of the static deck,
+  with the cells' trim steps taken from the die without mismatch, so every seed's gain also
+  carried the mismatch of the 15 trim elements that the state at code 15 less 15 nominal steps
+  stands for. Over the same six seeds at ss_cold in the 2 uA range (1.08 V) that gave sigmas of
+  0.207 % and 0.062 % at the 16-LSB and 128-LSB comparisons, where the mirror alone gives 0.048 %
+  and 0.020 % (0.026 LSB at the 128-LSB comparison in place of 0.08). A trim element's own
+  mismatch moves the code that a search stops at, not the level that it balances, so the model
+  takes the mirror's alone. The systematic gain error stays the static deck's, which makes the
+  model's error current at code 0 equal the one measured with its own cell figures; the mirror
+  alone without mismatch reads 0.13 % and 0.06 % lower at the two comparisons, the difference
+  lying in the cells' currents carried from the load rail's drain voltage to the input node's.
+  Two operating points with KLU in place of SPARSE take 11 to 15 s a seed, against 35 s for the
+  stepped deck. The block decks now run on KLU, except the noise decks, because ngspice's noise
+  analysis refuses KLU.
+- Unit: two seeds of 40 copies each, 160 single units and 80 sums of 15, each seed's draws taken
+  about that seed's own mean, so that the bias line that all its copies share stays out.
+- Comparator: 20 copies, each with a seed of its own, at the middle of the input node's range. A
+  copy at both ends of the range took about 90 s under the model bench's load; over the first four
+  copies at both ends (model bench at the four yield points, stopped after them) the sigmas at the
+  two ends were 0.013 to 0.041 mV and differed by less than four samples resolve. The offset of the
+  comparator without mismatch at each end remains every die's systematic part.
+
+Comparator through the real reset
+---------------------------------
+Found at review: the comparator bench tied its error node to its input node through a behavioural
+conductance with no charge, drove the test difference as a settled step in series with INP, and
+read the threshold at the pins, with a search that stopped at 0.05 mV; the offsets that it printed
+(0.047 to 0.052 mV at tt and ss_cold) and the model's comparator sigma (0.00 mV over four copies)
+sat at that floor.
+
+The bench and the model's comparator deck now load the error node as the core does: the mirror's
+reset and dump-join switch cells (the join open) and 1.7 pF, about 2 pF in all, the smallest
+effective capacitance that the model's error-node decks give (unit current times the window over
+the swing per unit, 1.9 to 4.1 pF). The reset follows the copy's own CLKD through 1 kohm and 2 pF.
+A test current flows into the node throughout, 4.5 nA a mV of search, through the reset while CLKD
+is high and as a ramp once it opens, as the DAC's error current does. The threshold is the error
+node less the input node at the decision. The search spans +-1.6 mV in 7 halvings to 0.0125 mV.
+
+- The first such deck began its search at the first firing. Its storage before that firing starts
+  from the operating point, with the error node 37 mV below the input node and still settling
+  through the reset at the storage's opening, so the first decision went the wrong way, and the
+  search, which can undo at most one wrong step, ended 0.006 mV from its end at +0.604 mV (model
+  deck, ss_cold, 2 uA range, comparator without mismatch). The search now starts one clock later,
+  and the same copy reads -0.132 mV at 0.55 V and -0.045 mV at 0.44 V.
+- The reset's own charge, as it opens about 70 ns after the storage, lifts the error node by about
+  0.5 mV, and the search current that balances it is stored too, so the threshold read on the
+  error node stays near zero: -0.157 to +0.071 mV over three samples at ss_cold and ff_hot and
+  -0.107 to -0.007 mV over two at tt (signoff sim comp, schematic), against 1.2 mV allowed. The
+  decision time at 1 mV of overdrive is 1.7 to 6.0 ns and every firing lands on its side.
+
+Decision noise
+--------------
+Found at review: the error node's own noise is in no row, and ngspice's devices are silent in
+transient, so neither the calibrate bench nor the model saw it.
+
+The model bench runs a noise deck of each MSB's comparison: the stepped deck's circuit with the
+MSB on the subtraction rail, its half-step on, every trim code at 15 and the error node held at the
+input node, and .noise of the current through the holding source from 10 Hz to 10 GHz. That current
+is integrated over the window from the reset's opening to the decision (0.5 us less the CLKD fall
+delay that the error-node deck measures, 418 ns at ss_cold and 443 ns at ff_hot), that is the
+density weighted by (sin(pi f T) / (pi f))^2, flicker included. The comparator's own input noise,
+from its noise deck at the middle of the input node's range, goes through the error node's swing per
+unit. Both are estimates from .noise, and the model draws their sum in quadrature afresh for every
+decision of a search. At the four yield points (model bench, signoff sim, 1.08 V) the error node
+gives 1.4 to 11.0 fC, 0.017 to 0.134 of a trim step, largest for bit 7 at ff_hot in the 0.5 uA range
+(5.8 fC, where the review's deck gave 4.3 fC against 44 fC a step); the comparator adds 0.002 to
+0.028 of a step. With the noise the yield stays at 100 % at all four points. Against the same dies
+without it, the 99th percentile of the worst DNL rises from 0.231 to 0.249 LSB at ff_hot in the 0.5 uA
+range and by at most 0.017 LSB elsewhere, and the sigma of the 127/128 step from 0.081 to 0.087 LSB
+there. No confirming decision is added.
+
+KLU is not used for the noise decks: ngspice's noise analysis stops with 'Noise simulation is not
+(yet) supported with option KLU'.
+
+Comparator noise with every stored sample
+-----------------------------------------
+The noise bench counted the first stage's stored sample and the preamplifier's noise while it holds.
+It now adds the second and third stages' stored samples and the reset's. A coupling capacitor
+holds its gate less the stage before it, not its gate alone: the second stage's gate carries 958
+uV rms while storing at tt, the difference across its capacitor 350 uV, 56 uV referred to the input
+by the gain of 6.2 up to that gate. The reset's two samples on the error node, at the storage's
+opening and at its own some 70 ns later, are taken as independent, which bounds their difference
+(81 to 106 uV). The estimate is 183, 223 and 286 uV at ss_cold, tt and ff_hot (signoff sim
+comp_noise, schematic), against 158 to 251 uV with the first stage alone, and 400 uV allowed.
+
 Mirror gain measured at the wrong drain voltage
 -----------------------------------------------
 The mirror bench first measured each MSB on the load rail with the other MSBs on the addition rail,

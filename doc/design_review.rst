@@ -371,9 +371,11 @@ over 8 fixed-seed samples at ss_cold in the 2 uA range on the core merged with m
      - The model's mirror sigma comes from six seeds and its comparator sigma from four copies, so
        the model's own 127/128 sigma is uncertain by a factor of about 0.6 to 2.5.
      - moderate
-     - Not done yet: every sigma that the model uses is to come from at least 20 fixed-seed
-       samples, printed with its count.
-     - open
+     - The mirror's sigma comes from 20 seeds of the mirror alone, the comparator's from 20 copies,
+       the unit's from 160 units and 80 sums of 15 over two seeds; the model bench prints each
+       count. The mirror's earlier decks also carried the trim elements' mismatch, three to four
+       times the mirror's own (design notes, model sigmas from twenty samples).
+     - model bench at ss_cold and ff_hot in both ranges (signoff sim model at the four yield points, before the CI run)
    * - 35
      - The centring aimed at the die's place in its trim step, which mismatch spreads evenly over
        a step, so it centres the die without mismatch and no other.
@@ -385,3 +387,62 @@ over 8 fixed-seed samples at ss_cold in the 2 uA range on the core merged with m
      - calibrate bench, row centred_127, at the three corners in both ranges (CI run of commit
        45a8bdb: -0.051 to +0.006 LSB); make spread gives the mean 127/128 step over 8 samples
        (README, Results)
+
+Review of decision noise and the comparator's reset
+---------------------------------------------------
+
+The model, its block decks and spread runs, and the stored-offset comparator and its benches were
+reviewed from their sources, with CI rerun on a clean clone of a175d01.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - The error node's own noise is in no row: a .noise deck of bit 7's comparison at ff_hot in
+       the 0.5 uA range gives 4.3 fC over the window against 44 fC a trim step, and devices are
+       silent in transient, so neither the calibrate bench nor the model sees it.
+     - moderate
+     - A noise deck of each MSB's comparison prints the charge over the window from the reset's
+       opening to the decision, from 10 Hz, in trim steps (an estimate from .noise); with the
+       comparator's input noise through the error node's swing it is a noise on every decision of
+       the model's search, drawn afresh each clock (design notes, decision noise).
+     - model bench at ss_cold and ff_hot in both ranges, row model_yield with the noise (signoff sim model at the four yield points, before the CI run)
+   * - 37
+     - The comparator bench tied the error node to the input node through a behavioural
+       conductance with no charge, drove a settled step at the pins and stopped its search at
+       0.05 mV, so its offsets and the model's comparator sigma sat at that floor; with the real
+       reset the error node sits 0.6 mV above the input node at zero signal.
+     - moderate
+     - The bench and the model's comparator deck load the error node with the mirror's reset and
+       dump-join cells and 2 pF in all, drive a current that ramps it as the DAC does, and read the
+       threshold as the error node less the input node at the decision, to 0.0125 mV (design notes,
+       comparator through the real reset).
+     - comparator bench, row comparator_offset, 20 samples at each corner (signoff sim comp and comp_noise at the three corners, before the CI run)
+   * - 38
+     - comp_noise counted the first stage's stored sample and the noise while holding, and left out
+       the second and third stages' stored samples and the reset's.
+     - minor
+     - Each coupling capacitor's stored difference and the reset's two samples are counted
+       (design notes, comparator noise with every stored sample).
+     - comp_noise bench, row comparator_noise (signoff sim comp and comp_noise at the three corners, before the CI run)
+   * - 39
+     - The comparator is not in the crossings.
+     - minor
+     - The comparator and its noise bench run at the three crossings with the rows' limits.
+     - doc/crossings.rst
+   * - 40
+     - CI took 41 to 45 minutes on 8 cores where 30 is the aim, and a whole-DAC run takes about 600
+       accepted points a clock.
+     - moderate
+     - Not met. The default truncation tolerance stopped five of six whole-DAC runs; the model's
+       block decks and the core's mirror bench run on KLU, the model's mirror decks drive the mirror
+       alone, and its comparator copies sit at one input node (design notes, whole-DAC run at the
+       default truncation tolerance, again; model sigmas from twenty samples).
+     - signoff/pending, ci_time
+

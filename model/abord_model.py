@@ -50,12 +50,13 @@ class Blocks:
     offset_sigma_mv: list
     swing_mv_per_unit: list
     threshold_units: list
+    decision_noise_units: list = field(default_factory=lambda: [0.0] * 4)
     notes: dict = field(default_factory=dict)
 
     def check(self):
         counts = {"lower": 4, "msb": 4, "step_units": 4, "half_units": 4, "in_node_v": 4, "gain_error": 4,
                   "gain_sigma": 4, "offset_mean_mv": 4, "offset_sigma_mv": 4, "swing_mv_per_unit": 4,
-                  "threshold_units": 4}
+                  "threshold_units": 4, "decision_noise_units": 4}
         for name, count in counts.items():
             values = getattr(self, name)
             if len(values) != count:
@@ -68,6 +69,8 @@ class Blocks:
             raise ValueError("a block figure is missing or not a number")
         if self.unit_amps <= 0 or self.unit_sigma < 0 or min(self.step_units) <= 0 or min(self.swing_mv_per_unit) <= 0:
             raise ValueError("a unit current, trim step or swing is not positive")
+        if min(self.decision_noise_units) < 0:
+            raise ValueError("a decision noise is negative")
         return self
 
 
@@ -80,18 +83,19 @@ class Die:
     msb: np.ndarray
     mirror: np.ndarray
     comparator: np.ndarray
+    decisions: np.ndarray
 
     @classmethod
     def draw(cls, count, seed):
         rng = np.random.default_rng(seed)
         return cls(ref=rng.standard_normal(count), lower=rng.standard_normal((4, count)),
                    msb=rng.standard_normal((4, count)), mirror=rng.standard_normal(count),
-                   comparator=rng.standard_normal(count))
+                   comparator=rng.standard_normal(count), decisions=rng.standard_normal((4, CODES, count)))
 
     @classmethod
     def nominal(cls):
         return cls(ref=np.zeros(1), lower=np.zeros((4, 1)), msb=np.zeros((4, 1)), mirror=np.zeros(1),
-                   comparator=np.zeros(1))
+                   comparator=np.zeros(1), decisions=np.zeros((4, CODES, 1)))
 
     @property
     def count(self):
@@ -110,7 +114,8 @@ def cell_currents(blocks, die):
 
 def calibrate(blocks, die):
     """The linear search as the sequencer runs it: from code 0 one step a clock while the
-    comparator reports the cell short, latched at the first flip, 31 if none."""
+    comparator reports the cell short, latched at the first flip, 31 if none. Each decision
+    carries its own noise, the error node's and the comparator's, drawn afresh every clock."""
     ref, lower, msb = cell_currents(blocks, die)
     codes = np.zeros((4, die.count), dtype=int)
     for i, bit in enumerate(MSBS):
@@ -130,7 +135,8 @@ def calibrate(blocks, die):
         code = np.zeros(die.count, dtype=int)
         for step in range(CODES):
             drawn = (msb[i] + step * blocks.step_units[i] + blocks.half_units[i]) * blocks.msb[i].at(volts)
-            short = mirrored - drawn > threshold
+            noise = blocks.decision_noise_units[i] * die.decisions[i, step]
+            short = mirrored - drawn + noise > threshold
             stop = searching & (~short | (step == LAST_CODE))
             code[stop] = step
             searching &= ~stop

@@ -6,6 +6,8 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from calibrate_figures import read_measures  # noqa: E402
@@ -77,7 +79,7 @@ def write_spiceinit(folder):
         target.write("\n".join(lines) + "\n")
 
 
-def run_deck(corner, name, body, header=None, steps=("50n",)):
+def run_deck(corner, name, body, header=None, steps=("50n",), klu=True):
     """Runs one deck in the corner's folder and returns its measures; any failure raises. A deck
     whose transient stops with 'timestep too small' is run again with the next largest step, because
     these stops fall at the comparator's edges and move with the step (design notes)."""
@@ -86,6 +88,10 @@ def run_deck(corner, name, body, header=None, steps=("50n",)):
         with open(path, "w") as deck:
             deck.write(f"ABORD model block deck {name}\n")
             deck.write(f".include {header or corner.header}\n")
+            # KLU in place of SPARSE: a third less time on the operating points, the same figures;
+            # ngspice's noise analysis runs on SPARSE only
+            if klu:
+                deck.write(".option klu\n")
             deck.write(f".include {corner.netlist}\n")
             deck.write(body.replace("{largest_step}", step))
             deck.write("\n.end\n")
@@ -243,6 +249,29 @@ def settled_levels(corner, name, states, header=None):
     return settled, unit, drift_lsb
 
 
+def dc_circuit(corner, states):
+    """The stepped deck's circuit with DC control sources, which a control block sets state by state."""
+    circuit = static_body(corner, states).split(".save")[0]
+    sources = re.findall(r"(?m)^(v\w+) \w+ 0 pwl\(", circuit)
+    circuit = re.sub(r"(?m)^(v\w+ \w+ 0) pwl\([^)]*\)", r"\1 0", circuit)
+    return circuit, sources
+
+
+def set_state(corner, state, sources):
+    """The control lines that put the DC sources at one state's levels."""
+    vdd = corner.vdd
+    levels = {f"vlsel{bit}": vdd if bit in state["lower_load"] else 0 for bit in LOWER}
+    for msb in MSBS:
+        index = msb - 4
+        levels[f"vml{index}"] = vdd if msb in state["load"] else 0
+        levels[f"vms{index}"] = vdd if state["sub"] == msb else 0
+        levels[f"vhf{index}"] = vdd if state["sub"] == msb and state["half"] else 0
+        for bit in range(5):
+            levels[f"vt{msb}_{bit}"] = vdd * bits(state["codes"][msb])[bit]
+    levels["vlift"] = state["lift"]
+    return [f"alter {name} dc = {levels[name]}" for name in sources]
+
+
 def static_figures(corner):
     """Currents of every cell, trim steps, half-steps, mirror gains and conductances, in units."""
     settled, unit, drift_lsb = settled_levels(corner, "static", static_states())
@@ -297,15 +326,38 @@ def gains_from(settled, unit, static, msbs=MSBS):
     return gains
 
 
+# the mirror alone: every MSB cell parked on the load rail, an ideal input current
+MIRROR_POINTS = {4: 16, 7: 128}
+
+
+def mirror_body(corner, unit_a):
+    vdd = corner.vdd
+    trims = " ".join("off" for _ in range(20))
+    lines = [bias_lines(corner), f"von on 0 {vdd}", "voff off 0 0",
+             "* the reference and lower bits as an ideal sink on the input node",
+             f"iin in 0 {MIRROR_POINTS[4] * unit_a:.6g}",
+             "* every MSB on the load rail, held at the input node; reset and dump join open",
+             f"xcore vdd 0 vbn vbc vrefd load in err on on on on off off off off off off off off {trims} off off abord_core",
+             "eload loadr 0 in 0 1", "vload loadr load 0",
+             "eerr errr 0 in 0 1", "verr errr err 0",
+             ".control"]
+    for msb, units in MIRROR_POINTS.items():
+        lines.append(f"alter iin dc = {units * unit_a:.6g}")
+        lines.append("op")
+        lines.append(f"let gain{msb} = -i(verr) / {units * unit_a:.6g} - 1")
+        lines.append(f"let in_node{msb} = v(in)")
+        lines.append(f"print gain{msb} in_node{msb}")
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
 def mirror_gains(corner, static, seed):
     """The mirror's gain errors at the 16-LSB and 128-LSB comparisons in one fixed-seed mismatch
-    run, and between them by the input current's logarithm. The cells' steps and slopes come from
-    the run without mismatch, whose spread is small beside the mirror's. The search of bit 7 comes
-    last, after bit 7 alone on the load rail, where the input node carries the same current."""
-    order = ["s4_zero", "p4", "p5", "p6", "p7", "s7_zero"]
-    states = sorted((state for state in static_states() if state["name"] in order), key=lambda s: order.index(s["name"]))
-    settled, unit, _ = settled_levels(corner, f"mirror_seed{seed}", states, header=corner.mismatch_header(seed))
-    ends = gains_from(settled, unit, static, (4, 7))
+    deck, and between them by the input current's logarithm. The mirror alone is driven: an ideal
+    input current of 16 and 128 units, the output held at the input node, every MSB cell parked
+    on the load rail, so that the cells' own mismatch, which the unit sigma carries, stays out."""
+    values = run_deck(corner, f"mirror_seed{seed}", mirror_body(corner, static["unit_a"]), header=corner.mismatch_header(seed))
+    ends = {msb: need(values, f"gain{msb}") for msb in MIRROR_POINTS}
     gains = {}
     for msb in MSBS:
         share = (msb - 4) / 3
@@ -341,8 +393,8 @@ def unit_body(corner, rail_volts):
     return "\n".join(lines) + "\n"
 
 
-def unit_figures(corner, rail_volts, seed):
-    """Relative sigma of one unit from a fixed-seed mismatch run of many copies of abord_lsb."""
+def unit_draws(corner, rail_volts, seed):
+    """Single units and 15-unit sums from a fixed-seed mismatch run of many copies of abord_lsb."""
     header = corner.mismatch_header(seed)
     values = run_deck(corner, f"units_seed{seed}", unit_body(corner, rail_volts), header=header)
     singles, sums = [], []
@@ -350,44 +402,65 @@ def unit_figures(corner, rail_volts, seed):
         singles.append(need(values, f"bit0_{copy}"))
         singles.append(need(values, f"ref_{copy}"))
         sums.append(need(values, f"sum_{copy}"))
-    return {"sigma_rel": relative_sigma(singles), "sigma_rel_from_sums": relative_sigma(sums) * math.sqrt(15),
-            "draws": len(singles)}
+    return singles, sums
 
 
-def relative_sigma(values):
-    mean = sum(values) / len(values)
-    if mean <= 0:
-        raise BlockError("a mismatch run gave no current")
-    variance = sum((value - mean) ** 2 for value in values) / (len(values) - 1)
-    return math.sqrt(variance) / mean
+def unit_figures(corner, rail_volts, seeds):
+    """Relative sigma of one unit over the copies of every seed, and the same from the 15-unit sums.
+    Each seed's draws are taken about that seed's own mean, so that the spread of the bias line,
+    which every copy of one seed shares, stays out of the unit's own sigma."""
+    singles, sums = [], []
+    for seed in seeds:
+        one, many = unit_draws(corner, rail_volts, seed)
+        singles.append(one)
+        sums.append(many)
+    return {"sigma_rel": pooled_sigma(singles), "sigma_rel_from_sums": pooled_sigma(sums) * math.sqrt(15),
+            "draws": sum(len(one) for one in singles), "sums": sum(len(many) for many in sums), "seeds": len(seeds)}
+
+
+def pooled_sigma(groups):
+    """Relative sigma pooled over groups, each about its own mean."""
+    squares, freedom, total, count = 0.0, 0, 0.0, 0
+    for values in groups:
+        mean = sum(values) / len(values)
+        if mean <= 0:
+            raise BlockError("a mismatch run gave no current")
+        squares += sum((value / mean - 1) ** 2 for value in values)
+        freedom += len(values) - 1
+    if freedom < 1:
+        raise BlockError("a sigma needs two draws or more")
+    return math.sqrt(squares / freedom)
 
 
 # comparator offset: copies of abord_comp, each with its own threshold search
 # The comparator stores its offset while CLK and its own CLKD are high, with the error node tied to
-# the input node by the reset, as the sequencer drives it in calibration. The test difference is
-# therefore put in series with INP only after the storage has opened, from 0.1 to 0.62 us after each
-# fall of CLK, and the threshold is read just before the last firing.
-SEARCH_START_MV = 6.4
-HALVINGS = 8
+# the input node by the mirror's reset switch, as the sequencer drives it in calibration. The error
+# node carries the reset and dump-join cells and 2 pF in all, and a test current flows into it
+# throughout, as the DAC's error current does. The threshold is the error node less the input node
+# at the decision, read just before the last firing.
+SEARCH_START_MV = 0.8
+HALVINGS = 7
+NANOAMPS_A_MV = 4.5
 
 
 def comp_body(corner, common_modes, copies):
     vdd = corner.vdd
     steps = ["0 0"]
     step = SEARCH_START_MV * 1e-3
+    # the first firing is left out, because the storage before it starts from the operating point
     for firing in range(HALVINGS):
-        start = 1.7 + firing
+        start = 2.7 + firing
         steps.append(f"{start}u 0 {start + 0.001}u {step:.6g} {start + 0.1}u {step:.6g} {start + 0.101}u 0")
         step /= 2
-    read_us = 1.45 + HALVINGS
+    read_us = 2.499 + HALVINGS
     end_us = read_us + 0.1
     # at ngspice's default truncation tolerance and a 20 ns step the steps over the firings
     # misplaced the decisions (a mismatch copy read -1.61 mV at one input node and +1.62 mV at the
     # other, where the comparator bench reads within 0.06 mV); the deck runs as that bench does
     lines = [".option trtol=1", f"vdd vdd 0 {vdd}", ".include " + os.path.join(ROOT, "benches", "clock_1mhz.inc"),
+             ".include " + os.path.join(ROOT, "spice", "abord_mirror.spice"),
              "xclk clksrc 0 abord_clock_1mhz", "rclk clksrc clk 1k", "cclk clk 0 50f",
              f"ven en 0 {vdd}",
-             "vwin win 0 pulse(0 1 0.1u 0.2u 0.02u 0.32u 1u)",
              "vstep step 0 pwl(" + " ".join(steps) + ")"]
     for group, common in enumerate(common_modes):
         lines.append(f"vcm{group} cm{group} 0 {common:.4f}")
@@ -396,26 +469,27 @@ def comp_body(corner, common_modes, copies):
             lines += [
                 f"rinn{name} cm{group} inn{name} 1k",
                 f"cinn{name} inn{name} 0 100p",
-                f"cerr{name} err{name} 0 0.5p",
-                f"rdc{name} err{name} inn{name} 1g",
-                # the reset: 10 kohm while the copy's own CLKD is high, about 2 ns behind it
-                f"brst{name} rstsrc{name} 0 v = v(clkd{name}) / {vdd}",
-                f"rrst{name} rstsrc{name} rst{name} 1k",
+                f"xreset{name} vdd 0 rst{name} err{name} inn{name} abord_mirror_reset",
+                f"xjoin{name} vdd 0 0 0 0 err{name} inn{name} abord_mirror_join",
+                f"cerr{name} err{name} 0 1.7p",
+                # the reset follows the copy's own CLKD, about 2 ns behind it
+                f"rrst{name} clkd{name} rst{name} 1k",
                 f"crst{name} rst{name} 0 2p",
-                f"breset{name} err{name} inn{name} i = (v(err{name}) - v(inn{name})) * 1e-4 * v(rst{name})",
-                f"bsig{name} inp{name} err{name} v = -v(win) * v(acc{name})",
+                f"bsig{name} 0 err{name} i = {NANOAMPS_A_MV * 1e-6:g} * -v(acc{name})",
                 f"bsearch{name} 0 acc{name} i = 10u * v(step) * (v(cmp{name}) > {vdd / 2} ? 1 : -1)",
                 f"cacc{name} acc{name} 0 1p",
                 f"racc{name} acc{name} 0 1t",
-                f"x{name} vdd 0 inp{name} inn{name} clk en cmp{name} clkd{name} abord_comp",
+                f"x{name} vdd 0 err{name} inn{name} clk en cmp{name} clkd{name} abord_comp",
                 f"cclkd{name} clkd{name} 0 20f",
             ]
     lines.append(f".tran {{largest_step}} {end_us:.2f}u")
     for group in range(len(common_modes)):
         for copy in range(copies):
             name = f"{group}_{copy}"
-            # the threshold: inp less inn once the search has converged, before the last firing
-            lines.append(f".meas tran offset{name} find par('v(inp{name}) - v(inn{name})') at={read_us:.2f}u")
+            # the threshold: the error node less the input node once the search has converged,
+            # at the last decision
+            lines.append(f".meas tran offset{name} find par('v(err{name}) - v(inn{name})') at={read_us:.3f}u")
+            lines.append(f".meas tran search{name} find v(acc{name}) at={read_us:.3f}u")
     return "\n".join(lines) + "\n"
 
 
@@ -427,9 +501,10 @@ def comp_copy(corner, common_modes, seed=None, copy=0):
     values = run_deck(corner, name, comp_body(corner, common_modes, 1), header=header,
                       steps=("20n", "5n", "3n", "7n", "2n", "10n"))
     offsets = [need(values, f"offset{group}_0") * 1e3 for group in range(len(common_modes))]
+    searched = [need(values, f"search{group}_0") * 1e3 for group in range(len(common_modes))]
     limit = 2 * SEARCH_START_MV * 0.98
-    if any(abs(offset) > limit for offset in offsets):
-        raise BlockError(f"a comparator offset lies at the end of the search range ({limit:.0f} mV)")
+    if any(abs(value) > limit for value in searched):
+        raise BlockError(f"a comparator's threshold search ended at the end of its range ({limit:.2f} mV)")
     return offsets
 
 
@@ -517,6 +592,8 @@ def swing_body(corner, centre):
     for (msb, position), time in decide.items():
         name = f"b{msb}_c{position}"
         lines.append(f".meas tran {name}_dv find par('v(err) - v(in)') at={time:.4f}u")
+    # the comparison's window, from the reset opening as CLKD falls to the next rising edge of CLK
+    lines.append(f".meas tran clkd_fall_delay trig v(clk) val={vdd / 2} fall=5 targ v(clkd) val={vdd / 2} fall=5")
     return "\n".join(lines) + "\n"
 
 
@@ -524,7 +601,10 @@ def swing_figures(corner, static):
     """Error node swing per LSB at the decision, and the static error at which it crosses zero."""
     centre = swing_codes(static)
     values = run_deck(corner, "swing", swing_body(corner, centre), steps=("50n", "20n", "10n", "7n", "5n"))
-    result = {}
+    delay = need(values, "clkd_fall_delay")
+    if not 0 < delay < 0.25e-6:
+        raise BlockError(f"CLKD falls {delay * 1e9:.1f} ns after CLK, outside the low half's first quarter")
+    result = {"window_s": 0.5e-6 - delay}
     for msb in MSBS:
         cell = static["msb"][msb]
         codes = [centre[msb] + offset for offset in SWING_CODES]
@@ -542,3 +622,90 @@ def swing_figures(corner, static):
             "codes": codes, "dv_mv": volts,
         }
     return result
+
+
+# noise of one decision: the error node's charge over its window and the comparator's own
+# ngspice's devices are silent in transient, so both are estimates from .noise
+NOISE_FROM_HZ = 10
+NOISE_TO_HZ = 10e9
+POINTS_A_DECADE = 2000
+
+
+def noise_states():
+    """Each MSB's comparison with every trim code at the middle of its range."""
+    states = []
+    for msb in MSBS:
+        above = {upper for upper in MSBS if upper > msb}
+        states.append({"name": f"n{msb}", "load": above, "sub": msb, "half": True,
+                       "codes": {other: PARKED_CODE for other in MSBS}, "lower_load": set(), "lift": 0.0,
+                       "hold_us": STATE_US})
+    return states
+
+
+def noise_body(corner, states):
+    circuit, sources = dc_circuit(corner, states)
+    lines = [circuit, "* the current into the error node, held at the input node, as a voltage",
+             "hsense sense 0 verr 1", "* the analysis' nominal input, which nothing reads", "inoise sense 0 0 ac 1", ".control"]
+    for index, state in enumerate(states):
+        lines += set_state(corner, state, sources)
+        lines.append(f"noise v(sense) inoise dec 20 {NOISE_FROM_HZ:g} {NOISE_TO_HZ:g}")
+        lines.append(f"setplot noise{2 * index + 1}")
+        lines.append(f"wrdata noise_{state['name']}.txt onoise_spectrum")
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+def read_spectrum(path):
+    """Frequency and density columns that wrdata wrote."""
+    try:
+        rows = [line.split() for line in open(path) if line.strip()]
+        table = np.array([[float(row[0]), float(row[1])] for row in rows])
+    except (OSError, ValueError, IndexError) as error:
+        raise BlockError(f"the noise spectrum {path} is missing or garbled: {error}")
+    if len(table) < 10 or not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise BlockError(f"the noise spectrum {path} is too short or not in rising frequency")
+    return table[:, 0], table[:, 1]
+
+
+def window_charge(freqs, density, window_s):
+    """RMS charge of a current noise of this one-sided density (A/rtHz) integrated over a window:
+    the integral of S(f) (sin(pi f T) / (pi f))^2, with S taken log-log between its points."""
+    if window_s <= 0 or np.any(density < 0):
+        raise BlockError("a noise window or density is not positive")
+    decades = math.log10(freqs[-1] / freqs[0])
+    grid = np.logspace(math.log10(freqs[0]), math.log10(freqs[-1]), int(decades * POINTS_A_DECADE) + 1)
+    power = np.exp(np.interp(np.log(grid), np.log(freqs), np.log(np.maximum(density, 1e-40) ** 2)))
+    shape = (np.sin(np.pi * grid * window_s) / (np.pi * grid)) ** 2
+    area = np.sum((power[1:] * shape[1:] + power[:-1] * shape[:-1]) / 2 * np.diff(grid))
+    return math.sqrt(area)
+
+
+def noise_spectra(corner):
+    """The error node's current noise in each MSB's comparison, as frequency and density."""
+    states = noise_states()
+    run_deck(corner, "noise", noise_body(corner, states), klu=False)
+    return {msb: read_spectrum(os.path.join(corner.folder, f"noise_{state['name']}.txt"))
+            for state, msb in zip(states, MSBS)}
+
+
+def error_node_noise(spectra, static, window_s):
+    """Each MSB's decision noise from the error node, as charge over the window and in units."""
+    result = {}
+    for msb in MSBS:
+        charge = window_charge(*spectra[msb], window_s)
+        units = charge / (window_s * static["unit_a"])
+        result[msb] = {"charge_c": charge, "units": units, "steps": units / static["msb"][msb]["step_units"]}
+    return result
+
+
+def comparator_noise(corner, common_mode):
+    """The comparator's input-referred noise in mV, from the comparator's own noise deck at this
+    input node."""
+    with open(os.path.join(ROOT, "benches", "comp_noise.sp")) as source:
+        title, body = source.read().split("\n", 1)
+    if ".param cm_high=" not in body or body.rstrip().endswith(".end") is False:
+        raise BlockError("the comparator's noise deck no longer has the lines that the model replaces")
+    body = re.sub(r"\.param cm_high=\S+", f".param cm_high={common_mode:.4f}", body)
+    body = body.rstrip()[:-len(".end")].replace("$ROOT", ROOT)
+    values = run_deck(corner, "comp_noise", body, klu=False)
+    return need(values, "noise_est_dotnoise_uv") * 1e-3

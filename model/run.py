@@ -21,12 +21,11 @@ import calibrate_figures  # noqa: E402
 
 DIES = 2000
 DIE_SEED = 20261
-UNIT_SEED = 11
-MIRROR_SEEDS = (21, 22, 23, 24, 25, 26)
-COMP_SEED = 31
-# the stored-offset comparator gives offsets of some 0.03 mV against 5 mV or more of error-node swing
-# per trim step, so four copies bound its term; the comparator bench holds 20 samples at each corner
-COMP_COPIES = 4
+# every sigma that the model uses comes from 20 fixed-seed draws or more
+UNIT_SEEDS = (11, 12)
+MIRROR_SEEDS = tuple(range(21, 41))
+COMP_SEED = 41
+COMP_COPIES = 20
 WORKERS = 2
 # the codes that the agree bench's whole-DAC run presents: the 127/128 step and the LSB's ends
 AGREE_CODES = (0, 127, 128, 255)
@@ -44,7 +43,13 @@ def corner_from_environment():
     return blocks.Corner(header, netlist, folder, vdd, lsb_ua)
 
 
-def to_blocks(corner, static, swing, units=None, offsets=None, mirror=None):
+def decision_noise(error_noise, comp_noise_mv, swing):
+    """Sigma of one decision in units of error current: the error node's charge over the window
+    and the comparator's input noise through the error node's swing, independent of each other."""
+    return {bit: math.hypot(error_noise[bit]["units"], comp_noise_mv / swing[bit]["mv_per_unit"]) for bit in blocks.MSBS}
+
+
+def to_blocks(corner, static, swing, units=None, offsets=None, mirror=None, noise=None):
     """The model's parameters from the block figures; without mismatch runs, the die without mismatch."""
     cells = [model.Cell(static["cells"][bit]["units"], static["cells"][bit]["volts"], static["cells"][bit]["slope_per_v"])
              for bit in blocks.LOWER]
@@ -69,6 +74,7 @@ def to_blocks(corner, static, swing, units=None, offsets=None, mirror=None):
         offset_sigma_mv=[offsets[bit]["sigma_mv"] for bit in blocks.MSBS],
         swing_mv_per_unit=[swing[bit]["mv_per_unit"] for bit in blocks.MSBS],
         threshold_units=[swing[bit]["threshold_units"] for bit in blocks.MSBS],
+        decision_noise_units=[noise[bit] if noise else 0.0 for bit in blocks.MSBS],
     ).check()
 
 
@@ -113,37 +119,55 @@ def model_bench():
     ends = comparator_ends(static)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         swing_job = pool.submit(blocks.swing_figures, corner, static)
-        comp_jobs = [pool.submit(blocks.comp_copy, corner, ends, COMP_SEED, copy) for copy in range(COMP_COPIES)]
+        middle = sum(ends) / 2
+        comp_jobs = [pool.submit(blocks.comp_copy, corner, [middle], COMP_SEED, copy) for copy in range(COMP_COPIES)]
         nominal_comp_job = pool.submit(blocks.comp_copy, corner, ends)
         mirror_jobs = [pool.submit(blocks.mirror_gains, corner, static, seed) for seed in MIRROR_SEEDS]
-        unit_job = pool.submit(blocks.unit_figures, corner, static["msb"][4]["in_node_v"], UNIT_SEED)
+        unit_job = pool.submit(blocks.unit_figures, corner, static["msb"][4]["in_node_v"], UNIT_SEEDS)
+        spectra_job = pool.submit(blocks.noise_spectra, corner)
+        comp_noise_job = pool.submit(blocks.comparator_noise, corner, middle)
         swing, units = swing_job.result(), unit_job.result()
-        # the spread about the copies' own mean, and the offset of the comparator without mismatch
-        # as every die's systematic part, since the copies' mean is uncertain by their sigma over
-        # the square root of their count
-        measured = blocks.comp_summary(ends, [job.result() for job in comp_jobs])
-        for entry, offset in zip(measured, nominal_comp_job.result()):
-            entry["copies_mean_mv"], entry["mean_mv"] = entry["mean_mv"], offset
+        # the offset of the comparator without mismatch at each end of the input node's range as
+        # every die's systematic part, and the spread of the copies about their own mean at the
+        # middle of that range, where each copy costs half a deck of both ends; over the first
+        # four copies at both ends the two sigmas differed by less than their uncertainty
+        spread = blocks.comp_summary([middle], [job.result() for job in comp_jobs])[0]
+        measured = [{"common_mode_v": common, "mean_mv": offset, "sigma_mv": spread["sigma_mv"]}
+                    for common, offset in zip(ends, nominal_comp_job.result())]
         mirror = mirror_spread([job.result() for job in mirror_jobs])
     offsets = offsets_at(static, measured)
+    error_noise = blocks.error_node_noise(spectra_job.result(), static, swing["window_s"])
+    comp_noise_mv = comp_noise_job.result()
+    noise = decision_noise(error_noise, comp_noise_mv, swing)
 
-    parameters = to_blocks(corner, static, swing, units, offsets, mirror)
+    parameters = to_blocks(corner, static, swing, units, offsets, mirror, noise)
     study = model.study(parameters, model.Die.draw(DIES, DIE_SEED))
     nominal = model.study(parameters, model.Die.nominal())
 
     log = sys.stderr
     print(f"block figures at {os.environ.get('SIGNOFF_CORNER')} {corner.lsb_ua} uA:", file=log)
     print(f"  unit {static['unit_a'] * 1e6:.4f} uA, sigma {units['sigma_rel'] * 100:.3f} % over {units['draws']} units "
-          f"({units['sigma_rel_from_sums'] * 100:.3f} % from 15-unit sums)", file=log)
+          f"of {units['seeds']} seeds ({units['sigma_rel_from_sums'] * 100:.3f} % from {units['sums']} 15-unit sums)", file=log)
+    print(f"  mirror gain sigma over {len(MIRROR_SEEDS)} seeds, comparator offset sigma {spread['sigma_mv'] * 1e3:.1f} uV "
+          f"over {COMP_COPIES} copies at {middle:.3f} V (mean {spread['mean_mv'] * 1e3:+.1f} uV)", file=log)
     for index, bit in enumerate(blocks.MSBS):
         print(f"  bit {bit}: code 0 {parameters.msb[index].units:.3f} units, step {parameters.step_units[index]:.4f}, "
               f"half {parameters.half_units[index]:.4f}, input node {parameters.in_node_v[index]:.3f} V, "
               f"gain {parameters.gain_error[index] * 1e2:+.4f} % sigma {parameters.gain_sigma[index] * 1e2:.4f} %, "
               f"swing {parameters.swing_mv_per_unit[index]:.2f} mV/LSB, threshold {parameters.threshold_units[index]:+.3f} LSB, "
-              f"offset {parameters.offset_mean_mv[index]:+.2f} mV sigma {parameters.offset_sigma_mv[index]:.2f} mV",
+              f"offset {parameters.offset_mean_mv[index] * 1e3:+.1f} uV sigma {parameters.offset_sigma_mv[index] * 1e3:.1f} uV",
               file=log)
+    print(f"  decision noise (estimates from .noise) over a window of {swing['window_s'] * 1e9:.0f} ns, "
+          f"comparator {comp_noise_mv * 1e3:.0f} uV:", file=log)
+    for index, bit in enumerate(blocks.MSBS):
+        step = parameters.step_units[index]
+        print(f"  bit {bit}: error node {error_noise[bit]['charge_c'] * 1e15:.2f} fC = {error_noise[bit]['steps']:.3f} "
+              f"trim steps, comparator {comp_noise_mv / parameters.swing_mv_per_unit[index] / step:.3f} steps, "
+              f"decision {noise[bit] / step:.3f} steps", file=log)
     with open(os.path.join(corner.folder, "model.json"), "w") as out:
-        json.dump({"static": static, "swing": swing, "units": units, "offsets": measured, "mirror": mirror,
+        json.dump({"static": static, "swing": swing, "units": units, "offsets": measured, "offset_copies": spread,
+                   "mirror": mirror,
+                   "error_noise": error_noise, "comparator_noise_mv": comp_noise_mv, "decision_noise_units": noise,
                    "yield_pct": study.yield_pct,
                    "distributions": {"dnl15": study.step(15).tolist(), "dnl127": study.step(127).tolist(),
                                      "codes": study.codes.tolist(), "worst_dnl": study.worst_dnl.tolist(),
@@ -171,6 +195,12 @@ def model_bench():
         "comparator_sigma_lsb_bit4": parameters.offset_sigma_mv[0] / parameters.swing_mv_per_unit[0],
         "comparator_sigma_lsb_bit7": parameters.offset_sigma_mv[3] / parameters.swing_mv_per_unit[3],
         "settle_drift_lsb": static["settle_drift_lsb"],
+        "unit_sigma_draws": units["draws"],
+        "unit_sum_draws": units["sums"],
+        "mirror_sigma_seeds": len(MIRROR_SEEDS),
+        "comparator_sigma_copies": COMP_COPIES,
+        "error_node_noise_steps_max": max(error_noise[bit]["steps"] for bit in blocks.MSBS),
+        "decision_noise_steps_max": max(noise[bit] / parameters.step_units[index] for index, bit in enumerate(blocks.MSBS)),
     }
     print(f"  |DNL| min/median/p99/max {describe(study.worst_dnl)} LSB, |INL| {describe(study.worst_inl)} LSB", file=log)
     for index, bit in enumerate(blocks.MSBS):

@@ -124,3 +124,69 @@ def test_agree_windows_follow_the_presented_codes():
     assert "let from = t_first + 3.15u" in lines
     assert lines[lines.index("let from = t_first + 4.15u") + 2].startswith("meas tran iout_127 ")
     assert lines[-1].startswith("meas tran iout_255 ")
+
+
+def test_decision_noise_spreads_the_search_and_leaves_the_nominal_die():
+    # with fine steps the balance of each search lies within a step; a noise of several steps
+    # moves the codes of many dies, both ways, and none without noise
+    quiet = model.study(ideal(fine=True), model.Die.draw(400, 3))
+    noisy = model.study(ideal(fine=True, decision_noise_units=[0.01] * 4), model.Die.draw(400, 3))
+    moved = noisy.codes - quiet.codes
+    assert np.all(quiet.codes == quiet.codes[:, :1])
+    assert np.any(moved < 0) and np.any(moved > 0)
+    nominal = model.study(ideal(fine=True, decision_noise_units=[0.01] * 4), model.Die.nominal())
+    assert list(nominal.codes[:, 0]) == list(quiet.codes[:, 0])
+    with pytest.raises(ValueError):
+        ideal(decision_noise_units=[0.0, -0.01, 0.0, 0.0]).check()
+
+
+def test_decision_noise_stops_a_search_early_as_often_as_its_sigma_gives():
+    # bit 4's balance lies midway between codes 15 and 16, 0.1 units from each, and the noise is
+    # 0.1 units: the search stops at code 15 in Phi(-1) = 15.9 % of dies, and at 16 in
+    # 84.1 % of the rest; code 14 lies 3 sigma out
+    step = [0.2] * 4
+    zero = [16.0 - 15.5 * 0.2, 29.0, 61.0, 125.0]
+    blocks_ = ideal(msb=[model.Cell(z, 0.5, 0.0) for z in zero], step_units=step, half_units=[0.0] * 4,
+                    decision_noise_units=[0.1, 0.0, 0.0, 0.0])
+    result = model.study(blocks_, model.Die.draw(20000, 5))
+    assert np.mean(result.codes[0] == 15) == pytest.approx(0.1587, abs=0.01)
+    assert np.mean(result.codes[0] == 16) == pytest.approx(0.8413 ** 2, abs=0.01)
+    assert np.mean(result.codes[0] <= 14) < 0.004
+    quiet = model.study(ideal(msb=blocks_.msb, step_units=step, half_units=[0.0] * 4), model.Die.draw(100, 5))
+    assert np.all(quiet.codes[0] == 16)
+
+
+def test_window_charge_of_white_noise():
+    # a one-sided density S integrated over T: the charge variance is S T / 2
+    freqs = np.logspace(1, 10, 200)
+    for window in (443e-9, 886e-9):
+        charge = blocks.window_charge(freqs, np.full_like(freqs, 1e-12), window)
+        assert charge == pytest.approx(math.sqrt(1e-24 * window / 2), rel=1e-3)
+
+
+def test_noise_spectrum_that_is_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.read_spectrum(str(tmp_path / "none.txt"))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("1e3 2e-12\n1e4 nan\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_spectrum(str(garbled))
+    backwards = tmp_path / "backwards.txt"
+    backwards.write_text("".join(f"{10 ** (6 - k / 5):g} 1e-12\n" for k in range(20)))
+    with pytest.raises(blocks.BlockError):
+        blocks.read_spectrum(str(backwards))
+
+
+def test_pooled_sigma_takes_each_group_about_its_own_mean():
+    # two groups of +-1 % about means of 10 and 20: 1 % relative, whatever the means
+    groups = [[9.9, 10.1, 9.9, 10.1], [19.8, 20.2, 19.8, 20.2]]
+    assert blocks.pooled_sigma(groups) == pytest.approx(0.01 * math.sqrt(8 / 6), rel=1e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.pooled_sigma([[1.0]])
+
+
+def test_decision_noise_adds_its_parts_in_quadrature():
+    error_noise = {bit: {"units": 0.03} for bit in blocks.MSBS}
+    swing = {bit: {"mv_per_unit": 100.0} for bit in blocks.MSBS}
+    noise = run.decision_noise(error_noise, 4.0, swing)
+    assert all(value == pytest.approx(0.05) for value in noise.values())
