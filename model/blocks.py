@@ -96,10 +96,14 @@ def run_deck(corner, name, body, header=None, steps=("50n",), klu=True):
             deck.write(body.replace("{largest_step}", step))
             deck.write("\n.end\n")
         log = os.path.join(corner.folder, f"{name}.log" if attempt == 0 else f"{name}_{attempt}.log")
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", path], cwd=corner.folder, stdout=out, stderr=subprocess.STDOUT)
-        with open(log, errors="replace") as out:
-            text = out.read()
+        # ngspice's notes on its standard error can land inside a printed number when both streams
+        # share one file, so the figures are read from standard output alone
+        notes = log[:-len(".log")] + ".err"
+        with open(log, "w") as out, open(notes, "w") as err:
+            done = subprocess.run(["ngspice", "-b", path], cwd=corner.folder, stdout=out, stderr=err)
+        with open(log, errors="replace") as out, open(notes, errors="replace") as err:
+            printed = out.read()
+            text = printed + err.read()
         stopped = "timestep too small" in text.lower()
         if stopped and attempt + 1 < len(steps):
             print(f"{name}: timestep too small with a largest step of {step}, run again with {steps[attempt + 1]}",
@@ -110,7 +114,7 @@ def run_deck(corner, name, body, header=None, steps=("50n",), klu=True):
         for fatal in ("Timestep too small", "simulation(s) aborted", "Error:"):
             if fatal.lower() in text.lower():
                 raise BlockError(f"ngspice reported '{fatal}' on {name}, see {log}")
-        return read_measures(text)
+        return read_measures(printed)
 
 
 def need(values, name):

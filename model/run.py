@@ -287,14 +287,17 @@ def whole_dac_deck(corner):
 def whole_dac_dnl127(corner):
     path = whole_dac_deck(corner)
     log = os.path.join(corner.folder, "whole_dac.log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path], cwd=corner.folder, stdout=out, stderr=subprocess.STDOUT)
-    with open(log, errors="replace") as out:
-        text = out.read()
+    notes = os.path.join(corner.folder, "whole_dac.err")
+    # the figures are read from standard output alone, where no note of ngspice's can cut a number
+    with open(log, "w") as out, open(notes, "w") as err:
+        done = subprocess.run(["ngspice", "-b", path], cwd=corner.folder, stdout=out, stderr=err)
+    with open(log, errors="replace") as out, open(notes, errors="replace") as err:
+        printed = out.read()
+        text = printed + err.read()
     if done.returncode != 0 or "timestep too small" in text.lower():
         raise blocks.BlockError(f"the whole-DAC run stopped (exit {done.returncode}), see {log}")
     try:
-        result = calibrate_figures.figures(calibrate_figures.read_measures(text), AGREE_CODES)
+        result = calibrate_figures.figures(calibrate_figures.read_measures(printed), AGREE_CODES)
     except calibrate_figures.BadInput as error:
         raise blocks.BlockError(f"the whole-DAC run: {error}")
     if not result["ready_high"] or result["calfail_high"]:
