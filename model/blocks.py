@@ -79,7 +79,7 @@ def write_spiceinit(folder):
         target.write("\n".join(lines) + "\n")
 
 
-def run_deck(corner, name, body, header=None, steps=("50n",), klu=True):
+def run_deck(corner, name, body, header=None, steps=("50n",), klu=False):
     """Runs one deck in the corner's folder and returns its measures; any failure raises. A deck
     whose transient stops with 'timestep too small' is run again with the next largest step, because
     these stops fall at the comparator's edges and move with the step (design notes)."""
@@ -88,8 +88,9 @@ def run_deck(corner, name, body, header=None, steps=("50n",), klu=True):
         with open(path, "w") as deck:
             deck.write(f"ABORD model block deck {name}\n")
             deck.write(f".include {header or corner.header}\n")
-            # KLU in place of SPARSE: a third less time on the operating points, the same figures;
-            # ngspice's noise analysis runs on SPARSE only
+            # KLU in place of SPARSE for the operating points and the comparator's decks: a third less
+            # time on the operating points, the same figures. The error-node deck's transient
+            # operating point failed on KLU at tt, and ngspice's noise analysis runs on SPARSE only
             if klu:
                 deck.write(".option klu\n")
             deck.write(f".include {corner.netlist}\n")
@@ -360,7 +361,8 @@ def mirror_gains(corner, static, seed):
     deck, and between them by the input current's logarithm. The mirror alone is driven: an ideal
     input current of 16 and 128 units, the output held at the input node, every MSB cell parked
     on the load rail, so that the cells' own mismatch, which the unit sigma carries, stays out."""
-    values = run_deck(corner, f"mirror_seed{seed}", mirror_body(corner, static["unit_a"]), header=corner.mismatch_header(seed))
+    values = run_deck(corner, f"mirror_seed{seed}", mirror_body(corner, static["unit_a"]), header=corner.mismatch_header(seed),
+                      klu=True)
     ends = {msb: need(values, f"gain{msb}") for msb in MIRROR_POINTS}
     gains = {}
     for msb in MSBS:
@@ -400,7 +402,7 @@ def unit_body(corner, rail_volts):
 def unit_draws(corner, rail_volts, seed):
     """Single units and 15-unit sums from a fixed-seed mismatch run of many copies of abord_lsb."""
     header = corner.mismatch_header(seed)
-    values = run_deck(corner, f"units_seed{seed}", unit_body(corner, rail_volts), header=header)
+    values = run_deck(corner, f"units_seed{seed}", unit_body(corner, rail_volts), header=header, klu=True)
     singles, sums = [], []
     for copy in range(UNIT_COPIES):
         singles.append(need(values, f"bit0_{copy}"))
@@ -503,7 +505,7 @@ def comp_copy(corner, common_modes, seed=None, copy=0):
     header = corner.mismatch_header(seed + copy) if seed else None
     name = f"comp_seed{seed + copy}" if seed else "comp_nominal"
     values = run_deck(corner, name, comp_body(corner, common_modes, 1), header=header,
-                      steps=("20n", "5n", "3n", "7n", "2n", "10n"))
+                      steps=("20n", "5n", "3n", "7n", "2n", "10n"), klu=True)
     offsets = [need(values, f"offset{group}_0") * 1e3 for group in range(len(common_modes))]
     searched = [need(values, f"search{group}_0") * 1e3 for group in range(len(common_modes))]
     limit = 2 * SEARCH_START_MV * 0.98
@@ -687,7 +689,7 @@ def window_charge(freqs, density, window_s):
 def noise_spectra(corner):
     """The error node's current noise in each MSB's comparison, as frequency and density."""
     states = noise_states()
-    run_deck(corner, "noise", noise_body(corner, states), klu=False)
+    run_deck(corner, "noise", noise_body(corner, states))
     return {msb: read_spectrum(os.path.join(corner.folder, f"noise_{state['name']}.txt"))
             for state, msb in zip(states, MSBS)}
 
@@ -711,5 +713,5 @@ def comparator_noise(corner, common_mode):
         raise BlockError("the comparator's noise deck no longer has the lines that the model replaces")
     body = re.sub(r"\.param cm_high=\S+", f".param cm_high={common_mode:.4f}", body)
     body = body.rstrip()[:-len(".end")].replace("$ROOT", ROOT)
-    values = run_deck(corner, "comp_noise", body, klu=False)
+    values = run_deck(corner, "comp_noise", body)
     return need(values, "noise_est_dotnoise_uv") * 1e-3
