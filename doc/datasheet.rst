@@ -149,7 +149,7 @@ Pins
 Electrical characteristics
 --------------------------
 
-Figures from the sign-off run of commit 45a8bdb (`.ci/run` on a clean clone; README, Results).
+Figures from the sign-off run of commit 61f5416 (`.ci/run` on a clean clone; README, Results).
 The core abord_core is
 simulated from its extracted layout (capacitance only, each group of parallel fingers merged into
 one instance with ng equal to its finger count); the bias, the lower
@@ -214,17 +214,18 @@ ss_cold (ss, 1.08 V, -40 C, wcs) and ff_hot (ff, 1.32 V, 125 C, bcs).
      - 70.4, 27.4 mV
      - 47.7, 9.3 mV
      - calibrate
-   * - comparator offset, 20 samples, input node at 0.44 and 1.07 V (project row)
+   * - comparator threshold on the error node through the mirror's reset, 20 samples, input node
+       at 0.44 and 1.07 V (project row)
      - 1.2 mV
-     - 0.052 mV
-     - 0.052 mV
-     - 0.142 mV
+     - 0.146 mV
+     - 0.207 mV
+     - 0.176 mV
      - comp
-   * - comparator noise, estimated from .noise (project row)
+   * - comparator noise with every stored sample, estimated from .noise (project row)
      - 400 uV
-     - 194 uV
-     - 158 uV
-     - 251 uV
+     - 223 uV
+     - 183 uV
+     - 286 uV
      - comp_noise
    * - summing-mirror gain error at the 128-LSB comparison, 20 samples, both ranges
      - 0.25 LSB
@@ -274,11 +275,11 @@ ss_cold (ss, 1.08 V, -40 C, wcs) and ff_hot (ff, 1.32 V, 125 C, bcs).
      - 85.7, 93.5 deg
      - 63.3, 75.7 deg
      - loop
-   * - model yield at 1.08 V, 2000 dies
+   * - model yield at 1.08 V, 2000 dies, decision noise included
      - 99 %
      -
      - 100, 100 %
-     - 99.95, 100 %
+     - 100, 100 %
      - model
    * - model against transistors, 127/128 step
      - 0.2 LSB
@@ -376,7 +377,7 @@ error-node deck includes for the die without mismatch only.
 Results
 ~~~~~~~
 
-2000 dies with a fixed seed at 1.08 V, from the model bench (signoff sim model at the four yield points) (block decks on the extracted
+2000 dies with a fixed seed at 1.08 V, from the sign-off run of commit 61f5416 (block decks on the extracted
 core and on the schematics of the other blocks). A die counts as good when its worst absolute DNL and worst absolute INL
 are both at most 0.5 LSB and no search ended at code 0 or 31.
 
@@ -459,7 +460,7 @@ Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The agree bench compares the model's 127/128 step for the die without mismatch with a whole-DAC
-transistor run that it makes itself, at tt (sign-off run of 45a8bdb): 0.0017 LSB in the 0.5 uA
+transistor run that it makes itself, at tt (sign-off run of 61f5416): 0.0017 LSB in the 0.5 uA
 range (model -0.022 LSB, transistors -0.020 LSB, the same trim codes) and 0.191 LSB in the 2 uA
 range (model +0.107 LSB, transistors -0.083 LSB), against a limit of 0.2 LSB. In the 2 uA range the
 die without mismatch balances bit 7 0.95 of a trim step past its last short code on transistors
@@ -471,11 +472,11 @@ find.
 The model's spread is held against whole-DAC mismatch runs of 8 fixed-seed samples. The model runs
 at the same corner and supply as the transistors: ss_cold at 1.08 V in the 2 uA range and ff_hot at
 1.32 V in the 0.5 uA range. A transistor sigma above 1.51 times the model's has a chance of less
-than 2.5 % with 8 samples. Both points are from `make spread`, run once outside CI on the circuit of
-commit 6f99b87 (the regulated bias cell, the stored-offset comparator, the half-step at 0.9 um) with
-the core merged with ng, so that each finger keeps its own width draw. The model's mirror sigma comes
-from six fixed-seed decks and its comparator sigma from four copies at each point (signoff/pending,
-model_sigma_samples).
+than 2.5 % with 8 samples. The transistor runs are from `make spread`, run once outside CI on the
+circuit of commit 6f99b87 (the regulated bias cell, the stored-offset comparator, the half-step at
+0.9 um) with the core merged with ng, so that each finger keeps its own width draw; the model runs
+were repeated on the model of this revision, with every sigma from at least 20 samples and the
+decision noise, the circuit being the same.
 
 .. list-table::
    :header-rows: 1
@@ -487,9 +488,9 @@ model_sigma_samples).
      - model
    * - 15/16 step, mean and sigma
      - +0.050, 0.051 LSB
-     - +0.031, 0.059 LSB
+     - +0.033, 0.053 LSB
      - -0.072, 0.044 LSB
-     - -0.063, 0.053 LSB
+     - -0.061, 0.054 LSB
    * - 31/32 and 63/64 steps, mean
      - -0.017, -0.000 LSB
      -
@@ -497,27 +498,27 @@ model_sigma_samples).
      -
    * - 127/128 step, mean and sigma
      - -0.036, 0.065 LSB
-     - -0.063, 0.099 LSB
+     - -0.062, 0.073 LSB
      - -0.044, 0.072 LSB
-     - -0.052, 0.080 LSB
+     - -0.054, 0.086 LSB
    * - bit 4 code, mean and sigma
      - 14.3, 0.46
-     - 14.0, 0.34
+     - 14.0, 0.28
      - 15.3, 0.46
-     - 15.1, 0.37
+     - 15.1, 0.39
    * - bit 5 code
      - 14.0, 0.76
-     - 14.0, 0.65
+     - 14.0, 0.55
      - 15.1, 0.64
-     - 15.0, 0.67
+     - 15.0, 0.68
    * - bit 6 code
      - 14.1, 0.99
-     - 14.0, 1.23
+     - 14.0, 1.02
      - 14.8, 1.28
-     - 14.5, 1.26
+     - 14.5, 1.28
    * - bit 7 code
      - 14.3, 2.4
-     - 13.7, 2.4
+     - 13.7, 1.9
      - 14.1, 2.8
      - 13.2, 2.4
    * - searches ending at code 0 or 31
@@ -531,12 +532,15 @@ model_sigma_samples).
      - 0.130 LSB
      -
 
-All twelve distributions lie within what 8 samples allow. In the earlier runs, on the core merged
-with m (each group one width draw; design notes, merged fingers shared one width draw), bit 7's code
-at ff_hot spread 2.07 times wider than the model (circuit of 1f3f2fe) and the 127/128 step at
-ss_cold 1.59 times (circuit of 92ec3df, StrongARM comparator). The die without
-mismatch in these runs ends at codes 14, 14, 14, 14 (ss_cold) and 15, 15, 14, 13 (ff_hot), with
-127/128 steps of +0.046 and +0.005 LSB, where the model gives -0.022 and +0.002 LSB.
+Eleven of the twelve distributions lie within what 8 samples allow. Bit 4's code at ss_cold spreads
+1.62 times wider on transistors (two of eight samples at code 15) than in the model, which leaves
+out the trim elements' own mismatch (signoff/pending, model_spread_trim_elements); with the earlier
+mirror sigma, which carried that mismatch, all twelve were held. In the earlier runs, on the core
+merged with m (each group one width draw; design notes, merged fingers shared one width draw), bit
+7's code at ff_hot spread 2.07 times wider than the model (circuit of 1f3f2fe) and the 127/128 step
+at ss_cold 1.59 times (circuit of 92ec3df, StrongARM comparator). The die without mismatch in these
+runs ends at codes 14, 14, 14, 14 (ss_cold) and 15, 15, 14, 13 (ff_hot), with 127/128 steps of
++0.046 and +0.005 LSB, where the model gives -0.022 and +0.002 LSB with the same codes.
 
 On transistors the error node at each search's last decision shows the comparator's offset. With
 the StrongARM alone (circuit of 92ec3df) the samples at ff_hot in the 0.5 uA range flipped between
@@ -544,8 +548,8 @@ the StrongARM alone (circuit of 92ec3df) the samples at ff_hot in the 0.5 uA ran
 In these runs every search at ff_hot flips with the error node 0.05 to 18.0 mV below the input
 node, and at ss_cold 1.2 to 96.5 mV below; one code before the flip the node sat 0.6 to 16.0 mV
 above it at ff_hot and 3.1 to 103.9 mV above it at ss_cold, except in one search (ff_hot, sample 6,
-bit 6), where it sat 0.04 mV below without a flip, within the comparator's offset at ff_hot (at most
-0.142 mV over 20 samples). So each search stops at the first code past zero, or one code later
+bit 6), where it sat 0.04 mV below without a flip, within the comparator's threshold at ff_hot
+(-0.176 to +0.090 mV over 20 samples on the error node). So each search stops at the first code past zero, or one code later
 where the node lies within the comparator's offset of zero; no sample sets CALFAIL (decisions read
 from the raw files by model/spread.py).
 
@@ -683,15 +687,15 @@ These rows and items are not met or not built, and stand in the pending list of 
 
    * - row or item
      - state
-   * - the model's sigmas from at least 20 samples each, printed with their counts
-     - not built: the mirror's sigma comes from six fixed-seed decks and the comparator's from four
-       copies at each point
+   * - the model's spread of bit 4's trim code at ss_cold in the 2 uA range
+     - 1.62 times narrower than 8 transistor samples show, where 1.51 is allowed; the model leaves out
+       the trim elements' own mismatch
    * - calibration time from a RANGE edge on transistors
      - not built; the logic bench counts 135 clocks with every code at 30
+   * - CI's run time
+     - 110 minutes on 8 cores (CI run of commit 61f5416) against an aim of 30; a whole-DAC run takes
+       about 600 accepted points a clock
    * - 'timestep too small' at the comparator's edges
      - every run of the sign-off finishes, but small changes bring stops back at the StrongARM's
        decision and as CLKD switches; the model's comparator and error-node decks run again with
        another largest step
-   * - crossing ss_bcs_cold
-     - a timestep stop in the start-up and clkd benches, on the design before the stored-offset
-       comparator; not rerun since (the loop rows of all three crossings are rerun and met)

@@ -830,8 +830,12 @@ copies. Each sigma now comes from 20 draws or more, and the model bench prints i
   alone without mismatch reads 0.13 % and 0.06 % lower at the two comparisons, the difference
   lying in the cells' currents carried from the load rail's drain voltage to the input node's.
   Two operating points with KLU in place of SPARSE take 11 to 15 s a seed, against 35 s for the
-  stepped deck. The block decks now run on KLU, except the noise decks, because ngspice's noise
-  analysis refuses KLU.
+  stepped deck. The operating-point decks and the comparator's decks run on KLU. The static and
+  error-node decks went back to SPARSE: in a CI run of this change (commit d4e60e7, stopped after
+  it) the agree bench's error-node deck at tt in the 2 uA range failed its transient operating
+  point ('Transient op failed, timestep too small') at every largest step from 50 to 5 ns on KLU,
+  where on SPARSE it has finished in every CI run. The noise decks stay on SPARSE, because
+  ngspice's noise analysis refuses KLU.
 - Unit: two seeds of 40 copies each, 160 single units and 80 sums of 15, each seed's draws taken
   about that seed's own mean, so that the bias line that all its copies share stays out.
 - Comparator: 20 copies, each with a seed of its own, at the middle of the input node's range. A
@@ -839,6 +843,22 @@ copies. Each sigma now comes from 20 draws or more, and the model bench prints i
   copies at both ends (model bench at the four yield points, stopped after them) the sigmas at the
   two ends were 0.013 to 0.041 mV and differed by less than four samples resolve. The offset of the
   comparator without mismatch at each end remains every die's systematic part.
+- make spread on this model (the transistor runs of the circuit of commit 6f99b87 reused, the
+  model runs repeated) holds 11 of the 12 distributions within what 8 samples allow. At ss_cold in
+  the 2 uA range bit 4's code spreads with a sigma of 0.463 on transistors (two of eight samples at
+  code 15, six at 14) against 0.285 in the model, whose dies end at code 15 in 4.2 % of cases. With
+  the earlier mirror sigma, which carried the trim elements' mismatch, the model held it. The
+  difference of the two mirror sigmas puts about 0.032 units on bit 4's 15 trim steps, 0.15 of a
+  code at its balance, which would take the model to about 0.32 codes; the rest is not found. The
+  trim elements' mismatch is listed in signoff/pending as a term that the model still leaves out.
+  The transistor samples are the same runs as before (README, Results); the model's mean 127/128
+  step is -0.062 LSB at ss_cold (2 uA range) and -0.054 LSB at ff_hot (0.5 uA range, 1.32 V)
+  against -0.036 and -0.044 LSB on transistors.
+- The model bench at ff_hot in the 0.5 uA range at 1.32 V (make spread) failed with 'no value for
+  gain4': in one of its 20 mirror decks ngspice's note 'Starting dynamic gmin stepping', written to
+  standard error, had landed inside the printed number, because both streams went to one file.
+  The block decks and the agree bench's whole-DAC run now keep standard error in a file of its own
+  and read their figures from standard output alone; both are searched for ngspice's failures.
 
 Comparator through the real reset
 ---------------------------------

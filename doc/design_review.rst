@@ -375,7 +375,7 @@ over 8 fixed-seed samples at ss_cold in the 2 uA range on the core merged with m
        the unit's from 160 units and 80 sums of 15 over two seeds; the model bench prints each
        count. The mirror's earlier decks also carried the trim elements' mismatch, three to four
        times the mirror's own (design notes, model sigmas from twenty samples).
-     - model bench at ss_cold and ff_hot in both ranges (signoff sim model at the four yield points, before the CI run)
+     - model bench at ss_cold and ff_hot in both ranges (CI run of commit 61f5416)
    * - 35
      - The centring aimed at the die's place in its trim step, which mismatch spreads evenly over
        a step, so it centres the die without mismatch and no other.
@@ -412,7 +412,7 @@ reviewed from their sources, with CI rerun on a clean clone of a175d01.
        opening to the decision, from 10 Hz, in trim steps (an estimate from .noise); with the
        comparator's input noise through the error node's swing it is a noise on every decision of
        the model's search, drawn afresh each clock (design notes, decision noise).
-     - model bench at ss_cold and ff_hot in both ranges, row model_yield with the noise (signoff sim model at the four yield points, before the CI run)
+     - model bench at ss_cold and ff_hot in both ranges, row model_yield with the noise (CI run of commit 61f5416)
    * - 37
      - The comparator bench tied the error node to the input node through a behavioural
        conductance with no charge, drove a settled step at the pins and stopped its search at
@@ -423,14 +423,14 @@ reviewed from their sources, with CI rerun on a clean clone of a175d01.
        dump-join cells and 2 pF in all, drive a current that ramps it as the DAC does, and read the
        threshold as the error node less the input node at the decision, to 0.0125 mV (design notes,
        comparator through the real reset).
-     - comparator bench, row comparator_offset, 20 samples at each corner (signoff sim comp and comp_noise at the three corners, before the CI run)
+     - comparator bench, row comparator_offset, 20 samples at each corner (CI run of commit 61f5416)
    * - 38
      - comp_noise counted the first stage's stored sample and the noise while holding, and left out
        the second and third stages' stored samples and the reset's.
      - minor
      - Each coupling capacitor's stored difference and the reset's two samples are counted
        (design notes, comparator noise with every stored sample).
-     - comp_noise bench, row comparator_noise (signoff sim comp and comp_noise at the three corners, before the CI run)
+     - comp_noise bench, row comparator_noise (CI run of commit 61f5416)
    * - 39
      - The comparator is not in the crossings.
      - minor
@@ -441,8 +441,9 @@ reviewed from their sources, with CI rerun on a clean clone of a175d01.
        accepted points a clock.
      - moderate
      - Not met. The default truncation tolerance stopped five of six whole-DAC runs; the model's
-       block decks and the core's mirror bench run on KLU, the model's mirror decks drive the mirror
-       alone, and its comparator copies sit at one input node (design notes, whole-DAC run at the
-       default truncation tolerance, again; model sigmas from twenty samples).
+       operating-point and comparator decks and the core's mirror bench run on KLU, the model's
+       mirror decks drive the mirror alone, and its comparator copies sit at one input node (design
+       notes, whole-DAC run at the default truncation tolerance, again; model sigmas from twenty
+       samples).
      - signoff/pending, ci_time
 
