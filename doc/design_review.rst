@@ -435,7 +435,8 @@ reviewed from their sources, with CI rerun on a clean clone of a175d01.
      - The comparator is not in the crossings.
      - minor
      - The comparator and its noise bench run at the three crossings with the rows' limits.
-     - doc/crossings.rst
+     - signoff sim of comp and comp_noise at ff_low_hot, ss_bcs_cold and ff_wcs_hot on the design of
+       commit 6f99b87 (doc/crossings.rst)
    * - 40
      - CI took 41 to 45 minutes on 8 cores where 30 is the aim, and a whole-DAC run takes about 600
        accepted points a clock.
@@ -445,5 +446,5 @@ reviewed from their sources, with CI rerun on a clean clone of a175d01.
        mirror decks drive the mirror alone, and its comparator copies sit at one input node (design
        notes, whole-DAC run at the default truncation tolerance, again; model sigmas from twenty
        samples).
-     - signoff/pending, ci_time
+     - CI run of commit 61f5416: 110 minutes on 8 cores; open in signoff/pending, ci_time
 
