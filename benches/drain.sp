@@ -28,10 +28,10 @@ vm6 m6 0 0
 vm7 m7 0 0
 vt t 0 {vdd}
 xlsb vdd 0 vbn vbc load add b3 b2 b1 b0 abord_lsb
-x4 vdd 0 vbn vbc load add sub m4 lo lo lo t t t lo abord_msb units=13 wsw=1u
-x5 vdd 0 vbn vbc load add sub m5 lo lo lo t t t lo abord_msb units=29 wsw=2u
-x6 vdd 0 vbn vbc load add sub m6 lo lo lo t t t lo abord_msb units=61 wsw=4u
-x7 vdd 0 vbn vbc load add sub m7 lo lo lo t t t lo abord_msb units=125 wsw=8u
+x4 vdd 0 vbn vbc load add sub m4 lo lo lo t t t lo abord_msb units=13 wsw=3u ngsw=1
+x5 vdd 0 vbn vbc load add sub m5 lo lo lo t t t lo abord_msb units=29 wsw=6u ngsw=1
+x6 vdd 0 vbn vbc load add sub m6 lo lo lo t t t lo abord_msb units=61 wsw=12u ngsw=2
+x7 vdd 0 vbn vbc load add sub m7 lo lo lo t t t lo abord_msb units=125 wsw=24u ngsw=4
 
 .control
 op

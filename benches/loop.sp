@@ -29,10 +29,10 @@ vtrimup trimup 0 0
 
 * cells on the real rails, as abord and abord_core connect them
 xlsb vdd 0 vbn vbc load add lsbload lsbload lsbload lsbload abord_lsb
-x4 vdd 0 vbn vbc load add sub load4 search4 search4 lo hi hi hi hi abord_msb units=13 wsw=1u
-x5 vdd 0 vbn vbc load add sub loadup lo lo lo trimup trimup trimup trimup abord_msb units=29 wsw=2u
-x6 vdd 0 vbn vbc load add sub loadup lo lo lo trimup trimup trimup trimup abord_msb units=61 wsw=4u
-x7 vdd 0 vbn vbc load add sub loadup lo lo lo trimup trimup trimup trimup abord_msb units=125 wsw=8u
+x4 vdd 0 vbn vbc load add sub load4 search4 search4 lo hi hi hi hi abord_msb units=13 wsw=3u ngsw=1
+x5 vdd 0 vbn vbc load add sub loadup lo lo lo trimup trimup trimup trimup abord_msb units=29 wsw=6u ngsw=1
+x6 vdd 0 vbn vbc load add sub loadup lo lo lo trimup trimup trimup trimup abord_msb units=61 wsw=12u ngsw=2
+x7 vdd 0 vbn vbc load add sub loadup lo lo lo trimup trimup trimup trimup abord_msb units=125 wsw=24u ngsw=4
 
 * output load
 rload vdd load 500

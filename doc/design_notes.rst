@@ -994,6 +994,56 @@ Static-error model's block decks
   an edge of CLK, where CLKD switches and the core's reset and the comparator's storage with it,
   and finished at 7 ns (model bench, ss_cold, 1.08 V, outside CI); at ff_hot it finished at 50 ns.
 
+Cell stacks at the slow, hot corner of the low supply
+----------------------------------------------------
+The specification's corners paired slow transistors with -40 C and fast ones with 125 C, and the
+crossings never put slow transistors at 125 C and 1.08 V, where VBC is highest (0.713 V against
+0.617 V at -40 C) and the path switches' ceiling, VDD less their vgs, is lowest. At ss, 1.08 V,
+125 C in the 2 uA range the full-scale step took 148 ns on the schematic core (153.7 ns on the
+extracted core, as reported) with a tail of 0.157 LSB, and a whole-DAC run on the extracted core
+ended bit 7 at code 7 with a 127/128 step of -0.53 LSB. At code 0 every cell dumps into the input
+node at 0.493 V, and bit 7's 8 um switches left its common node at 0.357 V over a unit drain of
+0.300 V: the cascode had 56 mV across it against the 0.20 V that the kit's PSP gives as its
+saturation voltage (vdss), and the unit sat at its own (0.30 V at 125 C). Under the load rail the
+switch's ceiling held the common node at 0.402 V. With the cascodes in triode every unit drain
+followed its common node through a step and kicked VBN (0.6 mV); in calibration each cell balanced
+its reference at a drain voltage other than the one it has on the load rail. The stack deck that
+found this (an operating point of the bias, the lower bits and the core at code 0 and code 255,
+reading each cascode's drain-source voltage less its vdss) gives the same shortfall at tt and ff at
+1.08 V and 125 C, and none at 1.32 V or at -40 C.
+
+What was tried (signoff sim step on the extracted core and calibrate, ss, 1.08 V, 125 C, 2 uA range,
+outside CI):
+
+- Path switches three times wider (3, 6, 12 and 24 um for bits 4 to 7, 0.9 and 1.5 um in the lower
+  bits and the reference unit, 1 um in the trim and half-step steering, about 10 uA per um): the
+  common node sits at 0.41 to 0.43 V at code 0 and 0.46 to 0.49 V under the load, and the step
+  settles in 13.0 ns (12.4 ns on the schematic). Whole-DAC runs on the schematic core give codes
+  15 15 15 14 and 13 13 13 12 and a DNL of 0.088 and 0.119 LSB at the major transitions.
+- A cascode gate line with less temperature coefficient, a VBC diode 2.2 times as wide over about
+  1 kohm of rhigh: VBC 0.675 V at ss_cold and 0.648 V here, which takes 30 to 70 mV off the
+  cascodes' shortfall, but leaves the units 13 mV below their vdss at 125 C, and the step took
+  19.7 ns with a VBN kick of 0.29 mV. With 20 pF on VBC beside it, 14.3 ns.
+- The wider switches with about 20 pF of nmos gate on VBC and the diode as it was: VBC's kick falls
+  from 4.6 to 2.0 mV and VBN's from 0.215 to 0.175 mV, and the step settles in 9.9 ns with a tail
+  of 0.037 LSB.
+
+Fix: the third. With it, on the extracted core (signoff sim, outside CI), the full-scale step
+settles in 7.5 to 9.9 ns in the 2 uA range and 11.0 to 12.2 ns in the 0.5 uA range at tt, ss_cold,
+ff_hot and ss_hot with tails of at most 0.037 LSB; VBN's kick 4 ns after the step is 0.107, 0.049,
+0.035 and 0.175 mV at ss_cold, tt, ff_hot and ss_hot in the 2 uA range; the calibrate runs at the
+four corners give a DNL of at most 0.118 LSB at the major transitions, codes 11 to 18 and
+calibration within 82.3 us, and the agree bench at tt 0.011 and 0.004 LSB. The corner ss_hot (ss,
+1.08 V, 125 C, wcs) is in signoff/abord.toml, where every row that names no corner is judged.
+
+What is not reached: at 1.08 V and 125 C in the 2 uA range the input node sits at 0.49 V (ss),
+0.54 V (tt) and 0.60 V (ff), while the unit's vdss is 0.30 V and the cascode's 0.18 V there, so
+the two need 0.48 V before the switch drops anything. At code 0 the cascodes stay 0.06 to 0.11 V
+short of their vdss at ss, up to 0.07 V at tt and 0.05 V at ff, and under the load rail at code
+255 up to 0.06 V at ss (stack deck, schematic). Saturation on the input node at that corner needs a
+unit of lower overdrive or a higher input node, a change of the array or of the summing mirror
+(signoff/pending, stack_headroom_low_hot).
+
 Sequencer bench and flow
 ------------------------
 - The logic bench first compared the clocks from reset release to READY with the totals of the

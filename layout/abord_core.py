@@ -13,10 +13,10 @@ SIZES = {
     'unit_source': (1.6, 7.5), 'unit_cascode': (1.6, 1.0),
     'trim_source': (1.3, 37.5), 'trim_cascode': (0.4, 1.0),
     'half_source': (0.9, 75.0), 'half_cascode': (0.4, 1.0),
-    'switch4': (1.0, 0.13), 'switch5': (2.0, 0.13), 'switch6': (4.0, 0.13), 'switch7': (8.0, 0.13),
+    'switch4': (3.0, 0.13), 'switch5': (6.0, 0.13), 'switch6': (12.0, 0.13), 'switch7': (24.0, 0.13),
     'buffer_p': (0.6, 0.13), 'buffer_n': (0.3, 0.13), 'driver_p': (1.0, 0.13), 'driver_n': (0.3, 0.5),
     'nor_p': (1.2, 0.13), 'nor_n': (0.3, 0.13),
-    'steer_switch': (0.3, 0.13), 'steer_p': (0.6, 0.13), 'steer_n': (0.3, 0.13),
+    'steer_switch': (1.0, 0.13), 'steer_p': (0.6, 0.13), 'steer_n': (0.3, 0.13),
     'mirror_main': (250.0, 7.5), 'mirror_cascode': (2000.0, 1.0),
     'amp_tail': (1.6, 7.5), 'amp_inn_wide': (8.0, 16.0), 'amp_inn': (4.0, 16.0), 'amp_inp': (4.0, 16.0),
     'amp_load': (8.0, 2.0), 'amp_drive': (64.0, 2.0), 'amp_sink': (6.4, 7.5), 'amp_comp': (36.0, 36.0),
@@ -26,6 +26,7 @@ SIZES = {
     'bleed': (25.6, 7.5), 'bleed_cascode': (25.6, 1.0), 'bleed_on_p': (8.0, 0.5), 'bleed_on_n': (4.0, 0.5),
     'bleed_off': (4.0, 0.13),
 }
+SWITCH_FINGERS = {'4': 1, '5': 1, '6': 2, '7': 4}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -433,8 +434,10 @@ def steer_block():
 
 def driver_block(k):
     size = SIZES
-    bottom = [Mos('nmos', size[f'switch{k}'], 'c', 'gl', 'LOAD'), Mos('nmos', size[f'switch{k}'], 'c', 'ga', 'IN'),
-              Mos('nmos', size[f'switch{k}'], 'c', 'gs', 'ERR'),
+    # fingers of 6 um at most, as spice/abord_core.spice gives them
+    ng = SWITCH_FINGERS[k]
+    bottom = [Mos('nmos', size[f'switch{k}'], 'c', 'gl', 'LOAD', ng=ng), Mos('nmos', size[f'switch{k}'], 'c', 'ga', 'IN', ng=ng),
+              Mos('nmos', size[f'switch{k}'], 'c', 'gs', 'ERR', ng=ng),
               Mos('nmos', size['buffer_n'], 'VSS', 'ML', 'mlb'), Mos('nmos', size['driver_n'], 'VSS', 'mlb', 'gl'),
               Mos('nmos', size['buffer_n'], 'VSS', 'MS', 'msb'), Mos('nmos', size['driver_n'], 'VSS', 'msb', 'gs'),
               Mos('nmos', size['nor_n'], 'VSS', 'ML', 'nadd'), Mos('nmos', size['nor_n'], 'VSS', 'MS', 'nadd'),

@@ -426,7 +426,7 @@ def unit_figures(corner, rail_volts, seeds):
 
 def pooled_sigma(groups):
     """Relative sigma pooled over groups, each about its own mean."""
-    squares, freedom, total, count = 0.0, 0, 0.0, 0
+    squares, freedom = 0.0, 0
     for values in groups:
         mean = sum(values) / len(values)
         if mean <= 0:

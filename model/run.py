@@ -26,7 +26,7 @@ UNIT_SEEDS = (11, 12)
 MIRROR_SEEDS = tuple(range(21, 41))
 COMP_SEED = 41
 COMP_COPIES = 20
-WORKERS = 2
+WORKERS = 4
 # the codes that the agree bench's whole-DAC run presents: the 127/128 step and the LSB's ends
 AGREE_CODES = (0, 127, 128, 255)
 

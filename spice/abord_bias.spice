@@ -73,8 +73,12 @@ xr2 VREFD pv VSS rhigh w=0.5u l=420u
 
 * decoupling
 * about 50 pF on VBN, sized with the bank to the kick of a full-scale step (14 ns to settle at ss_cold in the 2 uA
-* range, 19 ns with the bank alone); the cascode gates of every cell already hold VBC
+* range, 19 ns with the bank alone)
 xcvbn VSS VBN VSS VSS sg13_lv_nmos w=480u l=10u ng=24 as=82p ad=82p ps=500u pd=500u
+* about 20 pF on VBC beside the cascode gates: at a full-scale step every cell's common node moves at once and
+* kicks VBC through the cascodes' gate-drain capacitance, and the unit drains follow it; this halves the kick
+* (2.0 mV against 4.6 mV at ss, 1.08 V, 125 C in the 2 uA range)
+xcvbc VSS VBC VSS VSS sg13_lv_nmos w=200u l=10u ng=10 as=34p ad=34p ps=210u pd=210u
 xcvr VDD VREFD VDD VDD sg13_lv_pmos w=10u l=10u ng=1 as=1.7p ad=1.7p ps=12u pd=12u
 .ends
 

@@ -7,16 +7,16 @@
 
 * msb cells, 2^k - 3 units each
 * the addition rail is the mirror's input node
-x4 VDD VSS VBN VBC LOAD IN ERR MSB_LOAD0 MSB_SUB0 HALF0 TRIM4_4 TRIM4_3 TRIM4_2 TRIM4_1 TRIM4_0 abord_msb units=13 wsw=1u
-x5 VDD VSS VBN VBC LOAD IN ERR MSB_LOAD1 MSB_SUB1 HALF1 TRIM5_4 TRIM5_3 TRIM5_2 TRIM5_1 TRIM5_0 abord_msb units=29 wsw=2u
-x6 VDD VSS VBN VBC LOAD IN ERR MSB_LOAD2 MSB_SUB2 HALF2 TRIM6_4 TRIM6_3 TRIM6_2 TRIM6_1 TRIM6_0 abord_msb units=61 wsw=4u
-x7 VDD VSS VBN VBC LOAD IN ERR MSB_LOAD3 MSB_SUB3 HALF3 TRIM7_4 TRIM7_3 TRIM7_2 TRIM7_1 TRIM7_0 abord_msb units=125 wsw=8u
+x4 VDD VSS VBN VBC LOAD IN ERR MSB_LOAD0 MSB_SUB0 HALF0 TRIM4_4 TRIM4_3 TRIM4_2 TRIM4_1 TRIM4_0 abord_msb units=13 wsw=3u ngsw=1
+x5 VDD VSS VBN VBC LOAD IN ERR MSB_LOAD1 MSB_SUB1 HALF1 TRIM5_4 TRIM5_3 TRIM5_2 TRIM5_1 TRIM5_0 abord_msb units=29 wsw=6u ngsw=1
+x6 VDD VSS VBN VBC LOAD IN ERR MSB_LOAD2 MSB_SUB2 HALF2 TRIM6_4 TRIM6_3 TRIM6_2 TRIM6_1 TRIM6_0 abord_msb units=61 wsw=12u ngsw=2
+x7 VDD VSS VBN VBC LOAD IN ERR MSB_LOAD3 MSB_SUB3 HALF3 TRIM7_4 TRIM7_3 TRIM7_2 TRIM7_1 TRIM7_0 abord_msb units=125 wsw=24u ngsw=4
 
 * summing mirror
 xm VDD VSS VBN VBC VREFD IN ERR RESET JOIN abord_mirror
 .ends
 
-.subckt abord_msb VDD VSS VBN VBC LOAD ADD SUB ML MS HF T4 T3 T2 T1 T0 units=13 wsw=1u
+.subckt abord_msb VDD VSS VBN VBC LOAD ADD SUB ML MS HF T4 T3 T2 T1 T0 units=13 wsw=3u ngsw=1
 
 * source and cascode
 * same unit as the lower bits, so every cell matches the reference it is trimmed against
@@ -24,9 +24,12 @@ xs s VBN VSS VSS sg13_lv_nmos w={units*1.6u} l=7.5u ng={units} as={units*0.58p} 
 xc c VBC s VSS sg13_lv_nmos w={units*1.6u} l=1u ng={units} as={units*0.58p} ad={units*0.58p} ps={units*3.9u} pd={units*3.9u}
 
 * triple-path switch
-xl LOAD gl c VSS sg13_lv_nmos w={wsw} l=0.13u ng=1 as={wsw*0.36u} ad={wsw*0.36u} ps={2*wsw+0.72u} pd={2*wsw+0.72u}
-xa ADD ga c VSS sg13_lv_nmos w={wsw} l=0.13u ng=1 as={wsw*0.36u} ad={wsw*0.36u} ps={2*wsw+0.72u} pd={2*wsw+0.72u}
-xu SUB gs c VSS sg13_lv_nmos w={wsw} l=0.13u ng=1 as={wsw*0.36u} ad={wsw*0.36u} ps={2*wsw+0.72u} pd={2*wsw+0.72u}
+* about 10 uA per um, fingers of 6 um at most: at ss, 1.08 V, 125 C the input node sits at 0.49 V, and the switch's
+* drop there and its ceiling on the load rail (VDD less its vgs) set what is left for the cascode; at this width
+* the common node sits 0.41 to 0.43 V on the input node and 0.46 to 0.49 V under the load at that corner
+xl LOAD gl c VSS sg13_lv_nmos w={wsw} l=0.13u ng={ngsw} as={wsw/ngsw*(0.36u+floor(ngsw/2)*0.38u)} ad={wsw/ngsw*(ngsw>1 ? ceil(ngsw/2)*0.38u : 0.36u)} ps={2*(floor(ngsw/2)+1)*wsw/ngsw+0.72u+floor(ngsw/2)*0.76u} pd={2*ceil(ngsw/2)*wsw/ngsw+(ngsw>1 ? ceil(ngsw/2)*0.76u : 0.72u)}
+xa ADD ga c VSS sg13_lv_nmos w={wsw} l=0.13u ng={ngsw} as={wsw/ngsw*(0.36u+floor(ngsw/2)*0.38u)} ad={wsw/ngsw*(ngsw>1 ? ceil(ngsw/2)*0.38u : 0.36u)} ps={2*(floor(ngsw/2)+1)*wsw/ngsw+0.72u+floor(ngsw/2)*0.76u} pd={2*ceil(ngsw/2)*wsw/ngsw+(ngsw>1 ? ceil(ngsw/2)*0.76u : 0.72u)}
+xu SUB gs c VSS sg13_lv_nmos w={wsw} l=0.13u ng={ngsw} as={wsw/ngsw*(0.36u+floor(ngsw/2)*0.38u)} ad={wsw/ngsw*(ngsw>1 ? ceil(ngsw/2)*0.38u : 0.36u)} ps={2*(floor(ngsw/2)+1)*wsw/ngsw+0.72u+floor(ngsw/2)*0.76u} pd={2*ceil(ngsw/2)*wsw/ngsw+(ngsw>1 ? ceil(ngsw/2)*0.76u : 0.72u)}
 
 * path drivers
 * last stages pull up hard and down slowly for make-before-break
@@ -61,8 +64,8 @@ xt4 VDD VSS VBN VBC c T4 abord_trim elements=16
 * every die; 1.3 um gave 0.52 to 0.60 of a step
 xhs hs VBN VSS VSS sg13_lv_nmos w=0.9u l=75u ng=1 as=0.32p ad=0.32p ps=2.5u pd=2.5u
 xhc hc VBC hs VSS sg13_lv_nmos w=0.4u l=1u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u
-xhon SUB hon hc VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.11p ad=0.11p ps=1.3u pd=1.3u
-xhof VDD hof hc VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.11p ad=0.11p ps=1.3u pd=1.3u
+xhon SUB hon hc VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.36p ad=0.36p ps=2.7u pd=2.7u
+xhof VDD hof hc VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.36p ad=0.36p ps=2.7u pd=2.7u
 xh1p hof HF VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.22p ad=0.22p ps=1.9u pd=1.9u
 xh1n hof HF VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.11p ad=0.11p ps=1.3u pd=1.3u
 xh2p hon hof VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.22p ad=0.22p ps=1.9u pd=1.9u
@@ -70,11 +73,12 @@ xh2n hon hof VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.11p ad=0.11p ps=1.3u 
 .ends
 
 * an element that is off goes to the dump at VDD, so it has settled when it is switched in
+* 1 um switches, so that the 16-element source (6.4 uA) drops about what the cell's own switch drops
 .subckt abord_trim VDD VSS VBN VBC CELL T elements=1
 xs s VBN VSS VSS sg13_lv_nmos w={elements*1.3u} l=37.5u ng={elements} as={elements*0.47p} ad={elements*0.47p} ps={elements*3.3u} pd={elements*3.3u}
 xc drain VBC s VSS sg13_lv_nmos w={elements*0.4u} l=1u ng={elements} as={elements*0.15p} ad={elements*0.15p} ps={elements*1.5u} pd={elements*1.5u}
-xon CELL on drain VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.11p ad=0.11p ps=1.3u pd=1.3u
-xof VDD off drain VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.11p ad=0.11p ps=1.3u pd=1.3u
+xon CELL on drain VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.36p ad=0.36p ps=2.7u pd=2.7u
+xof VDD off drain VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.36p ad=0.36p ps=2.7u pd=2.7u
 xi1p off T VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.22p ad=0.22p ps=1.9u pd=1.9u
 xi1n off T VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.11p ad=0.11p ps=1.3u pd=1.3u
 xi2p on off VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.22p ad=0.22p ps=1.9u pd=1.9u

@@ -4,13 +4,13 @@
 * its switch is held on so that it drops what the other cells' switches drop
 xsr sr VBN VSS VSS sg13_lv_nmos w=1.6u l=7.5u ng=1 as=0.58p ad=0.58p ps=3.9u pd=3.9u
 xcr cr VBC sr VSS sg13_lv_nmos w=1.6u l=1u ng=1 as=0.58p ad=0.58p ps=3.9u pd=3.9u
-xar ADD VDD cr VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.11p ad=0.11p ps=1.3u pd=1.3u
+xar ADD VDD cr VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.32p ad=0.32p ps=2.5u pd=2.5u
 
 * bits 0 to 3
-xb0 VDD VSS VBN VBC LOAD ADD LSB_LOAD0 abord_lsb_bit units=1 wsw=0.3u
-xb1 VDD VSS VBN VBC LOAD ADD LSB_LOAD1 abord_lsb_bit units=2 wsw=0.3u
-xb2 VDD VSS VBN VBC LOAD ADD LSB_LOAD2 abord_lsb_bit units=4 wsw=0.3u
-xb3 VDD VSS VBN VBC LOAD ADD LSB_LOAD3 abord_lsb_bit units=8 wsw=0.5u
+xb0 VDD VSS VBN VBC LOAD ADD LSB_LOAD0 abord_lsb_bit units=1 wsw=0.9u
+xb1 VDD VSS VBN VBC LOAD ADD LSB_LOAD1 abord_lsb_bit units=2 wsw=0.9u
+xb2 VDD VSS VBN VBC LOAD ADD LSB_LOAD2 abord_lsb_bit units=4 wsw=0.9u
+xb3 VDD VSS VBN VBC LOAD ADD LSB_LOAD3 abord_lsb_bit units=8 wsw=1.5u
 
 * estimated wire loads
 cwv VBN VSS 60f
@@ -18,7 +18,7 @@ cwc VBC VSS 60f
 .ends
 
 * the lower bits never go to the subtraction rail, so they have two paths only
-.subckt abord_lsb_bit VDD VSS VBN VBC LOAD ADD SEL units=1 wsw=0.3u
+.subckt abord_lsb_bit VDD VSS VBN VBC LOAD ADD SEL units=1 wsw=0.9u
 
 * source and cascode
 * 1.6u x 7.5u unit: 0.2 V overdrive at 2 uA and 12 um2 for 2.2 % sigma at 0.5 uA, -40 C
@@ -26,7 +26,7 @@ xs s VBN VSS VSS sg13_lv_nmos w={units*1.6u} l=7.5u ng={units} as={units*0.58p} 
 xc c VBC s VSS sg13_lv_nmos w={units*1.6u} l=1u ng={units} as={units*0.58p} ad={units*0.58p} ps={units*3.9u} pd={units*3.9u}
 
 * steering
-* about 120 ohm at 250 uA for the widest, so a few tens of mV at most
+* 0.9 um, and 1.5 um for bit 3: 11 uA per um or less, as the msb cells' switches carry
 xl LOAD gl c VSS sg13_lv_nmos w={wsw} l=0.13u ng=1 as={wsw*0.36u} ad={wsw*0.36u} ps={2*wsw+0.72u} pd={2*wsw+0.72u}
 xa ADD ga c VSS sg13_lv_nmos w={wsw} l=0.13u ng=1 as={wsw*0.36u} ad={wsw*0.36u} ps={2*wsw+0.72u} pd={2*wsw+0.72u}
 
