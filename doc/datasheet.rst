@@ -149,13 +149,14 @@ Pins
 Electrical characteristics
 --------------------------
 
-Figures from the sign-off run of commit 61f5416 (`.ci/run` on a clean clone; README, Results).
+Figures from the sign-off run of commit CICOMMIT (`.ci/run` on a clean clone; README, Results).
 The core abord_core is
 simulated from its extracted layout (capacitance only, each group of parallel fingers merged into
 one instance with ng equal to its finger count); the bias, the lower
 bits and the comparator from their schematics; the sequencer as Icarus logic. Where a cell holds two
 figures, the first is the 2 uA range and the second the 0.5 uA range. Corners: tt (1.2 V, 27 C),
-ss_cold (ss, 1.08 V, -40 C, wcs) and ff_hot (ff, 1.32 V, 125 C, bcs).
+ss_cold (ss, 1.08 V, -40 C, wcs), ff_hot (ff, 1.32 V, 125 C, bcs) and ss_hot (ss, 1.08 V, 125 C,
+wcs). The comparator's offset row names its own three corners.
 
 .. list-table::
    :header-rows: 1
@@ -165,54 +166,63 @@ ss_cold (ss, 1.08 V, -40 C, wcs) and ff_hot (ff, 1.32 V, 125 C, bcs).
      - tt
      - ss_cold
      - ff_hot
+     - ss_hot
      - bench
    * - DNL at 15/16, 31/32, 63/64 and 127/128 after calibration
      - 0.5 LSB
-     - 0.083, 0.099 LSB
-     - 0.046, 0.104 LSB
-     - 0.075, 0.097 LSB
+     - 0.084, 0.091 LSB
+     - 0.058, 0.118 LSB
+     - 0.077, 0.102 LSB
+     - 0.071, 0.107 LSB
      - calibrate
    * - 127/128 step of the die without mismatch
      -
-     - -0.083, -0.020 LSB
-     - +0.046, -0.104 LSB
-     - +0.044, +0.005 LSB
+     - +0.084, -0.049 LSB
+     - -0.058, +0.118 LSB
+     - +0.026, -0.016 LSB
+     - -0.066, -0.018 LSB
      - calibrate
    * - the same less the die's place in its trim step (project row)
      - 0.1 LSB
-     - +0.006, -0.003 LSB
-     - -0.031, -0.015 LSB
-     - -0.050, -0.051 LSB
+     - +0.003, -0.006 LSB
+     - +0.013, +0.041 LSB
+     - -0.048, -0.051 LSB
+     - +0.010, +0.015 LSB
      - calibrate
    * - calibration time from reset release
      - 140 us
-     - 72.3, 64.3 us
-     - 69.3, 56.3 us
+     - 73.3, 64.3 us
+     - 69.3, 57.3 us
      - 82.3, 70.3 us
+     - 72.3, 64.3 us
      - calibrate
    * - trim codes, bits 4 to 7
      - 1 to 30
-     - 15 15 15 14, 13 13 13 12
-     - 14 14 14 14, 11 11 11 10
+     - 15 15 15 15, 13 13 13 12
+     - 14 14 14 14, 11 11 11 11
      - 17 17 17 18, 15 15 14 13
+     - 15 15 15 14, 13 13 13 12
      - calibrate
    * - mean LSB against IREF/5 or IREF/20 (project row)
      - 2 %
-     - +0.24, +0.34 %
-     - -0.38, +0.02 %
-     - +0.89, +0.64 %
+     - +0.41, +0.41 %
+     - -0.16, +0.21 %
+     - +0.96, +0.70 %
+     - -0.12, +0.13 %
      - calibrate
    * - later window less earlier at a held code (project row)
      - 0.02 LSB
-     - 0.0017, 0.0018 LSB
-     - 0.0110, 0.0016 LSB
-     - 0.0024, 0.0014 LSB
+     - 0.0021, 0.0010 LSB
+     - 0.0060, 0.0010 LSB
+     - 0.0019, 0.0030 LSB
+     - 0.0055, 0.0012 LSB
      - calibrate
    * - error node's change per trim step at the decisions (project row)
      - at least 4.8 mV
-     - 75.9, 21.8 mV
-     - 70.4, 27.4 mV
-     - 47.7, 9.3 mV
+     - 62.2, 21.1 mV
+     - 73.6, 25.5 mV
+     - 46.6, 9.1 mV
+     - 36.4, 16.3 mV
      - calibrate
    * - comparator threshold on the error node through the mirror's reset, 20 samples, input node
        at 0.44 and 1.07 V (project row)
@@ -220,90 +230,110 @@ ss_cold (ss, 1.08 V, -40 C, wcs) and ff_hot (ff, 1.32 V, 125 C, bcs).
      - 0.146 mV
      - 0.207 mV
      - 0.176 mV
+     -
      - comp
    * - comparator noise with every stored sample, estimated from .noise (project row)
      - 400 uV
      - 223 uV
      - 183 uV
      - 286 uV
+     - 279 uV
      - comp_noise
    * - summing-mirror gain error at the 128-LSB comparison, 20 samples, both ranges
      - 0.25 LSB
      -
-     - -0.137 to +0.116, -0.148 to +0.128 LSB
+     - -0.132 to +0.056, -0.188 to +0.086 LSB
+     -
      -
      - mirror
    * - untrimmed MSB shortfall, 20 samples, both ranges
      - 0.2 to 6.0 LSB
      -
-     - 1.76 to 4.27 LSB
+     - 2.33 to 3.54, 2.00 to 4.10 LSB
+     -
      -
      - shortfall
-   * - full-scale step to 0.5 LSB of the level held 5 us, pad wiring on IOUT
+   * - full-scale step to 0.5 LSB of the level held 5 us, pad wiring on IOUT, every trim code at 15,
+       timed from the change of the sequencer's outputs after the rising edge of CLKD, which
+       follows CLK by 30 to 150 ns; with the codes that calibration latches the 0.5 uA range
+       settles more slowly, and that figure is not quoted
      - 20 ns (2 uA), 40 ns (0.5 uA, stretch)
-     - 7.4, 13.8 ns
-     - 13.6, 13.7 ns
-     - 7.3, 13.9 ns
+     - 7.5, 11.5 ns
+     - 7.6, 11.0 ns
+     - 7.45, 12.0 ns
+     - 9.9, 12.2 ns
      - step
    * - tail: largest deviation from the final level from 1 us after the step (project row)
      - 0.1 LSB
-     - 0.011, 0.003 LSB
-     - 0.022, 0.003 LSB
-     - 0.008, 0.005 LSB
+     - 0.013, 0.004 LSB
+     - 0.017, 0.003 LSB
+     - 0.010, 0.006 LSB
+     - 0.037, 0.004 LSB
      - step
    * - supply power at code 255, 2 uA range
      - 1.4 mW
      - 1.052 mW, and about 0.005 mW of logic estimated by the flow
      -
      -
+     -
      - power
    * - start-up of the bias lines and the input node
      - 10 us
      - 2.7, 4.0 us
-     - 2.6, 5.3 us
-     - 2.7, 2.6 us
+     - 2.8, 5.2 us
+     - 3.3, 2.6 us
+     - 3.5, 3.5 us
      - startup
    * - phase margin of the mirror's regulation loops
      - 45 deg
      - 62.1, 63.7 deg
      - 65.1, 64.5 deg
      - 63.1, 67.5 deg
+     - 66.5, 68.7 deg
      - loop
    * - phase margin of the bias cell's regulation loop (project row)
      - 45 deg
-     - 75.3, 85.6 deg
-     - 85.7, 93.5 deg
-     - 63.3, 75.7 deg
+     - 75.1, 85.4 deg
+     - 85.6, 93.2 deg
+     - 63.1, 75.5 deg
+     - 74.2, 84.0 deg
      - loop
    * - model yield at 1.08 V, 2000 dies, decision noise included
      - 99 %
      -
      - 100, 100 %
      - 100, 100 %
+     -
      - model
    * - model against transistors, 127/128 step
      - 0.2 LSB
-     - 0.191, 0.0017 LSB
+     - 0.011, 0.0036 LSB
+     -
      -
      -
      - agree
 
 The step bench holds each level for 5 us and judges settling against the mean of the last 0.5 us of
-the hold. The bias cell regulates its reference cell's drain at the IREF pin and holds VBN with a
-100 uA diode bank, so the bias lines no longer recover from a full-scale step with the 0.8 us time
-constant of the earlier reference diode (design notes, bias line's tail after a full-scale step).
-The plot below is the step_hold deck's, run once outside CI by doc/plots.py on the circuit of
-commit 6f99b87 with the core merged with ng: the output enters 0.5 LSB of its final level after
-13.3 ns (2 uA range) and 14.1 ns (0.5 uA range), and deviates by at most 0.022 and 0.003 LSB from
-1 us after the step.
+the hold. It sets every trim code to 15 and switches the cells' steering lines with the 100 ps edges
+of the sequencer's outputs, so its times run from the change of those outputs, about 2 ns after the
+rising edge of CLKD, which follows CLK by 30 to 150 ns. With the codes that calibration latches the
+0.5 uA range settles more slowly than with every code at 15, and that figure is not quoted; the 2 uA
+range shows no such difference. The bias cell regulates its reference cell's drain at the IREF pin
+and holds VBN with a 100 uA diode bank, and about 20 pF holds VBC, so the bias lines recover from a
+full-scale step within tens of ns (design notes, bias line's tail after a full-scale step; cell
+stacks at the slow, hot corner of the low supply). The plot below is the step_hold deck's, run once
+outside CI by doc/plots.py on the circuit of commit 9b56dc4, every trim code at 15: the output
+enters 0.5 LSB of its final level 6.3 ns (2 uA range) and 11.0 ns (0.5 uA range) after the rising
+step, and the CI run's step bench gives tails of 0.017 and 0.003 LSB from 1 us after the step at
+that corner.
 
 .. image:: step.png
    :width: 80 %
 
 The whole DAC calibrating at tt in the 2 uA range, with the error node against the input node at
 each decision, the comparator, the reset, CLKD and the trim codes (calibrate bench at tt, run once
-outside CI on the circuit of commit 6f99b87 with the core merged with ng, drawn by doc/plots.py from
-that run; trim codes 15, 15, 15, 14):
+outside CI by doc/plots.py on the circuit of commit 9b56dc4, drawn from that run; trim codes 15, 15,
+15, 15):
 
 .. image:: calibration.png
    :width: 90 %
@@ -377,7 +407,7 @@ error-node deck includes for the die without mismatch only.
 Results
 ~~~~~~~
 
-2000 dies with a fixed seed at 1.08 V, from the sign-off run of commit 61f5416 (block decks on the extracted
+2000 dies with a fixed seed at 1.08 V, from the sign-off run of commit CICOMMIT (block decks on the extracted
 core and on the schematics of the other blocks). A die counts as good when its worst absolute DNL and worst absolute INL
 are both at most 0.5 LSB and no search ended at code 0 or 31.
 
@@ -400,58 +430,58 @@ are both at most 0.5 LSB and no search ended at code 0 or 31.
      - 0 %
      - 0 %
    * - worst absolute DNL, median and 99th percentile
-     - 0.112, 0.211 LSB
-     - 0.128, 0.251 LSB
-     - 0.128, 0.283 LSB
-     - 0.112, 0.249 LSB
+     - 0.104, 0.185 LSB
+     - 0.134, 0.271 LSB
+     - 0.093, 0.196 LSB
+     - 0.112, 0.254 LSB
    * - worst absolute INL, median and 99th percentile
-     - 0.153, 0.225 LSB
-     - 0.131, 0.223 LSB
-     - 0.200, 0.276 LSB
-     - 0.102, 0.180 LSB
+     - 0.139, 0.201 LSB
+     - 0.135, 0.224 LSB
+     - 0.119, 0.178 LSB
+     - 0.105, 0.185 LSB
    * - sigma of the 127/128 step
-     - 0.073 LSB
-     - 0.100 LSB
-     - 0.074 LSB
-     - 0.087 LSB
+     - 0.077 LSB
+     - 0.110 LSB
+     - 0.070 LSB
+     - 0.088 LSB
    * - 127/128 step of the die without mismatch
-     - -0.022 LSB
-     - -0.107 LSB
-     - -0.086 LSB
-     - -0.004 LSB
+     - -0.091 LSB
+     - +0.112 LSB
+     - +0.013 LSB
+     - -0.031 LSB
    * - unit sigma(I)/I (160 units)
-     - 1.10 %
-     - 1.89 %
-     - 0.71 %
-     - 1.19 %
+     - 1.16 %
+     - 1.97 %
+     - 0.78 %
+     - 1.25 %
    * - mirror gain sigma at bits 4 and 7 (20 runs)
-     - 0.057 %, 0.031 %
-     - 0.077 %, 0.046 %
-     - 0.037 %, 0.040 %
-     - 0.045 %, 0.045 %
+     - 0.070 %, 0.034 %
+     - 0.094 %, 0.057 %
+     - 0.044 %, 0.035 %
+     - 0.055 %, 0.047 %
    * - comparator threshold at bits 4 and 7, and its sigma (20 copies)
-     - -0.132, -0.045 mV; 0.024 mV
+     - -0.132, -0.046 mV; 0.024 mV
      - -0.114, -0.075 mV; 0.023 mV
      - -0.061, -0.054 mV; 0.052 mV
      - -0.057, -0.061 mV; 0.049 mV
    * - decision noise at bits 4 and 7, in trim steps (estimate from .noise)
-     - 0.017, 0.050
+     - 0.016, 0.050
      - 0.027, 0.085
      - 0.021, 0.069
-     - 0.045, 0.135
+     - 0.046, 0.134
    * - error-node swing at the decision, bits 4 to 7
-     - 466, 395, 414, 304 mV/LSB
-     - 103, 113, 117, 104 mV/LSB
-     - 240, 291, 335, 242 mV/LSB
-     - 54, 70, 89, 83 mV/LSB
+     - 479, 408, 353, 265 mV/LSB
+     - 100, 106, 110, 94 mV/LSB
+     - 257, 374, 347, 264 mV/LSB
+     - 52, 69, 83, 76 mV/LSB
 
 With the StrongARM comparator alone (sign-off run of commit 92ec3df) the 0.5 uA range missed the
 row, at 96.5 % (ss_cold) and 81.6 % (ff_hot): the comparator's offset had a sigma of 11 to 15 mV,
 0.12 to 0.29 LSB at each decision, and since one die's offset moves every MSB's threshold alike,
 bit 7's code spread across the whole trim range. The stored-offset comparator takes that term to
 0.001 LSB or less. The curve below (linearity.png) is from the model bench at ss_cold, 1.08 V, in
-the 2 uA range, run once outside CI by make spread on the circuit of commit 6f99b87 with the core
-merged with ng (yield 100 %), and drawn by doc/plots.py from that run.
+the 2 uA range, run once outside CI by doc/plots.py on the circuit of commit 9b56dc4 (yield 100 %),
+and drawn from that run.
 
 .. image:: linearity.png
    :width: 80 %
@@ -460,14 +490,9 @@ Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The agree bench compares the model's 127/128 step for the die without mismatch with a whole-DAC
-transistor run that it makes itself, at tt (sign-off run of 61f5416): 0.0017 LSB in the 0.5 uA
-range (model -0.022 LSB, transistors -0.020 LSB, the same trim codes) and 0.191 LSB in the 2 uA
-range (model +0.107 LSB, transistors -0.083 LSB), against a limit of 0.2 LSB. In the 2 uA range the
-die without mismatch balances bit 7 0.95 of a trim step past its last short code on transistors
-(calibrate bench, place_in_step_7), so the model, which puts that balance at least 0.05 of a step
-higher, ends bit 7 at code 15 where the transistors end at 14, and the two steps differ by one trim
-step (0.19 LSB at tt). The row is met by 0.009 LSB only; the model's bit 7 balance is the term to
-find.
+transistor run that it makes itself, at tt (sign-off run of CICOMMIT): 0.011 LSB in the 2 uA range
+(model +0.074 LSB, transistors +0.084 LSB) and 0.0036 LSB in the 0.5 uA range (model -0.053 LSB,
+transistors -0.049 LSB), against a limit of 0.2 LSB, with the same trim codes on both sides.
 
 The model's spread is held against whole-DAC mismatch runs of 8 fixed-seed samples. The model runs
 at the same corner and supply as the transistors: ss_cold at 1.08 V in the 2 uA range and ff_hot at
@@ -475,8 +500,9 @@ at the same corner and supply as the transistors: ss_cold at 1.08 V in the 2 uA 
 than 2.5 % with 8 samples. The transistor runs are from `make spread`, run once outside CI on the
 circuit of commit 6f99b87 (the regulated bias cell, the stored-offset comparator, the half-step at
 0.9 um) with the core merged with ng, so that each finger keeps its own width draw; the model runs
-were repeated on the model of this revision, with every sigma from at least 20 samples and the
-decision noise, the circuit being the same.
+are those of commit 61f5416, with every sigma from at least 20 samples and the decision noise, on
+the same circuit. Neither has been repeated since the path switches were widened and VBC decoupled
+(commit 9b56dc4), so this section describes that earlier circuit.
 
 .. list-table::
    :header-rows: 1
@@ -656,8 +682,10 @@ Timing
      - port table
    * - CLKD delay behind CLK
      - 30 to 150 ns at every corner; 51.6 to 76.0 ns rising and 54.2 to 84.0 ns falling over 20
-       fixed-seed samples at ss_cold and at ff_hot
-     - comparator bench (signoff sim, --samples 20, outside CI), schematic of abord_comp
+       fixed-seed samples at ss_cold and at ff_hot; 77.1 ns rising and 82.9 ns falling at ss_hot
+       without mismatch
+     - comparator bench (signoff sim, --samples 20, outside CI) and clkd bench at ss_hot
+       (signoff sim, outside CI), schematic of abord_comp
    * - D[7:0] valid
      - from each rising edge of CLK to 200 ns after it; registered on the next rising edge of CLKD
      - port table, flow SDC
@@ -693,8 +721,11 @@ These rows and items are not met or not built, and stand in the pending list of 
    * - calibration time from a RANGE edge on transistors
      - not built; the logic bench counts 135 clocks with every code at 30
    * - CI's run time
-     - 110 minutes on 8 cores (CI run of commit 61f5416) against an aim of 30; a whole-DAC run takes
-       about 600 accepted points a clock
+     - CITIME minutes on 8 cores (CI run of commit CICOMMIT) against an aim of 30; a whole-DAC run
+       takes about 600 accepted points a clock
+   * - the cascodes' headroom on the input node at 1.08 V and 125 C, 2 uA range
+     - up to 0.11 V short of the kit's saturation voltage at ss at code 0, and up to 0.06 V under
+       the load rail at code 255; every row holds at ss_hot
    * - 'timestep too small' at the comparator's edges
      - every run of the sign-off finishes, but small changes bring stops back at the StrongARM's
        decision and as CLKD switches; the model's comparator and error-node decks run again with

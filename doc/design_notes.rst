@@ -1044,6 +1044,28 @@ short of their vdss at ss, up to 0.07 V at tt and 0.05 V at ff, and under the lo
 unit of lower overdrive or a higher input node, a change of the array or of the summing mirror
 (signoff/pending, stack_headroom_low_hot).
 
+Loop bench's operating points with the planted Miller fault
+-----------------------------------------------------------
+The CI run of commit 9b56dc4 met every row (spec 28 of 28) and failed the faults check: with the
+mirror amplifier's Miller capacitor planted on VSS, the loop bench printed phase margins of -37 to
+-61 degrees at seven of its eight points, but at ss_cold in the 0.5 uA range eight of its twenty
+operating points failed and voided the run, so no item went from pass to fail. The circuit's dc
+problem is the same with and without the fault; the points failed in turn, each one that followed
+a failure converging. In the clean run at ss_hot three and four of the twenty points needed source
+stepping. Tried on the loop bench (signoff sim, outside CI, clean and faulted):
+
+- `option noopiter`: the faulted bench converged at all eight points (-37 to -61 degrees), the clean
+  one failed five points at ss_cold in the 0.5 uA range;
+- `option itl1=1000`, and with `itl6=1000`: the clean bench converged there, the faulted one did not;
+  true gmin stepping of 20 or 50 steps failed both; KLU failed the faulted bench at 14 points;
+- each analysis on the circuit parsed afresh (alterparam and reset): the clean bench converged at six
+  points with no stepping and still needed source stepping at ss_hot, the faulted one failed its
+  first point at ss_cold in the 0.5 uA range.
+
+No setting made both converge at every point, and the bench is as it was. The fault stays listed
+in signoff/pending (abord:faults:mirror_comp_to_ground); the second planted fault in the same
+amplifier (the Miller capacitor's width) is caught at every point.
+
 Sequencer bench and flow
 ------------------------
 - The logic bench first compared the clocks from reset release to READY with the totals of the

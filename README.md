@@ -23,7 +23,7 @@ IREF ─► abord_bias ─► VBN, VBC, VREFD        (range from the sequencer) 
 
 | block | file | contents |
 |---|---|---|
-| abord_bias | spice/abord_bias.spice | reference cell of 5 or 20 cascoded units with its drain on IREF, regulated by an amplifier that drives a 100 uA diode bank on VBN; VBC generation, and VREFD from a replica of the mirror's main device |
+| abord_bias | spice/abord_bias.spice | reference cell of 5 or 20 cascoded units with its drain on IREF, regulated by an amplifier that drives a 100 uA diode bank on VBN; VBC generation with about 20 pF on the line, and VREFD from a replica of the mirror's main device |
 | abord_lsb | spice/abord_lsb.spice | REF and bits 0 to 3 (1, 2, 4, 8 units) with their switches and drivers |
 | abord_core | spice/abord_core.spice | MSB cells of 13, 29, 61 and 125 units with trim arrays and half-steps, and the summing mirror (spice/abord_mirror.spice) |
 | abord_comp | spice/abord_comp.spice | three-stage preamplifier with offset storage, StrongARM latch and SR latch, and the CLK to CLKD delay |
@@ -49,45 +49,45 @@ IREF ─► abord_bias ─► VBN, VBC, VREFD        (range from the sequencer) 
 
 ## Results
 
-The core (abord_core) is simulated from its extracted layout: capacitance-only extraction by Magic, with each group of parallel fingers merged into one instance of the summed width with ng equal to the finger count, so that every finger keeps its own width draw (layout/merge_fingers.py). The bias, the lower bits and the comparator are hand-written netlists with junction areas; the sequencer runs as Icarus logic through d_cosim. Every figure below was printed by `signoff run signoff/abord.toml` in the CI run of commit 61f5416 (`.ci/run` on a clean clone, empty HOME, 2026-12-25), in ngspice 45 with the kit's PSP models. signoff labels these rows 'on the schematic', because the other blocks still are; the loop bench alone builds the mirror from its schematic parts with estimated wire loads. The limits are the specification's. Rows that are not met, not measured or not built yet are listed with their reasons in signoff/pending.
+The core (abord_core) is simulated from its extracted layout: capacitance-only extraction by Magic, with each group of parallel fingers merged into one instance of the summed width with ng equal to the finger count, so that every finger keeps its own width draw (layout/merge_fingers.py). The bias, the lower bits and the comparator are hand-written netlists with junction areas; the sequencer runs as Icarus logic through d_cosim. Every figure below was printed by `signoff run signoff/abord.toml` in the CI run of commit CICOMMIT (`.ci/run` on a clean clone, empty HOME, 2026-12-25), in ngspice 45 with the kit's PSP models. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives), ff_hot (ff, 1.32 V, 125 C, bcs) and ss_hot (ss, 1.08 V, 125 C, wcs), where the cascode gate line is highest and the path switches' ceiling lowest. signoff labels these rows 'on the schematic', because the other blocks still are; the loop bench alone builds the mirror from its schematic parts with estimated wire loads. The limits are the specification's. Rows that are not met, not measured or not built yet are listed with their reasons in signoff/pending.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| DNL at 15/16, 31/32, 63/64, 127/128 after calibration | 0.5 LSB | 0.083 (2 uA), 0.099 (0.5 uA) | 0.046, 0.104 | 0.075, 0.097 | calibrate |
-| 127/128 step less the die's place in its trim step (own row) | 0.1 LSB | +0.006, -0.003 | -0.031, -0.015 | -0.050, -0.051 | calibrate |
-| calibration time from reset release | 140 us | 72.3 us, 64.3 us | 69.3 us, 56.3 us | 82.3 us, 70.3 us | calibrate |
-| trim codes, bits 4 to 7 | 1 to 30 | 15 15 15 14, 13 13 13 12 | 14 14 14 14, 11 11 11 10 | 17 17 17 18, 15 15 14 13 | calibrate |
-| mean LSB against IREF/5 or IREF/20 (own row) | 2 % | +0.24 %, +0.34 % | -0.38 %, +0.02 % | +0.89 %, +0.64 % | calibrate |
-| later window less earlier at a held code (own row) | 0.02 LSB | 0.0017, 0.0018 | 0.0110, 0.0016 | 0.0024, 0.0014 | calibrate |
-| error node's change per trim step at the decision (own row) | at least 4.8 mV | 75.9 mV, 21.8 mV | 70.4 mV, 27.4 mV | 47.7 mV, 9.3 mV | calibrate |
-| comparator threshold on the error node through the mirror's reset, 20 samples a corner, input node at 0.44 and 1.07 V (own row) | 1.2 mV | 0.146 mV | 0.207 mV | 0.176 mV | comp |
-| comparator noise with every stored sample, estimated from .noise (own row) | 400 uV | 223 uV | 183 uV | 286 uV | comp_noise |
-| mirror gain error, 20 samples, both ranges | 0.25 LSB | | -0.137 to +0.116 LSB, -0.148 to +0.128 LSB | | mirror |
-| untrimmed shortfall, 20 samples, both ranges | 0.2 to 6.0 LSB | | 1.76 to 4.27 LSB | | shortfall |
-| full-scale step to 0.5 LSB of the level held 5 us, 2 uA range | 20 ns | 7.4 ns | 13.6 ns | 7.3 ns | step |
-| full-scale step, 0.5 uA range (stretch) | 40 ns | 13.8 ns | 13.7 ns | 13.9 ns | step |
-| tail from 1 us after the step (own row) | 0.1 LSB | 0.011, 0.003 LSB | 0.022, 0.003 LSB | 0.008, 0.005 LSB | step |
-| supply power at code 255, 2 uA range | 1.4 mW | 1.052 mW | | | power |
-| start-up of the bias lines and the input node | 10 us | 2.7 us, 4.0 us | 2.6 us, 5.3 us | 2.7 us, 2.6 us | startup |
-| regulation loops' phase margin | 45 deg | 62.1 deg, 63.7 deg | 65.1 deg, 64.5 deg | 63.1 deg, 67.5 deg | loop |
-| bias cell's regulation loop, phase margin (own row) | 45 deg | 75.3 deg, 85.6 deg | 85.7 deg, 93.5 deg | 63.3 deg, 75.7 deg | loop |
-| static-error model with decision noise, dies of 2000 with INL and DNL within 0.5 LSB, 1.08 V | 99 % | | 100 %, 100 % | 100 %, 100 % | model |
-| model against transistors, 127/128 step | 0.2 LSB | 0.191 LSB, 0.0017 LSB | | | agree |
-| sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
-| stock flow: routing violations, unconstrained endpoints | 0, 0 | 0, 0 | | | flow |
-| stock flow: worst setup and hold slack, slow and fast corners, 5 % derate | 0 ns | 9.64 ns, 0.119 ns | | | flow |
+| row | limit | tt | ss_cold | ff_hot | ss_hot | bench |
+|---|---|---|---|---|---|---|
+| DNL at 15/16, 31/32, 63/64, 127/128 after calibration | 0.5 LSB | 0.084 (2 uA), 0.091 (0.5 uA) | 0.058, 0.118 | 0.077, 0.102 | 0.071, 0.107 | calibrate |
+| 127/128 step less the die's place in its trim step (own row) | 0.1 LSB | +0.003, -0.006 | +0.013, +0.041 | -0.048, -0.051 | +0.010, +0.015 | calibrate |
+| calibration time from reset release | 140 us | 73.3 us, 64.3 us | 69.3 us, 57.3 us | 82.3 us, 70.3 us | 72.3 us, 64.3 us | calibrate |
+| trim codes, bits 4 to 7 | 1 to 30 | 15 15 15 15, 13 13 13 12 | 14 14 14 14, 11 11 11 11 | 17 17 17 18, 15 15 14 13 | 15 15 15 14, 13 13 13 12 | calibrate |
+| mean LSB against IREF/5 or IREF/20 (own row) | 2 % | +0.41 %, +0.41 % | -0.16 %, +0.21 % | +0.96 %, +0.70 % | -0.12 %, +0.13 % | calibrate |
+| later window less earlier at a held code (own row) | 0.02 LSB | 0.0021, 0.0010 | 0.0060, 0.0010 | 0.0019, 0.0030 | 0.0055, 0.0012 | calibrate |
+| error node's change per trim step at the decision (own row) | at least 4.8 mV | 62.2 mV, 21.1 mV | 73.6 mV, 25.5 mV | 46.6 mV, 9.1 mV | 36.4 mV, 16.3 mV | calibrate |
+| comparator threshold on the error node through the mirror's reset, 20 samples a corner, input node at 0.44 and 1.07 V (own row) | 1.2 mV | 0.146 mV | 0.207 mV | 0.176 mV | | comp |
+| comparator noise with every stored sample, estimated from .noise (own row) | 400 uV | 223 uV | 183 uV | 286 uV | 279 uV | comp_noise |
+| mirror gain error, 20 samples, both ranges | 0.25 LSB | | -0.132 to +0.056 LSB, -0.188 to +0.086 LSB | | | mirror |
+| untrimmed shortfall, 20 samples, both ranges | 0.2 to 6.0 LSB | | 2.00 to 4.10 LSB | | | shortfall |
+| full-scale step to 0.5 LSB of the level held 5 us, 2 uA range, every trim code at 15, timed from the change of the sequencer's outputs after the rising edge of CLKD (which follows CLK by 30 to 150 ns) | 20 ns | 7.5 ns | 7.6 ns | 7.45 ns | 9.9 ns | step |
+| full-scale step, 0.5 uA range (stretch), every trim code at 15 and timed as above; with the codes that calibration latches this range settles more slowly, and that figure is not quoted | 40 ns | 11.5 ns | 11.0 ns | 12.0 ns | 12.2 ns | step |
+| tail from 1 us after the step (own row) | 0.1 LSB | 0.013, 0.004 LSB | 0.017, 0.003 LSB | 0.010, 0.006 LSB | 0.037, 0.004 LSB | step |
+| supply power at code 255, 2 uA range | 1.4 mW | 1.052 mW | | | | power |
+| start-up of the bias lines and the input node | 10 us | 2.7 us, 4.0 us | 2.8 us, 5.2 us | 3.3 us, 2.6 us | 3.5 us, 3.5 us | startup |
+| regulation loops' phase margin | 45 deg | 62.1 deg, 63.7 deg | 65.1 deg, 64.5 deg | 63.1 deg, 67.5 deg | 66.5 deg, 68.7 deg | loop |
+| bias cell's regulation loop, phase margin (own row) | 45 deg | 75.1 deg, 85.4 deg | 85.6 deg, 93.2 deg | 63.1 deg, 75.5 deg | 74.2 deg, 84.0 deg | loop |
+| static-error model with decision noise, dies of 2000 with INL and DNL within 0.5 LSB, 1.08 V | 99 % | | 100 %, 100 % | 100 %, 100 % | | model |
+| model against transistors, 127/128 step | 0.2 LSB | 0.011 LSB, 0.0036 LSB | | | | agree |
+| sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | logic |
+| stock flow: routing violations, unconstrained endpoints | 0, 0 | 0, 0 | | | | flow |
+| stock flow: worst setup and hold slack, slow and fast corners, 5 % derate | 0 ns | 9.64 ns, 0.119 ns | | | | flow |
 
-Where a cell holds two figures, the first is the 2 uA range and the second the 0.5 uA range. The four planted faults of the specification are caught, and signoff/abord_core.toml (the core alone: the kit's KLayout DRC, Magic and netgen LVS, extraction and the mirror row on the extracted core) ends SIGNOFF PASS in the same run. abord ends SIGNOFF PASS: every row of the specification and every project row is met at all three corners in both ranges. The items still open in signoff/pending are the project's own (the calibration time from a RANGE edge on transistors, the timestep stops at the comparator's edges, CI's run time, and the trim elements' mismatch, which the model leaves out of its spread of trim codes); none of them is a row that signoff judges. The agree row is met by a narrow margin in the 2 uA range: 0.191 LSB against 0.2, because the die without mismatch balances bit 7 0.95 of a trim step past its last short code and the model ends bit 7 one code higher (ABORD datasheet, model against transistors).
+Where a cell holds two figures, the first is the 2 uA range and the second the 0.5 uA range. Three of the four planted faults of the abord configuration are caught; the fourth, the mirror amplifier's Miller capacitor planted on VSS, gives phase margins of -37 to -61 degrees at seven of the loop bench's eight points, but at ss_cold in the 0.5 uA range the faulted bench's operating points do not converge, so its row errors where it should fail (signoff/pending, abord:faults:mirror_comp_to_ground; design notes, loop bench's operating points with the planted Miller fault). signoff/abord_core.toml (the core alone: the kit's KLayout DRC, Magic and netgen LVS, extraction and the mirror row on the extracted core) ends SIGNOFF PASS in the same run. abord ends SIGNOFF OPEN, with that fault as the only failed item, on the pending list: every row of the specification and every project row is met at all four corners in both ranges. Besides that fault, the items open in signoff/pending are the project's own (the calibration time from a RANGE edge on transistors, the timestep stops at the comparator's edges, CI's run time, the trim elements' mismatch, which the model leaves out of its spread of trim codes, and the cascodes' headroom on the input node at 1.08 V and 125 C); none of them is a row that signoff judges.
 
-The bias cell regulates its reference cell's drain at the IREF pin, so the reference unit sits at the array's drain voltage at every corner, and holds VBN with a 100 uA diode bank driven by an amplifier; VREFD is taken from a replica of the mirror's main device (design notes, bias line's tail after a full-scale step). With it the full-scale step settles against the level held 5 us with a tail of at most 0.022 LSB, the calibrate bench's later window lies within 0.011 LSB of the earlier one, and the mean LSB lies within 2 % of IREF/5 or IREF/20 at all six points. The half-step is 0.9 um wide, 0.37 to 0.40 of a trim step, so that the part of each major step that every die shares, the step less the die's place in its trim step, lies within 0.1 LSB of zero (design notes, centring on the part that every die shares).
+The bias cell regulates its reference cell's drain at the IREF pin, so the reference unit sits at the array's drain voltage at every corner, and holds VBN with a 100 uA diode bank driven by an amplifier; VREFD is taken from a replica of the mirror's main device (design notes, bias line's tail after a full-scale step). With it the full-scale step settles against the level held 5 us with a tail of at most 0.037 LSB, the calibrate bench's later window lies within 0.006 LSB of the earlier one, and the mean LSB lies within 1 % of IREF/5 or IREF/20 at all eight points. The path switches carry about 10 uA per um of width, and about 20 pF of nmos gate holds VBC, so that at ss, 1.08 V, 125 C the common nodes sit at 0.41 to 0.43 V on the input node and 0.46 to 0.49 V under the load; there the cascodes still fall up to 0.11 V short of the kit's saturation voltage on the input node at code 0, because the input node sits at 0.49 V and the unit and its cascode need 0.48 V of it (design notes, cell stacks at the slow, hot corner of the low supply; signoff/pending, stack_headroom_low_hot). The half-step is 0.9 um wide, 0.37 to 0.40 of a trim step, so that the part of each major step that every die shares, the step less the die's place in its trim step, lies within 0.1 LSB of zero (design notes, centring on the part that every die shares).
 
-The model takes every sigma from at least 20 fixed-seed samples and prints each count: the unit's from 160 units and 80 sums of 15 over two seeds, the summing mirror's from 20 seeds of the mirror alone driven by an ideal input current, and the comparator's from 20 copies read on the error node through the mirror's reset. Every decision of its searches carries a noise of its own, the error node's charge over the comparison window and the comparator's input noise (estimates from .noise): 0.017 to 0.135 of a trim step, largest for bit 7 at ff_hot in the 0.5 uA range. With it the yield stays at 100 % at the four yield points (design notes, decision noise).
+The model takes every sigma from at least 20 fixed-seed samples and prints each count: the unit's from 160 units and 80 sums of 15 over two seeds, the summing mirror's from 20 seeds of the mirror alone driven by an ideal input current, and the comparator's from 20 copies read on the error node through the mirror's reset. Every decision of its searches carries a noise of its own, the error node's charge over the comparison window and the comparator's input noise (estimates from .noise): 0.016 to 0.134 of a trim step, largest for bit 7 at ff_hot in the 0.5 uA range. With it the yield stays at 100 % at the four yield points (design notes, decision noise).
 
-Outside CI, `make spread` ran the whole DAC over 8 fixed-seed mismatch samples at ss_cold (1.08 V) in the 2 uA range and at ff_hot (1.32 V) in the 0.5 uA range, on the circuit of commit 6f99b87 with the core merged with ng, against the model at the same points; the model runs were repeated on this revision's model, the circuit being the same. No sample set CALFAIL, every search stopped at the first code past zero on the error node except one, which stopped a code later after a decision 0.04 mV below zero, within the comparator's offset (ABORD datasheet, model against transistors), and the largest major step of any sample was 0.166 LSB (ss_cold) and 0.130 LSB (ff_hot). Eleven of the twelve distributions (the 15/16 and 127/128 steps and the four trim codes at both points) lie within what 8 samples allow of the model's. Bit 4's trim code at ss_cold spreads 1.62 times wider on transistors than in the model, where 1.51 is allowed: the model leaves out the trim elements' own mismatch, which the earlier mirror decks carried inside the mirror's sigma (signoff/pending, model_spread_trim_elements). The mean major steps over the 8 samples were +0.050, -0.017, -0.000 and -0.036 LSB at 15/16, 31/32, 63/64 and 127/128 at ss_cold in the 2 uA range, and -0.072, +0.002, -0.004 and -0.044 LSB at ff_hot in the 0.5 uA range, beside the shared parts of the die without mismatch's 127/128 step of -0.031 and -0.051 LSB in the CI run, and the model's mean 127/128 steps of -0.062 and -0.054 LSB.
+Outside CI, `make spread` ran the whole DAC over 8 fixed-seed mismatch samples at ss_cold (1.08 V) in the 2 uA range and at ff_hot (1.32 V) in the 0.5 uA range, on the circuit of commit 6f99b87 with the core merged with ng, against the model at the same points (model runs of commit 61f5416, on the same circuit). Neither has been repeated since the path switches were widened and VBC decoupled (commit 9b56dc4), so the figures in this paragraph are that earlier circuit's. No sample set CALFAIL, every search stopped at the first code past zero on the error node except one, which stopped a code later after a decision 0.04 mV below zero, within the comparator's offset (ABORD datasheet, model against transistors), and the largest major step of any sample was 0.166 LSB (ss_cold) and 0.130 LSB (ff_hot). Eleven of the twelve distributions (the 15/16 and 127/128 steps and the four trim codes at both points) lie within what 8 samples allow of the model's. Bit 4's trim code at ss_cold spreads 1.62 times wider on transistors than in the model, where 1.51 is allowed: the model leaves out the trim elements' own mismatch, which the earlier mirror decks carried inside the mirror's sigma (signoff/pending, model_spread_trim_elements). The mean major steps over the 8 samples were +0.050, -0.017, -0.000 and -0.036 LSB at 15/16, 31/32, 63/64 and 127/128 at ss_cold in the 2 uA range, and -0.072, +0.002, -0.004 and -0.044 LSB at ff_hot in the 0.5 uA range, beside the shared parts of the die without mismatch's 127/128 step of -0.031 and -0.051 LSB in the CI run, and the model's mean 127/128 steps of -0.062 and -0.054 LSB.
 
 signoff/abord_core.toml holds the core alone: the mirror gain on the extracted core with every finger as its own device is within the limit over 20 samples at ss_cold in both ranges. The drawn core is 392.7 um by 553.4 um (217,336 um2, layout/abord_core.png); the mirror's main devices are fingers of 50 um with well tie columns between them.
 
-In this CI run every whole-DAC run finished at the specification's three corners, but small changes of the circuit or of the time steps bring back 'timestep too small' stops at the comparator's decision and as CLKD switches (signoff/pending, comparator_edge_stops). A calibrate run takes 589 to 626 accepted time points a clock (the bench prints points_a_clock; the target of 300 is not reached). The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation; the flow estimates its power at about 5 uW.
+In this CI run every whole-DAC run finished at all four corners, but small changes of the circuit or of the time steps bring back 'timestep too small' stops at the comparator's decision and as CLKD switches (signoff/pending, comparator_edge_stops). A calibrate run takes 577 to 627 accepted time points a clock (the bench prints points_a_clock; the target of 300 is not reached). The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation; the flow estimates its power at about 5 uW.
 
 The whole of `.ci/run` (`make test`) took 110 minutes (6583 s) on 8 cores in the run of commit 61f5416, alone on the machine: the checks of abord took 70.0 minutes (spec) and 26.3 minutes (faults), and those of abord_core about 13 minutes. That is within the 120 minutes that CI allows on 8 cores, with little margin, far from the aim of 30 minutes, and on 2 cores it would not finish in 120 minutes (signoff/pending, ci_time). The spec phase is set by the whole-DAC runs: the six calibrate runs took 22 to 29 minutes each, and the agree bench's two whole-DAC runs, which signoff starts only after the rows before them, began 33 minutes in and took 32 and 35 minutes; the 60 comparator samples ran beside them. The faults phase is set by the model bench, which the planted fault in the reference cell runs again at its four points. A whole-DAC run costs 589 to 626 accepted points a clock, most of them at the comparator's edges and as CLKD switches (design notes, run time of the whole-DAC bench); the default truncation tolerance, which halves them, stopped five of the six calibrate runs (design notes, whole-DAC run at the default truncation tolerance, again).
 
