@@ -149,7 +149,7 @@ Pins
 Electrical characteristics
 --------------------------
 
-Figures from the sign-off run of commit CICOMMIT (`.ci/run` on a clean clone; README, Results).
+Figures from the sign-off run of commit 7b77949 (`.ci/run` on a clean clone; README, Results).
 The core abord_core is
 simulated from its extracted layout (capacitance only, each group of parallel fingers merged into
 one instance with ng equal to its finger count); the bias, the lower
@@ -407,7 +407,7 @@ error-node deck includes for the die without mismatch only.
 Results
 ~~~~~~~
 
-2000 dies with a fixed seed at 1.08 V, from the sign-off run of commit CICOMMIT (block decks on the extracted
+2000 dies with a fixed seed at 1.08 V, from the sign-off run of commit 7b77949 (block decks on the extracted
 core and on the schematics of the other blocks). A die counts as good when its worst absolute DNL and worst absolute INL
 are both at most 0.5 LSB and no search ended at code 0 or 31.
 
@@ -490,7 +490,7 @@ Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The agree bench compares the model's 127/128 step for the die without mismatch with a whole-DAC
-transistor run that it makes itself, at tt (sign-off run of CICOMMIT): 0.011 LSB in the 2 uA range
+transistor run that it makes itself, at tt (sign-off run of 7b77949): 0.011 LSB in the 2 uA range
 (model +0.074 LSB, transistors +0.084 LSB) and 0.0036 LSB in the 0.5 uA range (model -0.053 LSB,
 transistors -0.049 LSB), against a limit of 0.2 LSB, with the same trim codes on both sides.
 
@@ -716,13 +716,18 @@ These rows and items are not met or not built, and stand in the pending list of 
    * - row or item
      - state
    * - the model's spread of bit 4's trim code at ss_cold in the 2 uA range
-     - 1.62 times narrower than 8 transistor samples show, where 1.51 is allowed; the model leaves out
-       the trim elements' own mismatch
+     - 1.62 times narrower than 8 transistor samples show, where 1.51 is allowed (make spread on the
+       circuit of commit 6f99b87, not repeated since); the model leaves out the trim elements' own
+       mismatch
    * - calibration time from a RANGE edge on transistors
      - not built; the logic bench counts 135 clocks with every code at 30
    * - CI's run time
-     - CITIME minutes on 8 cores (CI run of commit CICOMMIT) against an aim of 30; a whole-DAC run
+     - 70 minutes on 8 cores (CI run of commit 7b77949) against an aim of 30; a whole-DAC run
        takes about 600 accepted points a clock
+   * - the planted fault with the mirror amplifier's Miller capacitor on VSS
+     - not caught: with it the loop bench's operating points at ss_cold in the 0.5 uA range do not
+       converge, so the row errors where it should fail; the other seven points give -37 to -61
+       degrees
    * - the cascodes' headroom on the input node at 1.08 V and 125 C, 2 uA range
      - up to 0.11 V short of the kit's saturation voltage at ss at code 0, and up to 0.06 V under
        the load rail at code 255; every row holds at ss_hot

@@ -446,10 +446,10 @@ reviewed from their sources, with CI rerun on a clean clone of a175d01.
        mirror decks drive the mirror alone, and its comparator copies sit at one input node (design
        notes, whole-DAC run at the default truncation tolerance, again; model sigmas from twenty
        samples).
-     - CI run of commit 61f5416: 110 minutes on 8 cores; open in signoff/pending, ci_time
+     - CI run of commit 7b77949: 70 minutes on 8 cores; open in signoff/pending, ci_time
    * - 41
      - At ss, 1.08 V, 125 C, 2 uA, the switches left the cascodes in triode: step 154 ns, 127/128
        -0.53 LSB.
      - serious
      - Switches three times wider, 20 pF on VBC; input-node shortfall pending.
-     - corner ss_hot (CI run of 9b56dc4)
+     - corner ss_hot (CI run of 7b77949)

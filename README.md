@@ -49,7 +49,7 @@ IREF ─► abord_bias ─► VBN, VBC, VREFD        (range from the sequencer) 
 
 ## Results
 
-The core (abord_core) is simulated from its extracted layout: capacitance-only extraction by Magic, with each group of parallel fingers merged into one instance of the summed width with ng equal to the finger count, so that every finger keeps its own width draw (layout/merge_fingers.py). The bias, the lower bits and the comparator are hand-written netlists with junction areas; the sequencer runs as Icarus logic through d_cosim. Every figure below was printed by `signoff run signoff/abord.toml` in the CI run of commit CICOMMIT (`.ci/run` on a clean clone, empty HOME, 2026-12-25), in ngspice 45 with the kit's PSP models. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives), ff_hot (ff, 1.32 V, 125 C, bcs) and ss_hot (ss, 1.08 V, 125 C, wcs), where the cascode gate line is highest and the path switches' ceiling lowest. signoff labels these rows 'on the schematic', because the other blocks still are; the loop bench alone builds the mirror from its schematic parts with estimated wire loads. The limits are the specification's. Rows that are not met, not measured or not built yet are listed with their reasons in signoff/pending.
+The core (abord_core) is simulated from its extracted layout: capacitance-only extraction by Magic, with each group of parallel fingers merged into one instance of the summed width with ng equal to the finger count, so that every finger keeps its own width draw (layout/merge_fingers.py). The bias, the lower bits and the comparator are hand-written netlists with junction areas; the sequencer runs as Icarus logic through d_cosim. Every figure below was printed by `signoff run signoff/abord.toml` in the CI run of commit 7b77949 (`.ci/run` on a clean clone, empty HOME, 2026-12-25), in ngspice 45 with the kit's PSP models. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives), ff_hot (ff, 1.32 V, 125 C, bcs) and ss_hot (ss, 1.08 V, 125 C, wcs), where the cascode gate line is highest and the path switches' ceiling lowest. signoff labels these rows 'on the schematic', because the other blocks still are; the loop bench alone builds the mirror from its schematic parts with estimated wire loads. The limits are the specification's. Rows that are not met, not measured or not built yet are listed with their reasons in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | ss_hot | bench |
 |---|---|---|---|---|---|---|
@@ -89,7 +89,7 @@ signoff/abord_core.toml holds the core alone: the mirror gain on the extracted c
 
 In this CI run every whole-DAC run finished at all four corners, but small changes of the circuit or of the time steps bring back 'timestep too small' stops at the comparator's decision and as CLKD switches (signoff/pending, comparator_edge_stops). A calibrate run takes 577 to 627 accepted time points a clock (the bench prints points_a_clock; the target of 300 is not reached). The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation; the flow estimates its power at about 5 uW.
 
-The whole of `.ci/run` (`make test`) took 110 minutes (6583 s) on 8 cores in the run of commit 61f5416, alone on the machine: the checks of abord took 70.0 minutes (spec) and 26.3 minutes (faults), and those of abord_core about 13 minutes. That is within the 120 minutes that CI allows on 8 cores, with little margin, far from the aim of 30 minutes, and on 2 cores it would not finish in 120 minutes (signoff/pending, ci_time). The spec phase is set by the whole-DAC runs: the six calibrate runs took 22 to 29 minutes each, and the agree bench's two whole-DAC runs, which signoff starts only after the rows before them, began 33 minutes in and took 32 and 35 minutes; the 60 comparator samples ran beside them. The faults phase is set by the model bench, which the planted fault in the reference cell runs again at its four points. A whole-DAC run costs 589 to 626 accepted points a clock, most of them at the comparator's edges and as CLKD switches (design notes, run time of the whole-DAC bench); the default truncation tolerance, which halves them, stopped five of the six calibrate runs (design notes, whole-DAC run at the default truncation tolerance, again).
+The whole of `.ci/run` (`make test`) took 70 minutes (4212 s) on 8 cores in the run of commit 7b77949, alone on the machine: the checks of abord took 48.6 minutes (spec) and 13.4 minutes (faults), and those of abord_core about 8 minutes. That is within the 120 minutes that CI allows on 8 cores, far from the aim of 30 minutes, and on 2 cores it would not be expected to finish in 120 minutes (signoff/pending, ci_time). The spec phase is set by the whole-DAC runs: the eight calibrate runs, two at each of the four corners, fill the eight cores for the first 24 minutes, and the agree bench's two whole-DAC runs, which signoff starts only after the rows before them, began then and took 11 and 23 minutes; the 60 comparator samples ran beside them. The faults phase is set by the model bench, which the planted fault in the reference cell runs again at its four points, now with four of its block decks at a time (two before). A whole-DAC run costs 577 to 627 accepted points a clock, most of them at the comparator's edges and as CLKD switches (design notes, run time of the whole-DAC bench); the default truncation tolerance, which halves them, stopped five of the six calibrate runs (design notes, whole-DAC run at the default truncation tolerance, again).
 
 ## Tools
 
