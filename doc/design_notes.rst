@@ -1007,7 +1007,7 @@ node at 0.493 V, and bit 7's 8 um switches left its common node at 0.357 V over 
 saturation voltage (vdss), and the unit sat at its own (0.30 V at 125 C). Under the load rail the
 switch's ceiling held the common node at 0.402 V. With the cascodes in triode every unit drain
 followed its common node through a step and kicked VBN (0.6 mV); in calibration each cell balanced
-its reference at a drain voltage other than the one it has on the load rail. The stack deck that
+its reference at a drain voltage other than the one it has on the load rail. The stack bench that
 found this (an operating point of the bias, the lower bits and the core at code 0 and code 255,
 reading each cascode's drain-source voltage less its vdss) gives the same shortfall at tt and ff at
 1.08 V and 125 C, and none at 1.32 V or at -40 C.
@@ -1040,7 +1040,7 @@ What is not reached: at 1.08 V and 125 C in the 2 uA range the input node sits a
 0.54 V (tt) and 0.60 V (ff), while the unit's vdss is 0.30 V and the cascode's 0.18 V there, so
 the two need 0.48 V before the switch drops anything. At code 0 the cascodes stay 0.06 to 0.11 V
 short of their vdss at ss, up to 0.07 V at tt and 0.05 V at ff, and under the load rail at code
-255 up to 0.06 V at ss (stack deck, schematic). Saturation on the input node at that corner needs a
+255 up to 0.06 V at ss (benches/stack.sp, signoff sim --schematic, outside CI; it also reads 22 to 24 pF on VBC in both ranges). Saturation on the input node at that corner needs a
 unit of lower overdrive or a higher input node, a change of the array or of the summing mirror
 (signoff/pending, stack_headroom_low_hot).
 
