@@ -65,7 +65,7 @@ Each clock of a search runs as follows.
 
 A search starts at code 0 and steps the code by one each clock while the comparator reports the
 cell short. The code is latched at the first flip. A search that flips at code 0 latches 0, and one
-that reaches 31 without a flip latches 31; either sets CALFAIL. The half-step element (0.1 LSB)
+that reaches 31 without a flip latches 31; either sets CALFAIL. The half-step element (0.37 to 0.40 of a trim step)
 is on the subtraction rail during its own cell's search only, so that a trimmed cell ends within
 half a trim step of its reference.
 
@@ -400,7 +400,7 @@ the shortfalls.
      - none (the sequencer's rule)
 
 Terms not carried: the mismatch of the trim elements and of the half-step element (0.2 LSB
-and 0.1 LSB elements of 49 um2 and 98 um2 of gate), which moves the code that a search stops at more
+and 0.08 LSB elements of 9 um2 and 12 um2 of gate), which moves the code that a search stops at more
 than the level that it balances, and the settling of the mirror after each wait, which the
 error-node deck includes for the die without mismatch only.
 

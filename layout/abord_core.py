@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -10,20 +11,20 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # device sizes (w, l) in um, as in spice/abord_core.spice and spice/abord_mirror.spice
 SIZES = {
-    'unit_source': (1.6, 7.5), 'unit_cascode': (1.6, 1.0),
-    'trim_source': (1.3, 37.5), 'trim_cascode': (0.4, 1.0),
-    'half_source': (0.9, 75.0), 'half_cascode': (0.4, 1.0),
+    'unit_source': (3.2, 3.75), 'unit_cascode': (3.2, 1.0),
+    'trim_source': (1.2, 7.5), 'trim_cascode': (1.2, 1.0),
+    'half_source': (0.8, 15.0), 'half_cascode': (0.8, 1.0),
     'switch4': (3.0, 0.13), 'switch5': (6.0, 0.13), 'switch6': (12.0, 0.13), 'switch7': (24.0, 0.13),
     'buffer_p': (0.6, 0.13), 'buffer_n': (0.3, 0.13), 'driver_p': (1.0, 0.13), 'driver_n': (0.3, 0.5),
     'nor_p': (1.2, 0.13), 'nor_n': (0.3, 0.13),
     'steer_switch': (1.0, 0.13), 'steer_p': (0.6, 0.13), 'steer_n': (0.3, 0.13),
     'mirror_main': (250.0, 7.5), 'mirror_cascode': (2000.0, 1.0),
-    'amp_tail': (1.6, 7.5), 'amp_inn_wide': (8.0, 16.0), 'amp_inn': (4.0, 16.0), 'amp_inp': (4.0, 16.0),
-    'amp_load': (8.0, 2.0), 'amp_drive': (64.0, 2.0), 'amp_sink': (6.4, 7.5), 'amp_comp': (36.0, 36.0),
+    'amp_tail': (3.2, 3.75), 'amp_inn_wide': (8.0, 16.0), 'amp_inn': (4.0, 16.0), 'amp_inp': (4.0, 16.0),
+    'amp_load': (8.0, 2.0), 'amp_drive': (64.0, 2.0), 'amp_sink': (12.8, 3.75), 'amp_comp': (36.0, 36.0),
     'reset_buffer_p': (1.0, 0.13), 'reset_buffer_n': (0.5, 0.13), 'reset_p': (8.0, 0.13), 'reset_n': (4.0, 0.13),
     'join_buffer_p': (2.0, 0.13), 'join_buffer_n': (1.0, 0.13), 'join_driver_p': (8.0, 0.13), 'join_driver_n': (4.0, 0.13),
     'join_p': (40.0, 0.13), 'join_n': (160.0, 0.13),
-    'bleed': (25.6, 7.5), 'bleed_cascode': (25.6, 1.0), 'bleed_on_p': (8.0, 0.5), 'bleed_on_n': (4.0, 0.5),
+    'bleed': (51.2, 3.75), 'bleed_cascode': (51.2, 1.0), 'bleed_on_p': (16.0, 0.5), 'bleed_on_n': (8.0, 0.5),
     'bleed_off': (4.0, 0.13),
 }
 SWITCH_FINGERS = {'4': 1, '5': 1, '6': 2, '7': 4}
@@ -255,7 +256,8 @@ TRIMS = [
     't54 t44 t44 t54', 't53 t43 t43 t53', 't53 t43 t43 t53', 't52 t42 t42 t52', 't71 t61 t51 t41',
 ]
 CENTRE = ['t40 h4 h4 t50', 'd h5 h5 d', 'd h6 h6 d', 't60 h7 h7 t70']
-UNIT_PITCH = 10.96
+# a multiple of 0.04 um, so that the trim pitch, 15/4 of it, stays on the 5 nm grid
+UNIT_PITCH = math.ceil((Tile('unit', 'VBN', 's', 'VBC', 'c').width + 1.4) / 0.04 - 1e-6) * 0.04
 TRIM_PITCH = UNIT_PITCH * 15 / 4
 
 
@@ -287,7 +289,7 @@ def array_rows():
 def array_block(bus):
     cell = layout.create_cell('unit_array')
     rows = array_rows()
-    length = UNIT_PITCH * 16 + 9.56
+    length = UNIT_PITCH * 16 + Tile('unit', 'VBN', 's', 'VBC', 'c').width
     left = [f's{c}' for c in '4567'] + [f's{c}{b}' for c in '4567' for b in '1234']
     right = [f'c{c}' for c in '4567'] + [f'd{c}{b}' for c in '4567' for b in '01234'] + [f'hc{c}' for c in '4567']
     spines = {net: -1.5 - PITCH * i for i, net in enumerate(left)}
@@ -479,12 +481,12 @@ def switch_block():
               Mos('nmos', size['reset_n'], 'ERR', 'r', 'IN'),
               Mos('nmos', size['join_buffer_n'], 'VSS', 'JOIN', 'jb'), Mos('nmos', size['join_driver_n'], 'VSS', 'jb', 'j'),
               Mos('nmos', size['join_n'], 'ERR', 'j', 'IN', ng=16),
-              Mos('nmos', size['bleed_on_n'], 'IN', 'j', 'btop'), Mos('nmos', size['bleed_off'], 'VDD', 'jb', 'btop'),
-              Mos('nmos', size['bleed_cascode'], 'btop', 'VBC', 'bmid', ng=4), Mos('nmos', size['bleed'], 'VSS', 'VBN', 'bmid', ng=4)]
+              Mos('nmos', size['bleed_on_n'], 'IN', 'j', 'btop', ng=2), Mos('nmos', size['bleed_off'], 'VDD', 'jb', 'btop'),
+              Mos('nmos', size['bleed_cascode'], 'btop', 'VBC', 'bmid', ng=8), Mos('nmos', size['bleed'], 'VSS', 'VBN', 'bmid', ng=8)]
     top = [Mos('pmos', size['reset_buffer_p'], 'VDD', 'RESET', 'rb'), Mos('pmos', size['reset_buffer_p'], 'VDD', 'rb', 'r'),
            Mos('pmos', size['reset_p'], 'ERR', 'rb', 'IN'),
            Mos('pmos', size['join_buffer_p'], 'VDD', 'JOIN', 'jb'), Mos('pmos', size['join_driver_p'], 'VDD', 'jb', 'j', ng=2),
-           Mos('pmos', size['join_p'], 'ERR', 'jb', 'IN', ng=4), Mos('pmos', size['bleed_on_p'], 'IN', 'jb', 'btop')]
+           Mos('pmos', size['join_p'], 'ERR', 'jb', 'IN', ng=4), Mos('pmos', size['bleed_on_p'], 'IN', 'jb', 'btop', ng=2)]
     return strapped_block('switches', bottom, top, ['RESET', 'JOIN', 'ERR', 'IN', 'VBN', 'VBC', 'VDD', 'VSS'])
 
 

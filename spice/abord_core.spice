@@ -20,8 +20,8 @@ xm VDD VSS VBN VBC VREFD IN ERR RESET JOIN abord_mirror
 
 * source and cascode
 * same unit as the lower bits, so every cell matches the reference it is trimmed against
-xs s VBN VSS VSS sg13_lv_nmos w={units*1.6u} l=7.5u ng={units} as={units*0.58p} ad={units*0.58p} ps={units*3.9u} pd={units*3.9u}
-xc c VBC s VSS sg13_lv_nmos w={units*1.6u} l=1u ng={units} as={units*0.58p} ad={units*0.58p} ps={units*3.9u} pd={units*3.9u}
+xs s VBN VSS VSS sg13_lv_nmos w={units*3.2u} l=3.75u ng={units} as={units*1.16p} ad={units*1.16p} ps={units*7.1u} pd={units*7.1u}
+xc c VBC s VSS sg13_lv_nmos w={units*3.2u} l=1u ng={units} as={units*1.16p} ad={units*1.16p} ps={units*7.1u} pd={units*7.1u}
 
 * triple-path switch
 * about 10 uA per um, fingers of 6 um at most: at ss, 1.08 V, 125 C the input node sits at 0.49 V, and the switch's
@@ -51,7 +51,8 @@ xa2p ga naddb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.36p ad=0.36p ps=2.7u p
 xa2n ga naddb VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.11p ad=0.11p ps=1.3u pd=1.3u
 
 * trim array, 0.2 LSB elements
-* five units' length and 1.3u wide, because a long device carries more than its w/l says (0.25 LSB at 1.6u)
+* a fifth of the unit's w/l at twice its length: 0.20 to 0.21 LSB over the corners in the 2 uA range (0.22 to 0.23
+* at 0.5 uA), where an element five units long carried 0.20 to 0.28 LSB, its threshold drifting from the unit's
 xt0 VDD VSS VBN VBC c T0 abord_trim elements=1
 xt1 VDD VSS VBN VBC c T1 abord_trim elements=2
 xt2 VDD VSS VBN VBC c T2 abord_trim elements=4
@@ -61,9 +62,9 @@ xt4 VDD VSS VBN VBC c T4 abord_trim elements=16
 * half-step onto the subtraction rail during this cell's search only
 * 0.37 to 0.40 of a trim step, not a half: the cells lose 0.01 to 0.08 LSB against the bits below them between
 * the comparison and the load rail (drain voltage, design notes), and the shorter step gives that back to
-* every die; 1.3 um gave 0.52 to 0.60 of a step
-xhs hs VBN VSS VSS sg13_lv_nmos w=0.9u l=75u ng=1 as=0.32p ad=0.32p ps=2.5u pd=2.5u
-xhc hc VBC hs VSS sg13_lv_nmos w=0.4u l=1u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u
+* every die
+xhs hs VBN VSS VSS sg13_lv_nmos w=0.8u l=15u ng=1 as=0.29p ad=0.29p ps=2.3u pd=2.3u
+xhc hc VBC hs VSS sg13_lv_nmos w=0.8u l=1u ng=1 as=0.29p ad=0.29p ps=2.3u pd=2.3u
 xhon SUB hon hc VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.36p ad=0.36p ps=2.7u pd=2.7u
 xhof VDD hof hc VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.36p ad=0.36p ps=2.7u pd=2.7u
 xh1p hof HF VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.22p ad=0.22p ps=1.9u pd=1.9u
@@ -75,8 +76,8 @@ xh2n hon hof VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.11p ad=0.11p ps=1.3u 
 * an element that is off goes to the dump at VDD, so it has settled when it is switched in
 * 1 um switches, so that the 16-element source (6.4 uA) drops about what the cell's own switch drops
 .subckt abord_trim VDD VSS VBN VBC CELL T elements=1
-xs s VBN VSS VSS sg13_lv_nmos w={elements*1.3u} l=37.5u ng={elements} as={elements*0.47p} ad={elements*0.47p} ps={elements*3.3u} pd={elements*3.3u}
-xc drain VBC s VSS sg13_lv_nmos w={elements*0.4u} l=1u ng={elements} as={elements*0.15p} ad={elements*0.15p} ps={elements*1.5u} pd={elements*1.5u}
+xs s VBN VSS VSS sg13_lv_nmos w={elements*1.2u} l=7.5u ng={elements} as={elements*0.44p} ad={elements*0.44p} ps={elements*3.1u} pd={elements*3.1u}
+xc drain VBC s VSS sg13_lv_nmos w={elements*1.2u} l=1u ng={elements} as={elements*0.44p} ad={elements*0.44p} ps={elements*3.1u} pd={elements*3.1u}
 xon CELL on drain VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.36p ad=0.36p ps=2.7u pd=2.7u
 xof VDD off drain VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.36p ad=0.36p ps=2.7u pd=2.7u
 xi1p off T VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.22p ad=0.22p ps=1.9u pd=1.9u

@@ -2,15 +2,15 @@
 
 * reference unit, always on add
 * its switch is held on so that it drops what the other cells' switches drop
-xsr sr VBN VSS VSS sg13_lv_nmos w=1.6u l=7.5u ng=1 as=0.58p ad=0.58p ps=3.9u pd=3.9u
-xcr cr VBC sr VSS sg13_lv_nmos w=1.6u l=1u ng=1 as=0.58p ad=0.58p ps=3.9u pd=3.9u
+xsr sr VBN VSS VSS sg13_lv_nmos w=3.2u l=3.75u ng=1 as=1.16p ad=1.16p ps=7.1u pd=7.1u
+xcr cr VBC sr VSS sg13_lv_nmos w=3.2u l=1u ng=1 as=1.16p ad=1.16p ps=7.1u pd=7.1u
 xar ADD VDD cr VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.32p ad=0.32p ps=2.5u pd=2.5u
 
 * bits 0 to 3
 xb0 VDD VSS VBN VBC LOAD ADD LSB_LOAD0 abord_lsb_bit units=1 wsw=0.9u
 xb1 VDD VSS VBN VBC LOAD ADD LSB_LOAD1 abord_lsb_bit units=2 wsw=0.9u
 xb2 VDD VSS VBN VBC LOAD ADD LSB_LOAD2 abord_lsb_bit units=4 wsw=0.9u
-xb3 VDD VSS VBN VBC LOAD ADD LSB_LOAD3 abord_lsb_bit units=8 wsw=1.5u
+xb3 VDD VSS VBN VBC LOAD ADD LSB_LOAD3 abord_lsb_bit units=8 wsw=2.4u
 
 * estimated wire loads
 cwv VBN VSS 60f
@@ -21,12 +21,14 @@ cwc VBC VSS 60f
 .subckt abord_lsb_bit VDD VSS VBN VBC LOAD ADD SEL units=1 wsw=0.9u
 
 * source and cascode
-* 1.6u x 7.5u unit: 0.2 V overdrive at 2 uA and 12 um2 for 2.2 % sigma at 0.5 uA, -40 C
-xs s VBN VSS VSS sg13_lv_nmos w={units*1.6u} l=7.5u ng={units} as={units*0.58p} ad={units*0.58p} ps={units*3.9u} pd={units*3.9u}
-xc c VBC s VSS sg13_lv_nmos w={units*1.6u} l=1u ng={units} as={units*0.58p} ad={units*0.58p} ps={units*3.9u} pd={units*3.9u}
+* 3.2u x 3.75u unit, 12 um2: its vdss at 2 uA, ss, 125 C is 0.20 V, where 1.6u x 7.5u needed 0.30 V and left
+* the cascode no room on a 0.49 V input node; the higher gm/id spreads bit 7's current 1.4 times as much at
+* 0.5 uA and 1.7 times at 2 uA (ss_cold)
+xs s VBN VSS VSS sg13_lv_nmos w={units*3.2u} l=3.75u ng={units} as={units*1.16p} ad={units*1.16p} ps={units*7.1u} pd={units*7.1u}
+xc c VBC s VSS sg13_lv_nmos w={units*3.2u} l=1u ng={units} as={units*1.16p} ad={units*1.16p} ps={units*7.1u} pd={units*7.1u}
 
 * steering
-* 0.9 um, and 1.5 um for bit 3: 11 uA per um or less, as the msb cells' switches carry
+* 0.9 um, and 2.4 um for bit 3, whose drop at 1.5 um left its cascode the least headroom on the input node
 xl LOAD gl c VSS sg13_lv_nmos w={wsw} l=0.13u ng=1 as={wsw*0.36u} ad={wsw*0.36u} ps={2*wsw+0.72u} pd={2*wsw+0.72u}
 xa ADD ga c VSS sg13_lv_nmos w={wsw} l=0.13u ng=1 as={wsw*0.36u} ad={wsw*0.36u} ps={2*wsw+0.72u} pd={2*wsw+0.72u}
 

@@ -22,7 +22,7 @@ xcasc OUT CASC DRAIN DRAIN sg13_lv_pmos w=2000u l=1u ng=128 as=380p ad=380p ps=2
 .subckt abord_mirror_amp VDD VSS VBN INP INN OUT width=4u
 * tail of one unit
 * no cascode, so that its drain sits near the sink's and the two stages stay balanced at ff_hot
-xtail src VBN VSS VSS sg13_lv_nmos w=1.6u l=7.5u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xtail src VBN VSS VSS sg13_lv_nmos w=3.2u l=3.75u ng=1 as=1.088p ad=1.088p ps=7.76u pd=7.76u
 
 * input pair and loads
 * the pair is long, so that its vgs stays above the loads' vsg at ff_hot
@@ -34,7 +34,7 @@ xloadp first fb VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u 
 * second stage
 * the drive runs at the loads' current density, and the sink has no cascode because the output must reach 0.12 V
 xdrive OUT first VDD VDD sg13_lv_pmos w=64u l=2u ng=8 as=12.16p ad=12.16p ps=67.04u pd=67.04u
-xsink OUT VBN VSS VSS sg13_lv_nmos w=6.4u l=7.5u ng=4 as=1.696p ad=1.216p ps=11.72u pd=7.92u
+xsink OUT VBN VSS VSS sg13_lv_nmos w=12.8u l=3.75u ng=4 as=3.392p ad=2.432p ps=23.44u pd=15.84u
 
 * compensation, about 1.9 pF
 xcomp first OUT cap_cmim w=36u l=36u
@@ -70,10 +70,11 @@ xsp ERR jb IN VDD sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=
 * bleed of 16 units, into the input node while joined and into vdd otherwise
 * at code 255 only one unit is left on the add rail, and at ff_hot the main devices would then
 * need less vsg than the drain drop, which rails both regulation amplifiers
-xbleed bmid VBN VSS VSS sg13_lv_nmos w=25.6u l=7.5u ng=4 as=4.864p ad=4.864p ps=27.12u pd=27.12u
-xbleedc btop VBC bmid VSS sg13_lv_nmos w=25.6u l=1u ng=4 as=4.864p ad=4.864p ps=27.12u pd=27.12u
-xbon IN j btop VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xbonp IN jb btop VDD sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xbleed bmid VBN VSS VSS sg13_lv_nmos w=51.2u l=3.75u ng=8 as=10.9p ad=9.7p ps=65.5u pd=57.7u
+xbleedc btop VBC bmid VSS sg13_lv_nmos w=51.2u l=1u ng=8 as=10.9p ad=9.7p ps=65.5u pd=57.7u
+* the on switches are twice as wide as the off one, so that the bleed's cascode keeps its headroom on the input node
+xbon IN j btop VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xbonp IN jb btop VDD sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=17.52u
 xboff VDD jb btop VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends
 
