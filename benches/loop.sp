@@ -92,6 +92,11 @@ ehold hold 0 in 0 1
 rhold hold holdl 1
 lhold holdl err 1meg
 
+* 1 nS from every node to ground in place of the configuration's 1 pS, because at ss_cold in the
+* 0.5 uA range the operating points of the search state failed to converge with 1 pS (gmin and source
+* stepping, then the transient fallback); at tt the margins move by 0.05 degrees
+.option rshunt=1e9
+
 .control
 op
 let supply = v(vdd)

@@ -102,7 +102,7 @@ Temperature
 ~~~~~~~~~~~
 
 The codes are found at the temperature of the calibration, and the trim step changes with
-temperature, so RST_N must be pulsed again after the temperature has moved by more than 20 K from
+temperature, so RST_N must be pulsed again after the temperature has moved by more than 100 K from
 that of the last calibration (Static-error model, Temperature).
 
 Pins
@@ -132,7 +132,7 @@ Pins
        after VDD, IREF and CLK are valid, with CLK running and RANGE driven, because the
        registered range follows RANGE through its synchroniser during reset and selects the bias
        range (it is unknown until three rising edges of CLKD have passed); must be pulsed again
-       after the temperature has moved by more than 20 K from that of the last calibration
+       after the temperature has moved by more than 100 K from that of the last calibration
    * - RANGE
      - input
      - high selects 2 uA per LSB, low selects 0.5 uA; every change restarts calibration
@@ -331,9 +331,9 @@ that corner.
    :width: 80 %
 
 The whole DAC calibrating at tt in the 2 uA range, with the error node against the input node at
-each decision, the comparator, the reset, CLKD and the trim codes (calibrate bench at tt, run once
-outside CI by doc/plots.py on the circuit of commit 9b56dc4, drawn from that run; trim codes 15, 15,
-15, 15):
+each decision, the comparator, the reset, CLKD and the trim codes (calibrate bench at tt on the
+extracted core, `signoff sim signoff/abord.toml calibrate --corner tt` run once outside CI on commit
+5e578f6 and drawn from that run by doc/plots.py with --reuse; trim codes 15, 15, 15, 15):
 
 .. image:: calibration.png
    :width: 90 %
@@ -502,7 +502,8 @@ circuit of commit 6f99b87 (the regulated bias cell, the stored-offset comparator
 0.9 um) with the core merged with ng, so that each finger keeps its own width draw; the model runs
 are those of commit 61f5416, with every sigma from at least 20 samples and the decision noise, on
 the same circuit. Neither has been repeated since the path switches were widened and VBC decoupled
-(commit 9b56dc4), so this section describes that earlier circuit.
+(commit 9b56dc4) or since the unit was reshaped (commit 5e578f6), so this section describes that
+earlier circuit.
 
 .. list-table::
    :header-rows: 1
@@ -582,9 +583,9 @@ from the raw files by model/spread.py).
 Temperature
 ~~~~~~~~~~~
 
-The temperature bench (`make temperature`, run once outside CI on the design before the
-stored-offset comparator, and not rerun since) calibrates the die without mismatch
-at tt at -40 C and runs it at 125 C, and the reverse, with block decks at both temperatures.
+The temperature bench (`make temperature`, run once outside CI on commit 5e578f6, static-error model
+with block decks at both temperatures, extracted core) calibrates the die without mismatch at tt at
+-40 C and runs it at 125 C, and the reverse.
 
 .. list-table::
    :header-rows: 1
@@ -593,25 +594,24 @@ at tt at -40 C and runs it at 125 C, and the reverse, with block decks at both t
      - 2 uA range
      - 0.5 uA range
    * - codes found at -40 C and at 125 C
-     - 14, 14, 13, 12 and 16, 16, 16, 16
-     - 12, 12, 11, 10 and 14, 14, 13, 12
+     - 15, 15, 15, 15 and 15, 15, 15, 15
+     - 14, 14, 14, 14 and 14, 14, 13, 12
    * - worst major step at 125 C with the codes of -40 C
-     - 0.579 LSB
-     - 0.879 LSB
+     - 0.017 LSB
+     - 0.263 LSB
    * - worst major step at -40 C with the codes of 125 C
-     - 0.566 LSB
-     - 0.957 LSB
+     - 0.067 LSB
+     - 0.163 LSB
    * - worst shift of a major step
-     - 0.0038 LSB/K
-     - 0.0059 LSB/K
+     - 0 LSB/K
+     - 0.0013 LSB/K
 
 The error budget of the 127/128 step leaves 0.13 LSB of the 0.5 LSB limit, which the shift uses up
-after 34 K in the 2 uA range and 22 K in the 0.5 uA range. RST_N must therefore be pulsed again
-after the temperature has moved by more than 20 K from that of the last calibration. The codes
-move mostly because the trim step changes with temperature (0.206 LSB at -40 C and 0.187 LSB at
-125 C in the 2 uA range, static deck): the trim elements (1.3 um by 37.5 um) and the units (1.6 um
-by 7.5 um) change their ratio, while each MSB's shortfall at code 0 stays put (2.88 and 2.89 LSB
-for bit 4).
+after 102 K in the 0.5 uA range, while the 2 uA range keeps its codes over the whole range. RST_N
+must therefore be pulsed again after the temperature has moved by more than 100 K from that of the
+last calibration. The trim element, a fifth of the unit's W/L at twice its length, keeps its ratio
+to the unit at 0.202 and 0.204 LSB at -40 and 125 C in the 2 uA range (0.220 and 0.225 LSB at
+0.5 uA; operating points against a unit at tt, scratch deck).
 
 Sequencer
 ---------
@@ -660,7 +660,7 @@ Layout
 
 The core (abord_core: the four MSB cells with their trim arrays and half-steps, the summing mirror,
 its amplifiers and switches) is drawn by layout/abord_core.py as one common-centroid unit array with
-dummies on every edge, 392.7 um by 553.4 um (217,336 um2). The bias, the lower bits and the comparator
+dummies on every edge, 374.0 um by 636.6 um (238,070 um2). The bias, the lower bits and the comparator
 are simulated from their schematics, and the sequencer is the flow's routed block above. The kit's KLayout DRC finds no error in the core, Magic and
 netgen match it to its schematic, and the DAC's benches simulate its capacitance-only extraction
 with parallel fingers merged (signoff/abord_core.toml).

@@ -112,9 +112,9 @@ Second review
      - Codes found at -40 C no longer hold DNL at 125 C, and no bench calibrates at one
        temperature and converts at another.
      - moderate
-     - The static-error model is to apply codes found at one temperature at the other and set
-       the temperature change after which RST_N must be pulsed.
-     - not built yet, on the pending list
+     - The static-error model applies codes found at one temperature at the other and sets the
+       temperature change after which RST_N must be pulsed (100 K).
+     - temperature bench (make temperature, outside CI), run on commit 5e578f6
    * - 13
      - A bias that selects six diode units in place of five makes the LSB 17 % low, and every
        row that is read in LSB still passes.
@@ -207,8 +207,7 @@ ranges at all three corners and its waveforms read.
      - serious
      - Each cell's common node jumps by 30 to 35 mV at the step and kicks VBC through the
        cascodes' gate capacitance; with VBC held by a source the step settled in 6.8 ns. The VBC
-       diode carries sixteen times its current (128 uA in the 2 uA range) at sixteen times its
-       width.
+       leg carries sixteen times its current (128 uA in the 2 uA range).
      - step bench at the three corners in both ranges, row settle_2u, in the CI run of commit
        0653197 (design notes, cascode gate line at a full-scale step)
    * - 23
@@ -448,8 +447,8 @@ reviewed from their sources, with CI rerun on a clean clone of a175d01.
        samples).
      - CI run of commit 7b77949: 70 minutes on 8 cores; open in signoff/pending, ci_time
    * - 41
-     - At ss, 1.08 V, 125 C, 2 uA, the switches left the cascodes in triode: step 154 ns, 127/128
-       -0.53 LSB.
+     - At ss, 1.08 V, 125 C, 2 uA, cascodes in triode: step 154 ns, 127/128 -0.53 LSB.
      - serious
-     - Switches three times wider, 20 pF on VBC; input-node shortfall pending.
-     - corner ss_hot (CI run of 7b77949)
+     - Switches three times wider, 20 pF on VBC, 3.2 by 3.75 um unit, VBC from a short diode
+       over rppd.
+     - corner ss_hot; stack bench

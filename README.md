@@ -23,7 +23,7 @@ IREF ─► abord_bias ─► VBN, VBC, VREFD        (range from the sequencer) 
 
 | block | file | contents |
 |---|---|---|
-| abord_bias | spice/abord_bias.spice | reference cell of 5 or 20 cascoded units with its drain on IREF, regulated by an amplifier that drives a 100 uA diode bank on VBN; VBC generation with about 20 pF on the line, and VREFD from a replica of the mirror's main device |
+| abord_bias | spice/abord_bias.spice | reference cell of 5 or 20 cascoded units with its drain on IREF, regulated by an amplifier that drives a 100 uA diode bank on VBN; VBC from a short diode over an rppd resistor with about 20 pF on the line, and VREFD from a replica of the mirror's main device |
 | abord_lsb | spice/abord_lsb.spice | REF and bits 0 to 3 (1, 2, 4, 8 units) with their switches and drivers |
 | abord_core | spice/abord_core.spice | MSB cells of 13, 29, 61 and 125 units with trim arrays and half-steps, and the summing mirror (spice/abord_mirror.spice) |
 | abord_comp | spice/abord_comp.spice | three-stage preamplifier with offset storage, StrongARM latch and SR latch, and the CLK to CLKD delay |
@@ -41,7 +41,7 @@ IREF ─► abord_bias ─► VBN, VBC, VREFD        (range from the sequencer) 
 | IOUT | analog output | sinks code times LSB from 500 ohm to VDD in parallel with 2 pF |
 | IREF | analog input | 10 uA sourced into the pin; the LSB is IREF/5 or IREF/20 |
 | CLK | input | 1 MHz, 50 % duty; calibration and data clock; must run while RST_N is low |
-| RST_N | input | asynchronous assertion, synchronised release, active low; must stay low for at least 10 us after VDD, IREF and CLK are valid, with CLK running and RANGE driven throughout, because the sequencer's registered range follows RANGE through its synchroniser during reset and selects the bias range (it is unknown until three rising edges of CLKD have passed); its release starts calibration, and it must be pulsed again after the temperature has moved by more than 20 K from that of the last calibration (ABORD datasheet, Temperature) |
+| RST_N | input | asynchronous assertion, synchronised release, active low; must stay low for at least 10 us after VDD, IREF and CLK are valid, with CLK running and RANGE driven throughout, because the sequencer's registered range follows RANGE through its synchroniser during reset and selects the bias range (it is unknown until three rising edges of CLKD have passed); its release starts calibration, and it must be pulsed again after the temperature has moved by more than 100 K from that of the last calibration (ABORD datasheet, Temperature) |
 | RANGE | input | high selects 2 uA per LSB, low selects 0.5 uA; every change restarts calibration |
 | D[7:0] | input | code, sampled while READY is high; stable from each rising edge of CLK to 200 ns after it |
 | READY | output | high once calibration has finished; IOUT follows D only then. READY falls within 4 clocks of a change of RANGE, so a host must wait for READY to fall and then to rise again |
@@ -77,15 +77,15 @@ The core (abord_core) is simulated from its extracted layout: capacitance-only e
 | stock flow: routing violations, unconstrained endpoints | 0, 0 | 0, 0 | | | | flow |
 | stock flow: worst setup and hold slack, slow and fast corners, 5 % derate | 0 ns | 9.64 ns, 0.119 ns | | | | flow |
 
-Where a cell holds two figures, the first is the 2 uA range and the second the 0.5 uA range. Three of the four planted faults of the abord configuration are caught; the fourth, the mirror amplifier's Miller capacitor planted on VSS, gives phase margins of -37 to -61 degrees at seven of the loop bench's eight points, but at ss_cold in the 0.5 uA range the faulted bench's operating points do not converge, so its row errors where it should fail (signoff/pending, abord:faults:mirror_comp_to_ground; design notes, loop bench's operating points with the planted Miller fault). signoff/abord_core.toml (the core alone: the kit's KLayout DRC, Magic and netgen LVS, extraction and the mirror row on the extracted core) ends SIGNOFF PASS in the same run. abord ends SIGNOFF OPEN, with that fault as the only failed item, on the pending list: every row of the specification and every project row is met at all four corners in both ranges. Besides that fault, the items open in signoff/pending are the project's own (the calibration time from a RANGE edge on transistors, the timestep stops at the comparator's edges, CI's run time, the trim elements' mismatch, which the model leaves out of its spread of trim codes, and the cascodes' headroom on the input node at 1.08 V and 125 C); none of them is a row that signoff judges.
+Where a cell holds two figures, the first is the 2 uA range and the second the 0.5 uA range. Three of the four planted faults of the abord configuration are caught; the fourth, the mirror amplifier's Miller capacitor planted on VSS, gives phase margins of -37 to -61 degrees at seven of the loop bench's eight points, but at ss_cold in the 0.5 uA range the faulted bench's operating points do not converge, so its row errors where it should fail (signoff/pending, abord:faults:mirror_comp_to_ground; design notes, loop bench's operating points with the planted Miller fault). signoff/abord_core.toml (the core alone: the kit's KLayout DRC, Magic and netgen LVS, extraction and the mirror row on the extracted core) ends SIGNOFF PASS in the same run. abord ends SIGNOFF OPEN, with that fault as the only failed item, on the pending list: every row of the specification and every project row is met at all four corners in both ranges. Besides that fault, the items open in signoff/pending are the project's own (the calibration time from a RANGE edge on transistors, the timestep stops at the comparator's edges, CI's run time, and the trim elements' mismatch, which the model leaves out of its spread of trim codes); none of them is a row that signoff judges.
 
-The bias cell regulates its reference cell's drain at the IREF pin, so the reference unit sits at the array's drain voltage at every corner, and holds VBN with a 100 uA diode bank driven by an amplifier; VREFD is taken from a replica of the mirror's main device (design notes, bias line's tail after a full-scale step). With it the full-scale step settles against the level held 5 us with a tail of at most 0.037 LSB, the calibrate bench's later window lies within 0.006 LSB of the earlier one, and the mean LSB lies within 1 % of IREF/5 or IREF/20 at all eight points. The path switches carry about 10 uA per um of width, and about 20 pF of nmos gate holds VBC, so that at ss, 1.08 V, 125 C the common nodes sit at 0.41 to 0.43 V on the input node and 0.46 to 0.49 V under the load; there the cascodes still fall up to 0.11 V short of the kit's saturation voltage on the input node at code 0, because the input node sits at 0.49 V and the unit and its cascode need 0.48 V of it (design notes, cell stacks at the slow, hot corner of the low supply; signoff/pending, stack_headroom_low_hot). The half-step is 0.9 um wide, 0.37 to 0.40 of a trim step, so that the part of each major step that every die shares, the step less the die's place in its trim step, lies within 0.1 LSB of zero (design notes, centring on the part that every die shares).
+The bias cell regulates its reference cell's drain at the IREF pin, so the reference unit sits at the array's drain voltage at every corner, and holds VBN with a 100 uA diode bank driven by an amplifier; VREFD is taken from a replica of the mirror's main device (design notes, bias line's tail after a full-scale step). With it the full-scale step settles against the level held 5 us with a tail of at most 0.037 LSB, the calibrate bench's later window lies within 0.006 LSB of the earlier one, and the mean LSB lies within 1 % of IREF/5 or IREF/20 at all eight points. The unit is 3.2 um by 3.75 um (12 um2), whose saturation voltage at 2 uA, ss, 125 C is 0.20 V; VBC falls about 40 mV from -40 to 125 C, as the cascodes' vgs less the units' vdss asks; the path switches carry about 10 uA per um of width, and about 20 pF of nmos gate holds VBC. Every unit and cascode then keeps at least 16 mV above the kit's saturation voltage on the input node and on the load rail, at every crossing of 1.08 and 1.32 V with -40 and 125 C in both ranges (benches/stack.sp, schematic, outside CI; design notes, cell stacks at the slow, hot corner of the low supply). The half-step element is 0.8 um by 15 um, 0.37 to 0.40 of a trim step, so that the part of each major step that every die shares, the step less the die's place in its trim step, lies within 0.1 LSB of zero (design notes, centring on the part that every die shares).
 
 The model takes every sigma from at least 20 fixed-seed samples and prints each count: the unit's from 160 units and 80 sums of 15 over two seeds, the summing mirror's from 20 seeds of the mirror alone driven by an ideal input current, and the comparator's from 20 copies read on the error node through the mirror's reset. Every decision of its searches carries a noise of its own, the error node's charge over the comparison window and the comparator's input noise (estimates from .noise): 0.016 to 0.134 of a trim step, largest for bit 7 at ff_hot in the 0.5 uA range. With it the yield stays at 100 % at the four yield points (design notes, decision noise).
 
-Outside CI, `make spread` ran the whole DAC over 8 fixed-seed mismatch samples at ss_cold (1.08 V) in the 2 uA range and at ff_hot (1.32 V) in the 0.5 uA range, on the circuit of commit 6f99b87 with the core merged with ng, against the model at the same points (model runs of commit 61f5416, on the same circuit). Neither has been repeated since the path switches were widened and VBC decoupled (commit 9b56dc4), so the figures in this paragraph are that earlier circuit's. No sample set CALFAIL, every search stopped at the first code past zero on the error node except one, which stopped a code later after a decision 0.04 mV below zero, within the comparator's offset (ABORD datasheet, model against transistors), and the largest major step of any sample was 0.166 LSB (ss_cold) and 0.130 LSB (ff_hot). Eleven of the twelve distributions (the 15/16 and 127/128 steps and the four trim codes at both points) lie within what 8 samples allow of the model's. Bit 4's trim code at ss_cold spreads 1.62 times wider on transistors than in the model, where 1.51 is allowed: the model leaves out the trim elements' own mismatch, which the earlier mirror decks carried inside the mirror's sigma (signoff/pending, model_spread_trim_elements). The mean major steps over the 8 samples were +0.050, -0.017, -0.000 and -0.036 LSB at 15/16, 31/32, 63/64 and 127/128 at ss_cold in the 2 uA range, and -0.072, +0.002, -0.004 and -0.044 LSB at ff_hot in the 0.5 uA range, beside the shared parts of the die without mismatch's 127/128 step of -0.031 and -0.051 LSB in the CI run, and the model's mean 127/128 steps of -0.062 and -0.054 LSB.
+Outside CI, `make spread` ran the whole DAC over 8 fixed-seed mismatch samples at ss_cold (1.08 V) in the 2 uA range and at ff_hot (1.32 V) in the 0.5 uA range, on the circuit of commit 6f99b87 with the core merged with ng, against the model at the same points (model runs of commit 61f5416, on the same circuit). Neither has been repeated since the path switches were widened and VBC decoupled (commit 9b56dc4) or since the unit was reshaped (commit 5e578f6), so the figures in this paragraph are that earlier circuit's. No sample set CALFAIL, every search stopped at the first code past zero on the error node except one, which stopped a code later after a decision 0.04 mV below zero, within the comparator's offset (ABORD datasheet, model against transistors), and the largest major step of any sample was 0.166 LSB (ss_cold) and 0.130 LSB (ff_hot). Eleven of the twelve distributions (the 15/16 and 127/128 steps and the four trim codes at both points) lie within what 8 samples allow of the model's. Bit 4's trim code at ss_cold spreads 1.62 times wider on transistors than in the model, where 1.51 is allowed: the model leaves out the trim elements' own mismatch, which the earlier mirror decks carried inside the mirror's sigma (signoff/pending, model_spread_trim_elements). The mean major steps over the 8 samples were +0.050, -0.017, -0.000 and -0.036 LSB at 15/16, 31/32, 63/64 and 127/128 at ss_cold in the 2 uA range, and -0.072, +0.002, -0.004 and -0.044 LSB at ff_hot in the 0.5 uA range, beside the shared parts of the die without mismatch's 127/128 step of -0.031 and -0.051 LSB in the CI run, and the model's mean 127/128 steps of -0.062 and -0.054 LSB.
 
-signoff/abord_core.toml holds the core alone: the mirror gain on the extracted core with every finger as its own device is within the limit over 20 samples at ss_cold in both ranges. The drawn core is 392.7 um by 553.4 um (217,336 um2, layout/abord_core.png); the mirror's main devices are fingers of 50 um with well tie columns between them.
+signoff/abord_core.toml holds the core alone: the mirror gain on the extracted core with every finger as its own device is within the limit over 20 samples at ss_cold in both ranges. The drawn core is 374.0 um by 636.6 um (238,070 um2, layout/abord_core.png); the mirror's main devices are fingers of 50 um with well tie columns between them.
 
 In this CI run every whole-DAC run finished at all four corners, but small changes of the circuit or of the time steps bring back 'timestep too small' stops at the comparator's decision and as CLKD switches (signoff/pending, comparator_edge_stops). A calibrate run takes 577 to 627 accepted time points a clock (the bench prints points_a_clock; the target of 300 is not reached). The power figure leaves out the sequencer, which runs as Icarus logic through d_cosim and draws no supply current in the simulation; the flow estimates its power at about 5 uW.
 
