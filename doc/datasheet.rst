@@ -149,7 +149,7 @@ Pins
 Electrical characteristics
 --------------------------
 
-Figures from the sign-off run of commit 7b77949 (`.ci/run` on a clean clone; README, Results).
+Figures from the sign-off run of commit 6892600 (`.ci/run` on a clean clone; README, Results).
 The core abord_core is
 simulated from its extracted layout (capacitance only, each group of parallel fingers merged into
 one instance with ng equal to its finger count); the bias, the lower
@@ -170,64 +170,64 @@ wcs). The comparator's offset row names its own three corners.
      - bench
    * - DNL at 15/16, 31/32, 63/64 and 127/128 after calibration
      - 0.5 LSB
-     - 0.084, 0.091 LSB
-     - 0.058, 0.118 LSB
-     - 0.077, 0.102 LSB
-     - 0.071, 0.107 LSB
+     - 0.019, 0.093 LSB
+     - 0.063, 0.063 LSB
+     - 0.004, 0.116 LSB
+     - 0.008, 0.115 LSB
      - calibrate
    * - 127/128 step of the die without mismatch
      -
-     - +0.084, -0.049 LSB
-     - -0.058, +0.118 LSB
-     - +0.026, -0.016 LSB
-     - -0.066, -0.018 LSB
+     - -0.019, -0.030 LSB
+     - -0.063, +0.063 LSB
+     - +0.000, +0.035 LSB
+     - +0.008, +0.036 LSB
      - calibrate
    * - the same less the die's place in its trim step (project row)
      - 0.1 LSB
-     - +0.003, -0.006 LSB
-     - +0.013, +0.041 LSB
-     - -0.048, -0.051 LSB
-     - +0.010, +0.015 LSB
+     - +0.005, -0.010 LSB
+     - +0.014, +0.003 LSB
+     - -0.035, -0.049 LSB
+     - +0.021, +0.015 LSB
      - calibrate
    * - calibration time from reset release
      - 140 us
-     - 73.3, 64.3 us
-     - 69.3, 57.3 us
-     - 82.3, 70.3 us
-     - 72.3, 64.3 us
+     - 73.3, 68.3 us
+     - 73.3, 69.3 us
+     - 73.3, 66.3 us
+     - 73.3, 66.3 us
      - calibrate
    * - trim codes, bits 4 to 7
      - 1 to 30
-     - 15 15 15 15, 13 13 13 12
-     - 14 14 14 14, 11 11 11 11
-     - 17 17 17 18, 15 15 14 13
-     - 15 15 15 14, 13 13 13 12
+     - 15 15 15 15, 14 14 14 13
+     - 15 15 15 15, 14 14 14 14
+     - 15 15 15 15, 14 14 13 12
+     - 15 15 15 15, 14 14 13 12
      - calibrate
    * - mean LSB against IREF/5 or IREF/20 (project row)
      - 2 %
-     - +0.41, +0.41 %
-     - -0.16, +0.21 %
-     - +0.96, +0.70 %
-     - -0.12, +0.13 %
+     - +0.45, +0.47 %
+     - -0.17, +0.23 %
+     - +0.92, +0.92 %
+     - -0.09, -0.03 %
      - calibrate
    * - later window less earlier at a held code (project row)
      - 0.02 LSB
-     - 0.0021, 0.0010 LSB
-     - 0.0060, 0.0010 LSB
-     - 0.0019, 0.0030 LSB
-     - 0.0055, 0.0012 LSB
+     - 0.0053, 0.0009 LSB
+     - 0.0040, 0.0007 LSB
+     - 0.0032, 0.0034 LSB
+     - 0.0025, 0.0018 LSB
      - calibrate
    * - error node's change per trim step at the decisions (project row)
      - at least 4.8 mV
-     - 62.2, 21.1 mV
-     - 73.6, 25.5 mV
-     - 46.6, 9.1 mV
-     - 36.4, 16.3 mV
+     - 67.3, 19.6 mV
+     - 70.9, 20.0 mV
+     - 38.5, 9.4 mV
+     - 53.6, 14.9 mV
      - calibrate
    * - comparator threshold on the error node through the mirror's reset, 20 samples, input node
        at 0.44 and 1.07 V (project row)
      - 1.2 mV
-     - 0.146 mV
+     - 0.147 mV
      - 0.207 mV
      - 0.176 mV
      -
@@ -242,72 +242,72 @@ wcs). The comparator's offset row names its own three corners.
    * - summing-mirror gain error at the 128-LSB comparison, 20 samples, both ranges
      - 0.25 LSB
      -
-     - -0.132 to +0.056, -0.188 to +0.086 LSB
+     - -0.100 to +0.064, -0.175 to +0.082 LSB
      -
      -
      - mirror
    * - untrimmed MSB shortfall, 20 samples, both ranges
      - 0.2 to 6.0 LSB
      -
-     - 2.33 to 3.54, 2.00 to 4.10 LSB
+     - 2.02 to 4.16, 1.65 to 4.90 LSB
      -
      -
      - shortfall
    * - full-scale step to 0.5 LSB of the level held 5 us, pad wiring on IOUT, every trim code at 15,
        timed from the change of the sequencer's outputs after the rising edge of CLKD, which
        follows CLK by 30 to 150 ns; with the codes that calibration latches the 0.5 uA range
-       settles more slowly, and that figure is not quoted
+       settles more slowly (below), and that figure is not a row
      - 20 ns (2 uA), 40 ns (0.5 uA, stretch)
-     - 7.5, 11.5 ns
-     - 7.6, 11.0 ns
-     - 7.45, 12.0 ns
-     - 9.9, 12.2 ns
+     - 7.47, 15.3 ns
+     - 7.57, 14.2 ns
+     - 7.46, 14.7 ns
+     - 7.62, 16.6 ns
      - step
    * - tail: largest deviation from the final level from 1 us after the step (project row)
      - 0.1 LSB
-     - 0.013, 0.004 LSB
-     - 0.017, 0.003 LSB
-     - 0.010, 0.006 LSB
-     - 0.037, 0.004 LSB
+     - 0.010, 0.004 LSB
+     - 0.009, 0.004 LSB
+     - 0.008, 0.006 LSB
+     - 0.011, 0.005 LSB
      - step
    * - supply power at code 255, 2 uA range
      - 1.4 mW
-     - 1.052 mW, and about 0.005 mW of logic estimated by the flow
+     - 1.069 mW, and about 0.005 mW of logic estimated by the flow
      -
      -
      -
      - power
    * - start-up of the bias lines and the input node
      - 10 us
-     - 2.7, 4.0 us
-     - 2.8, 5.2 us
-     - 3.3, 2.6 us
-     - 3.5, 3.5 us
+     - 2.1, 3.8 us
+     - 2.5, 5.1 us
+     - 1.8, 2.6 us
+     - 2.5, 3.5 us
      - startup
    * - phase margin of the mirror's regulation loops
      - 45 deg
-     - 62.1, 63.7 deg
-     - 65.1, 64.5 deg
-     - 63.1, 67.5 deg
-     - 66.5, 68.7 deg
+     - 62.5, 63.1 deg
+     - 65.5, 64.3 deg
+     - 63.5, 67.0 deg
+     - 66.9, 68.6 deg
      - loop
    * - phase margin of the bias cell's regulation loop (project row)
      - 45 deg
-     - 75.1, 85.4 deg
-     - 85.6, 93.2 deg
-     - 63.1, 75.5 deg
-     - 74.2, 84.0 deg
+     - 88.6, 93.0 deg
+     - 95.6, 98.4 deg
+     - 79.6, 86.1 deg
+     - 87.3, 91.4 deg
      - loop
    * - model yield at 1.08 V, 2000 dies, decision noise included
      - 99 %
      -
-     - 100, 100 %
-     - 100, 100 %
+     - 100, 99.6 %
+     - 100, 99.95 %
      -
      - model
    * - model against transistors, 127/128 step
      - 0.2 LSB
-     - 0.011, 0.0036 LSB
+     - 0.018, 0.0062 LSB
      -
      -
      -
@@ -317,15 +317,17 @@ The step bench holds each level for 5 us and judges settling against the mean of
 the hold. It sets every trim code to 15 and switches the cells' steering lines with the 100 ps edges
 of the sequencer's outputs, so its times run from the change of those outputs, about 2 ns after the
 rising edge of CLKD, which follows CLK by 30 to 150 ns. With the codes that calibration latches the
-0.5 uA range settles more slowly than with every code at 15, and that figure is not quoted; the 2 uA
-range shows no such difference. The bias cell regulates its reference cell's drain at the IREF pin
+0.5 uA range settles more slowly than with every code at 15 (18.8 ns with codes 14, 14, 14, 13
+against 15.3 ns at tt, the step deck with those codes on the extracted core, signoff sim outside CI
+on commit 5e578f6), and that figure is not a row; in the 2 uA range calibration latches 15 for
+every MSB at the four corners. The bias cell regulates its reference cell's drain at the IREF pin
 and holds VBN with a 100 uA diode bank, and about 20 pF holds VBC, so the bias lines recover from a
 full-scale step within tens of ns (design notes, bias line's tail after a full-scale step; cell
-stacks at the slow, hot corner of the low supply). The plot below is the step_hold deck's, run once
-outside CI by doc/plots.py on the circuit of commit 9b56dc4, every trim code at 15: the output
-enters 0.5 LSB of its final level 6.3 ns (2 uA range) and 11.0 ns (0.5 uA range) after the rising
-step, and the CI run's step bench gives tails of 0.017 and 0.003 LSB from 1 us after the step at
-that corner.
+stacks at the slow, hot corner of the low supply). The plot below is the step_hold deck's at ss_cold,
+run once outside CI by doc/plots.py on commit 6892600 (extracted core), every trim code at 15: the
+output enters 0.5 LSB of its final level 6.2 ns (2 uA range) and 15.1 ns (0.5 uA range) after the
+rising step, and the CI run's step bench gives tails of 0.009 and 0.004 LSB from 1 us after the
+step at that corner.
 
 .. image:: step.png
    :width: 80 %
@@ -407,7 +409,7 @@ error-node deck includes for the die without mismatch only.
 Results
 ~~~~~~~
 
-2000 dies with a fixed seed at 1.08 V, from the sign-off run of commit 7b77949 (block decks on the extracted
+2000 dies with a fixed seed at 1.08 V, from the sign-off run of commit 6892600 (block decks on the extracted
 core and on the schematics of the other blocks). A die counts as good when its worst absolute DNL and worst absolute INL
 are both at most 0.5 LSB and no search ended at code 0 or 31.
 
@@ -421,66 +423,71 @@ are both at most 0.5 LSB and no search ended at code 0 or 31.
      - ff_hot, 0.5 uA
    * - yield (at least 99 %), decision noise included
      - 100 %
+     - 99.6 %
      - 100 %
-     - 100 %
-     - 100 %
-   * - dies ending a search at code 0 or 31
+     - 99.95 %
+   * - dies ending a search at code 0 or 31 (CALFAIL)
      - 0 %
+     - 0.4 %
      - 0 %
-     - 0 %
-     - 0 %
+     - 0.05 %
    * - worst absolute DNL, median and 99th percentile
-     - 0.104, 0.185 LSB
-     - 0.134, 0.271 LSB
-     - 0.093, 0.196 LSB
-     - 0.112, 0.254 LSB
+     - 0.108, 0.205 LSB
+     - 0.134, 0.302 LSB
+     - 0.098, 0.241 LSB
+     - 0.128, 0.289 LSB
    * - worst absolute INL, median and 99th percentile
-     - 0.139, 0.201 LSB
-     - 0.135, 0.224 LSB
-     - 0.119, 0.178 LSB
-     - 0.105, 0.185 LSB
+     - 0.143, 0.220 LSB
+     - 0.143, 0.256 LSB
+     - 0.141, 0.210 LSB
+     - 0.126, 0.215 LSB
    * - sigma of the 127/128 step
-     - 0.077 LSB
-     - 0.110 LSB
-     - 0.070 LSB
-     - 0.088 LSB
+     - 0.079 LSB
+     - 0.113 LSB
+     - 0.083 LSB
+     - 0.097 LSB
    * - 127/128 step of the die without mismatch
-     - -0.091 LSB
-     - +0.112 LSB
-     - +0.013 LSB
-     - -0.031 LSB
+     - -0.089 LSB
+     - +0.054 LSB
+     - -0.023 LSB
+     - +0.019 LSB
    * - unit sigma(I)/I (160 units)
-     - 1.16 %
-     - 1.97 %
-     - 0.78 %
-     - 1.25 %
+     - 1.89 %
+     - 2.89 %
+     - 1.19 %
+     - 1.78 %
    * - mirror gain sigma at bits 4 and 7 (20 runs)
-     - 0.070 %, 0.034 %
-     - 0.094 %, 0.057 %
-     - 0.044 %, 0.035 %
-     - 0.055 %, 0.047 %
+     - 0.073 %, 0.039 %
+     - 0.095 %, 0.060 %
+     - 0.048 %, 0.045 %
+     - 0.060 %, 0.056 %
    * - comparator threshold at bits 4 and 7, and its sigma (20 copies)
-     - -0.132, -0.046 mV; 0.024 mV
-     - -0.114, -0.075 mV; 0.023 mV
-     - -0.061, -0.054 mV; 0.052 mV
+     - -0.132, -0.043 mV; 0.024 mV
+     - -0.114, -0.101 mV; 0.023 mV
+     - -0.061, -0.055 mV; 0.052 mV
      - -0.057, -0.061 mV; 0.049 mV
    * - decision noise at bits 4 and 7, in trim steps (estimate from .noise)
-     - 0.016, 0.050
-     - 0.027, 0.085
-     - 0.021, 0.069
-     - 0.046, 0.134
+     - 0.020, 0.063
+     - 0.035, 0.114
+     - 0.021, 0.077
+     - 0.045, 0.133
    * - error-node swing at the decision, bits 4 to 7
-     - 479, 408, 353, 265 mV/LSB
-     - 100, 106, 110, 94 mV/LSB
-     - 257, 374, 347, 264 mV/LSB
-     - 52, 69, 83, 76 mV/LSB
+     - 480, 421, 373, 280 mV/LSB
+     - 100, 109, 110, 94 mV/LSB
+     - 320, 370, 317, 269 mV/LSB
+     - 50, 68, 86, 78 mV/LSB
+
+The yield at ss_cold in the 0.5 uA range has fallen from 100 % with the 1.6 um by 7.5 um unit to
+99.6 %: the 3.2 um by 3.75 um unit, which gives the cell stacks their headroom at 125 C, has a higher
+gm/Id, so its current spreads 2.89 % against 1.97 % there, and on 8 of the 2000 dies bit 7 exceeds
+its reference untrimmed, so that its search ends at code 0 and sets CALFAIL.
 
 With the StrongARM comparator alone (sign-off run of commit 92ec3df) the 0.5 uA range missed the
 row, at 96.5 % (ss_cold) and 81.6 % (ff_hot): the comparator's offset had a sigma of 11 to 15 mV,
 0.12 to 0.29 LSB at each decision, and since one die's offset moves every MSB's threshold alike,
 bit 7's code spread across the whole trim range. The stored-offset comparator takes that term to
 0.001 LSB or less. The curve below (linearity.png) is from the model bench at ss_cold, 1.08 V, in
-the 2 uA range, run once outside CI by doc/plots.py on the circuit of commit 9b56dc4 (yield 100 %),
+the 2 uA range, run once outside CI by doc/plots.py on commit 6892600 (yield 100 %),
 and drawn from that run.
 
 .. image:: linearity.png
@@ -490,9 +497,9 @@ Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The agree bench compares the model's 127/128 step for the die without mismatch with a whole-DAC
-transistor run that it makes itself, at tt (sign-off run of 7b77949): 0.011 LSB in the 2 uA range
-(model +0.074 LSB, transistors +0.084 LSB) and 0.0036 LSB in the 0.5 uA range (model -0.053 LSB,
-transistors -0.049 LSB), against a limit of 0.2 LSB, with the same trim codes on both sides.
+transistor run that it makes itself, at tt (sign-off run of 6892600): 0.018 LSB in the 2 uA range
+(model -0.037 LSB, transistors -0.019 LSB) and 0.0062 LSB in the 0.5 uA range (model -0.036 LSB,
+transistors -0.030 LSB), against a limit of 0.2 LSB, with the same trim codes on both sides.
 
 The model's spread is held against whole-DAC mismatch runs of 8 fixed-seed samples. The model runs
 at the same corner and supply as the transistors: ss_cold at 1.08 V in the 2 uA range and ff_hot at
@@ -717,20 +724,13 @@ These rows and items are not met or not built, and stand in the pending list of 
      - state
    * - the model's spread of bit 4's trim code at ss_cold in the 2 uA range
      - 1.62 times narrower than 8 transistor samples show, where 1.51 is allowed (make spread on the
-       circuit of commit 6f99b87, not repeated since); the model leaves out the trim elements' own
-       mismatch
+       circuit of commit 6f99b87, not repeated since the unit was reshaped); the model leaves out
+       the trim elements' own mismatch
    * - calibration time from a RANGE edge on transistors
      - not built; the logic bench counts 135 clocks with every code at 30
    * - CI's run time
-     - 70 minutes on 8 cores (CI run of commit 7b77949) against an aim of 30; a whole-DAC run
+     - 64 minutes on 8 cores (CI run of commit 6892600) against an aim of 30; a whole-DAC run
        takes about 600 accepted points a clock
-   * - the planted fault with the mirror amplifier's Miller capacitor on VSS
-     - not caught: with it the loop bench's operating points at ss_cold in the 0.5 uA range do not
-       converge, so the row errors where it should fail; the other seven points give -37 to -61
-       degrees
-   * - the cascodes' headroom on the input node at 1.08 V and 125 C, 2 uA range
-     - up to 0.11 V short of the kit's saturation voltage at ss at code 0, and up to 0.06 V under
-       the load rail at code 255; every row holds at ss_hot
    * - 'timestep too small' at the comparator's edges
      - every run of the sign-off finishes, but small changes bring stops back at the StrongARM's
        decision and as CLKD switches; the model's comparator and error-node decks run again with

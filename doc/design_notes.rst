@@ -1066,6 +1066,19 @@ shortfall bench's 20 samples at ss_cold on the schematic, bit 7's current spread
 as before at 0.5 uA and 1.7 times at 2 uA, and the largest shortfall is 5.04 LSB against 3.89 LSB
 before (limit 6.0 LSB). The core's layout is taller and narrower, 374.0 um by 636.6 um.
 
+In the CI run of commit 6892600 every row holds at tt, ss_cold, ff_hot and ss_hot in both ranges.
+Calibration latches 15 for every MSB in the 2 uA range at all four corners and 12 to 14 in the
+0.5 uA range; the major steps are at most 0.116 LSB and the part that every die shares lies within
+-0.049 to +0.021 LSB. The full-scale step settles in 7.46 to 7.62 ns in the 2 uA range with tails of
+at most 0.011 LSB, and in 14.2 to 16.6 ns in the 0.5 uA range, against 11.0 to 12.2 ns before: the
+wider units and cascodes load each common node more, which the small currents of that range feel.
+The shortfall over 20 samples at ss_cold on the extracted core lies within 1.65 to 4.90 LSB (2.00
+to 4.10 before). The model's yield is 100 % in the 2 uA range and 99.6 % (ss_cold) and 99.95 %
+(ff_hot) in the 0.5 uA range, against 100 % before: the unit's current spreads 2.89 % at ss_cold
+in that range (1.97 % before), and on 8 of the 2000 dies bit 7 exceeds its reference untrimmed and
+ends its search at code 0 with CALFAIL. Each row keeps its limit; the margin that the reshaped unit
+gave up is in the spread of the 0.5 uA range.
+
 Loop bench's operating points with the planted Miller fault
 -----------------------------------------------------------
 The CI run of commit 9b56dc4 met every row (spec 28 of 28) and failed the faults check: with the

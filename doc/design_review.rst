@@ -36,7 +36,8 @@ First review
      - A 4.5 um2 unit at 0.5 uA and ss_cold has a current sigma near 3.2 %, and bit 7's
        shortfall then spreads by 1.1 LSB, only 2.5 sigma from its limits.
      - serious
-     - Every unit is 12 um2 (1.6 um by 7.5 um), which keeps the bit 7 spread near 0.75 LSB.
+     - Every unit is 12 um2 (3.2 um by 3.75 um since the cells needed headroom at 125 C), and
+       every shortfall over the 20 samples lies within 1.65 to 4.90 LSB.
      - shortfall bench over its 20 samples
    * - 4
      - Bit 4 in the 0.5 uA range at ff_hot puts each mirror half in weak inversion at 8 uA, and
@@ -445,7 +446,7 @@ reviewed from their sources, with CI rerun on a clean clone of a175d01.
        mirror decks drive the mirror alone, and its comparator copies sit at one input node (design
        notes, whole-DAC run at the default truncation tolerance, again; model sigmas from twenty
        samples).
-     - CI run of commit 7b77949: 70 minutes on 8 cores; open in signoff/pending, ci_time
+     - CI run of commit 6892600: 64 minutes on 8 cores; open in signoff/pending, ci_time
    * - 41
      - At ss, 1.08 V, 125 C, 2 uA, cascodes in triode: step 154 ns, 127/128 -0.53 LSB.
      - serious
