@@ -94,7 +94,7 @@ lhold holdl err 1meg
 
 * 1 nS from every node to ground in place of the configuration's 1 pS, because at ss_cold in the
 * 0.5 uA range the operating points of the search state failed to converge with 1 pS (gmin and source
-* stepping, then the transient fallback); at tt the margins move by 0.05 degrees
+* stepping, then the transient fallback); at tt in the 2 uA range the margins move by 0.05 degrees
 .option rshunt=1e9
 
 .control

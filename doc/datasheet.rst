@@ -65,7 +65,7 @@ Each clock of a search runs as follows.
 
 A search starts at code 0 and steps the code by one each clock while the comparator reports the
 cell short. The code is latched at the first flip. A search that flips at code 0 latches 0, and one
-that reaches 31 without a flip latches 31; either sets CALFAIL. The half-step element (0.37 to 0.40 of a trim step)
+that reaches 31 without a flip latches 31; either sets CALFAIL. The half-step element (0.38 to 0.45 of a trim step)
 is on the subtraction rail during its own cell's search only, so that a trimmed cell ends within
 half a trim step of its reference.
 
@@ -616,7 +616,7 @@ with block decks at both temperatures, extracted core) calibrates the die withou
 The error budget of the 127/128 step leaves 0.13 LSB of the 0.5 LSB limit, which the shift uses up
 after 102 K in the 0.5 uA range, while the 2 uA range keeps its codes over the whole range. RST_N
 must therefore be pulsed again after the temperature has moved by more than 100 K from that of the
-last calibration. The trim element, a fifth of the unit's W/L at twice its length, keeps its ratio
+last calibration. The trim element, a little under a fifth of the unit's W/L at twice its length, keeps its ratio
 to the unit at 0.202 and 0.204 LSB at -40 and 125 C in the 2 uA range (0.220 and 0.225 LSB at
 0.5 uA; operating points against a unit at tt, scratch deck).
 

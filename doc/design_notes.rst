@@ -252,7 +252,7 @@ With the half-step element at 1.3 um by 75 um every MSB's shared part was negati
 bit 7's from -0.026 LSB (tt, 2 uA range) to -0.085 LSB (ss_cold, 2 uA range), because every cell
 gains less on the load rail than the bits below it (drain voltage, above) and the half-step was 0.52
 to 0.60 of a trim step (same operating-point deck). The half-step element was then made 0.9 um wide
-(0.8 um by 15 um since the unit became 3.2 um by 3.75 um), which makes it 0.37 to 0.40 of a step and adds 0.03 to 0.055 LSB to every MSB in conversion. The die without
+(0.8 um by 15 um since the unit became 3.2 um by 3.75 um), which made it 0.37 to 0.40 of a step (0.38 to 0.45 now, model block decks) and adds 0.03 to 0.055 LSB to every MSB in conversion. The die without
 mismatch keeps its codes and its steps; its place in each trim step moves instead.
 
 On the core merged with ng (below, merged fingers shared one width draw) the six calibrate runs (signoff sim, extracted core, this
@@ -357,6 +357,12 @@ extracted netlist with each group of parallel fingers merged into one instance
 netlist to the schematic before it is used. With the groups merged by m (next section), a calibrate
 run took 8 to 11 minutes with three in parallel, and gave the same codes as the schematic at tt in
 the 2 uA range (127/128 step -0.0839 LSB on the extracted core, -0.0845 LSB on the schematic).
+
+When the unit became 3.2 um by 3.75 um, the unit pitch (the tile's width plus 1.4 um, 7.21 um) and the
+trim pitch of 15/4 of it fell off the 5 nm grid, and rounding each edge of a contact or via on its own
+gave 98 short contact bars, 67 small metal2 areas and 34 vias of the wrong size in the trim rows (KLayout
+DRC of the first drawing). The unit pitch is now rounded up to a multiple of 0.04 um (7.24 um), and the
+core is DRC clean.
 
 The mirror bench first stopped with 'timestep too small' on the extracted core, at a step of its
 MSB controls: they came from behavioural sources whose output jumps as a PWL selector crosses a
@@ -1044,11 +1050,13 @@ Fix, on top of the third:
   2 uA, ss, 125 C is 0.20 V (0.30 V before). Every device that copies VBN is reshaped the same way:
   the reference cell, the diode bank, the VBC and VREFD legs, the bleed and the regulation
   amplifiers' tails and sinks.
-- The trim element is 1.2 um by 7.5 um, a fifth of the unit's W/L at twice its length: 0.20 to
+- The trim element is 1.2 um by 7.5 um, a little under a fifth of the unit's W/L at twice its length: 0.20 to
   0.21 LSB over ss, tt and ff at -40 and 125 C in the 2 uA range and 0.22 to 0.23 LSB in the
   0.5 uA range (operating points against a unit, scratch deck). An element five units long
   (2.6 um by 18.75 um) carried 0.20 to 0.28 LSB, its threshold drifting from the short unit's. The
-  half-step element is 0.8 um by 15 um, 0.37 to 0.40 of a trim step in the 2 uA range.
+  half-step element is 0.8 um by 15 um, 0.37 to 0.40 of a trim step in the 2 uA range (same deck); the
+  model's block decks in the CI run of 6892600 give 0.38 to 0.41 in the 2 uA range and up to 0.45 in the
+  0.5 uA range.
 - VBC comes from a short diode (51.2 um by 2 um, 32 fingers) in moderate inversion under about
   0.11 V of rppd, whose temperature coefficient is small. The line now falls about 40 mV from -40 to
   125 C, as the cascodes' vgs less the units' vdss asks.

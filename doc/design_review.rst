@@ -38,7 +38,7 @@ First review
      - serious
      - Every unit is 12 um2 (3.2 um by 3.75 um since the cells needed headroom at 125 C), and
        every shortfall over the 20 samples lies within 1.65 to 4.90 LSB.
-     - shortfall bench over its 20 samples
+     - shortfall bench over its 20 samples (CI run of 6892600)
    * - 4
      - Bit 4 in the 0.5 uA range at ff_hot puts each mirror half in weak inversion at 8 uA, and
        the input and error nodes near 1.15 to 1.25 V, where a gate-tied mirror and a PMOS-input
@@ -321,10 +321,10 @@ the error node.
      - The calibrate bench reads each code in two windows one clock apart and prints their
        difference. The bias cell with its reference at the array's drain voltage and a
        low-impedance VBN removes the tail, and lsb_accuracy is held to 2 %. The half-step is sized
-       to 0.37 to 0.40 of a trim step so that the part of each major step that every die shares
+       to 0.38 to 0.45 of a trim step so that the part of each major step that every die shares
        lies within 0.1 LSB of zero (design notes, systematic part of the 127/128 step).
      - calibrate bench, rows settled_windows, lsb_accuracy and centred_127, in the CI run of
-       commit 45a8bdb (met at all six points)
+       commit 6892600 (met at all eight points)
    * - 31
      - The comparator bench has no row, so CI never ran it.
      - moderate
@@ -452,4 +452,4 @@ reviewed from their sources, with CI rerun on a clean clone of a175d01.
      - serious
      - Switches three times wider, 20 pF on VBC, 3.2 by 3.75 um unit, VBC from a short diode
        over rppd.
-     - corner ss_hot; stack bench
+     - corner ss_hot (CI run of 6892600); stack bench

@@ -57,8 +57,9 @@ xbp1 pb1 pb1 VDD VDD sg13_lv_pmos w=8u l=4u ng=2 as=1.5p ad=1.5p ps=10u pd=10u
 xbp2 VBC pb1 VDD VDD sg13_lv_pmos w=128u l=4u ng=32 as=24.4p ad=24.4p ps=144.2u pd=144.2u
 * VBC must fall slightly with temperature, because the cascodes' vgs falls faster than the units' vdss rises.
 * A long diode alone rose 0.1 V from -40 to 125 C and took the cascodes out of saturation on the input node at
-* 1.08 V and 125 C; this short diode in moderate inversion falls 35 mV, and about 0.11 V of rppd, whose
-* temperature coefficient is small, sets the level that leaves units and cascodes 20 mV or more at every crossing
+* 1.08 V and 125 C; with this short diode in moderate inversion the line falls about 40 mV, and about 0.11 V of
+* rppd, whose temperature coefficient is small, sets the level that leaves units and cascodes 16 mV or more at
+* every crossing
 xbd vbd vbd VSS VSS sg13_lv_nmos w=51.2u l=2u ng=32 as=9.7p ad=9.7p ps=64u pd=64u
 xrbd VBC vbd VSS rppd w=2u l=5u
 

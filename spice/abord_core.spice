@@ -51,7 +51,7 @@ xa2p ga naddb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.36p ad=0.36p ps=2.7u p
 xa2n ga naddb VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.11p ad=0.11p ps=1.3u pd=1.3u
 
 * trim array, 0.2 LSB elements
-* a fifth of the unit's w/l at twice its length: 0.20 to 0.21 LSB over the corners in the 2 uA range (0.22 to 0.23
+* a little under a fifth of the unit's w/l at twice its length: 0.20 to 0.21 LSB over the corners in the 2 uA range (0.22 to 0.23
 * at 0.5 uA), where an element five units long carried 0.20 to 0.28 LSB, its threshold drifting from the unit's
 xt0 VDD VSS VBN VBC c T0 abord_trim elements=1
 xt1 VDD VSS VBN VBC c T1 abord_trim elements=2
@@ -60,7 +60,7 @@ xt3 VDD VSS VBN VBC c T3 abord_trim elements=8
 xt4 VDD VSS VBN VBC c T4 abord_trim elements=16
 
 * half-step onto the subtraction rail during this cell's search only
-* 0.37 to 0.40 of a trim step, not a half: the cells lose 0.01 to 0.08 LSB against the bits below them between
+* 0.38 to 0.45 of a trim step, not a half: the cells lose 0.01 to 0.08 LSB against the bits below them between
 * the comparison and the load rail (drain voltage, design notes), and the shorter step gives that back to
 * every die
 xhs hs VBN VSS VSS sg13_lv_nmos w=0.8u l=15u ng=1 as=0.29p ad=0.29p ps=2.3u pd=2.3u

@@ -72,7 +72,7 @@ xsp ERR jb IN VDD sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=
 * need less vsg than the drain drop, which rails both regulation amplifiers
 xbleed bmid VBN VSS VSS sg13_lv_nmos w=51.2u l=3.75u ng=8 as=10.9p ad=9.7p ps=65.5u pd=57.7u
 xbleedc btop VBC bmid VSS sg13_lv_nmos w=51.2u l=1u ng=8 as=10.9p ad=9.7p ps=65.5u pd=57.7u
-* the on switches are twice as wide as the off one, so that the bleed's cascode keeps its headroom on the input node
+* on switches of 8 and 16 um, so that the bleed's cascode keeps its headroom on the input node at 125 C
 xbon IN j btop VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xbonp IN jb btop VDD sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=17.52u
 xboff VDD jb btop VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -79,7 +79,7 @@ The core (abord_core) is simulated from its extracted layout: capacitance-only e
 
 Where a cell holds two figures, the first is the 2 uA range and the second the 0.5 uA range. All four planted faults of the abord configuration are caught, the mirror amplifier's Miller capacitor on VSS among them: the loop bench now puts 1 nS from every node to ground, so that its operating points converge at ss_cold in the 0.5 uA range with and without the fault (design notes, loop bench's operating points with the planted Miller fault). signoff/abord_core.toml (the core alone: the kit's KLayout DRC, Magic and netgen LVS, extraction and the mirror row on the extracted core) ends SIGNOFF PASS in the same run, and so does abord: every row of the specification and every project row is met at all four corners in both ranges. The items open in signoff/pending are the project's own (the calibration time from a RANGE edge on transistors, the timestep stops at the comparator's edges, CI's run time, and the trim elements' mismatch, which the model leaves out of its spread of trim codes); none of them is a row that signoff judges.
 
-The bias cell regulates its reference cell's drain at the IREF pin, so the reference unit sits at the array's drain voltage at every corner, and holds VBN with a 100 uA diode bank driven by an amplifier; VREFD is taken from a replica of the mirror's main device (design notes, bias line's tail after a full-scale step). With it the full-scale step settles against the level held 5 us with a tail of at most 0.011 LSB, the calibrate bench's later window lies within 0.0053 LSB of the earlier one, and the mean LSB lies within 1 % of IREF/5 or IREF/20 at all eight points. The unit is 3.2 um by 3.75 um (12 um2), whose saturation voltage at 2 uA, ss, 125 C is 0.20 V; VBC falls about 40 mV from -40 to 125 C, as the cascodes' vgs less the units' vdss asks; the path switches carry about 10 uA per um of width, and about 20 pF of nmos gate holds VBC. Every unit and cascode then keeps at least 16 mV above the kit's saturation voltage on the input node and on the load rail, at every crossing of 1.08 and 1.32 V with -40 and 125 C in both ranges (benches/stack.sp, schematic, outside CI; design notes, cell stacks at the slow, hot corner of the low supply). The half-step element is 0.8 um by 15 um, 0.37 to 0.40 of a trim step, so that the part of each major step that every die shares, the step less the die's place in its trim step, lies within 0.1 LSB of zero (design notes, centring on the part that every die shares).
+The bias cell regulates its reference cell's drain at the IREF pin, so the reference unit sits at the array's drain voltage at every corner, and holds VBN with a 100 uA diode bank driven by an amplifier; VREFD is taken from a replica of the mirror's main device (design notes, bias line's tail after a full-scale step). With it the full-scale step settles against the level held 5 us with a tail of at most 0.011 LSB, the calibrate bench's later window lies within 0.0053 LSB of the earlier one, and the mean LSB lies within 1 % of IREF/5 or IREF/20 at all eight points. The unit is 3.2 um by 3.75 um (12 um2), whose saturation voltage at 2 uA, ss, 125 C is 0.20 V; VBC falls about 40 mV from -40 to 125 C, as the cascodes' vgs less the units' vdss asks; the path switches carry about 10 uA per um of width, and about 20 pF of nmos gate holds VBC. Every unit and cascode then keeps at least 16 mV above the kit's saturation voltage on the input node and on the load rail, at every crossing of 1.08 and 1.32 V with -40 and 125 C in both ranges (benches/stack.sp, schematic, outside CI; design notes, cell stacks at the slow, hot corner of the low supply). The half-step element is 0.8 um by 15 um, 0.38 to 0.45 of a trim step, so that the part of each major step that every die shares, the step less the die's place in its trim step, lies within 0.1 LSB of zero (design notes, centring on the part that every die shares).
 
 The model takes every sigma from at least 20 fixed-seed samples and prints each count: the unit's from 160 units and 80 sums of 15 over two seeds, the summing mirror's from 20 seeds of the mirror alone driven by an ideal input current, and the comparator's from 20 copies read on the error node through the mirror's reset. Every decision of its searches carries a noise of its own, the error node's charge over the comparison window and the comparator's input noise (estimates from .noise): 0.020 to 0.133 of a trim step, largest for bit 7 at ff_hot in the 0.5 uA range (design notes, decision noise). The yield is 100 % in the 2 uA range and 99.6 % (ss_cold) and 99.95 % (ff_hot) in the 0.5 uA range, where the reshaped unit's higher gm/Id spreads its current 2.89 % at ss_cold against 1.97 % with the earlier unit, and bit 7 exceeds its reference untrimmed on 8 of the 2000 dies, which then end its search at code 0 with CALFAIL (ABORD datasheet, static-error model).
 
